@@ -1,0 +1,42 @@
+# jinsupply build: leaf schematics to SPICE, and the runs of the README
+CELLS := bgr_startup bgr_core bgr_opamp ea divider mode_ls
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/netlists/%.spice)
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TRANSISTOR_BENCHES := function dc dropout loadstep psrr loop bgr_loop iq noise startup
+JOBS ?= 8
+
+.PHONY: netlists schematics typical test clean
+netlists: $(NETLISTS)
+
+schematics: $(CELLS:%=cells/%.sch)
+
+cells/%.sch: cells/%.cir tools/cir2sch.py
+	python3 tools/cir2sch.py $<
+
+# xschem comments out the top cell's .subckt and .ends, so we restore them and drop .end
+# to give a file that a plain ngspice deck can include.
+build/netlists/%.spice: cells/%.sch
+	@mkdir -p build/netlists $(HOME)/.xschem
+	cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+		-o ../build/netlists -N $*.raw.spice $*.sch
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+		build/netlists/$*.raw.spice > $@
+	grep -q '^\.subckt $* ' $@
+
+# the whole regulator at typical, with its figures
+typical: netlists
+	signoff sim signoff/jinsupply.toml $(TRANSISTOR_BENCHES) --corner tt --samples 0 -j $(JOBS)
+
+# every sign-off configuration, whole; the open items are printed first
+test: netlists
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config -j $(JOBS) || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,35 @@
+jinsupply dropout: fast mode at 10 mA, input swept down from 2.5 V
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/netlists/bgr_startup.spice
+.include ../build/netlists/bgr_core.spice
+.include ../build/netlists/bgr_opamp.spice
+.include ../build/netlists/ea.spice
+.include ../build/netlists/divider.spice
+.include ../build/netlists/mode_ls.spice
+.include ../spice/bgr.spice
+.include ../spice/ldo.spice
+.param vdd=2.5 vdig=1.8
+
+* supplies
+Vin vin_src 0 dc 2.5
+Rin vin_src vin 50m
+Vdig vdig 0 dc {vdig}
+Vmode mode_src 0 dc {vdig}
+Rmode mode_src mode 1k
+
+* 10 mA load, falling to zero below 0.3 V
+Bload vout 0 I = 10m * min(1, max(v(vout), 0) / 0.3)
+
+Xdut vin 0 vout vdig mode ldo
+
+.control
+set num_threads=1
+dc vin 2.5 1.5 -0.002
+meas dc vout_ref find v(vout) at=2.5
+let target = 0.98 * vout_ref
+meas dc vin_drop find v(vin) when v(vout)=$&target cross=1
+let dropout_mv = 1000 * (vin_drop - target)
+print vout_ref
+print dropout_mv
+.endc
+.end

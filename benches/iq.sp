@@ -1,0 +1,73 @@
+jinsupply iq: ground current from a transient, each mode at its two loads
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/netlists/bgr_startup.spice
+.include ../build/netlists/bgr_core.spice
+.include ../build/netlists/bgr_opamp.spice
+.include ../build/netlists/ea.spice
+.include ../build/netlists/divider.spice
+.include ../build/netlists/mode_ls.spice
+.include ../spice/bgr.spice
+.include ../spice/ldo.spice
+.param vdd=3.3 vdig=1.8
+
+* one regulator a case, each with its own input source
+Vdig vdig 0 dc {vdig}
+Vslow mode_slow 0 dc 0
+Vfast mode_fast_src 0 dc {vdig}
+Rfast mode_fast_src mode_fast 1k
+
+* slow mode, no load
+Vin1 vin1_src 0 dc {vdd}
+Rin1 vin1_src vin1 50m
+X1 vin1 0 vout1 vdig mode_slow ldo
+Vsense1 vout1 load1 0
+Bload1 load1 0 I = 0
+
+* slow mode, 1 mA
+Vin2 vin2_src 0 dc {vdd}
+Rin2 vin2_src vin2 50m
+X2 vin2 0 vout2 vdig mode_slow ldo
+Vsense2 vout2 load2 0
+Bload2 load2 0 I = 1m * min(1, max(v(load2), 0) / 0.3)
+
+* fast mode, 1 mA
+Vin3 vin3_src 0 dc {vdd}
+Rin3 vin3_src vin3 50m
+X3 vin3 0 vout3 vdig mode_fast ldo
+Vsense3 vout3 load3 0
+Bload3 load3 0 I = 1m * min(1, max(v(load3), 0) / 0.3)
+
+* fast mode, 10 mA
+Vin4 vin4_src 0 dc {vdd}
+Rin4 vin4_src vin4 50m
+X4 vin4 0 vout4 vdig mode_fast ldo
+Vsense4 vout4 load4 0
+Bload4 load4 0 I = 10m * min(1, max(v(load4), 0) / 0.3)
+
+.control
+set num_threads=1
+tran 0.2u 400u
+let iq1 = -i(vin1) - i(vsense1)
+let iq2 = -i(vin2) - i(vsense2)
+let iq3 = -i(vin3) - i(vsense3)
+let iq4 = -i(vin4) - i(vsense4)
+meas tran iq_slow_0m avg iq1 from=300u to=400u
+meas tran iq_slow_1m avg iq2 from=300u to=400u
+meas tran iq_fast_1m avg iq3 from=300u to=400u
+meas tran iq_fast_10m avg iq4 from=300u to=400u
+meas tran vout_slow_0m avg v(vout1) from=300u to=400u
+meas tran vout_fast_10m avg v(vout4) from=300u to=400u
+if iq_slow_0m > iq_slow_1m
+  let iq_slow_ua = 1e6 * iq_slow_0m
+else
+  let iq_slow_ua = 1e6 * iq_slow_1m
+end
+if iq_fast_1m > iq_fast_10m
+  let iq_fast_ua = 1e6 * iq_fast_1m
+else
+  let iq_fast_ua = 1e6 * iq_fast_10m
+end
+print iq_slow_ua
+print iq_fast_ua
+.endc
+.end
