@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the specification and
+the plan, and worked concrete cases through it by hand. A second reading of the plan and the
+specification added cases 12 and 13. Each row gives the failing case, its severity, what the
+design does about it and the sign-off row or run that covers it. Rows are the names in
+``signoff/jinsupply.limits.toml`` and ``signoff/jinsupply.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Supply rejection at 100 kHz had counted open-loop rejection that the Miller loop does
+       not have, because the gate and the output both follow VIN through C1 and Cc. With
+       β = 1/3 the loop alone gives 20 to 24.5 dB, under 26 dB.
+     - serious
+     - Cff across Rtop lifts β to about 0.9 above 60 kHz, and the fast tail follows the
+       bandgap's bias current so GBW holds over temperature.
+     - ``psrr_100k`` at every corner, both input ends and both temperature ends; the loop
+       bench prints f_c of each case.
+   * - 2
+     - The load-step estimate left out the pass gate capacitance C1. With C1 = Cc = 20 pF and
+       β = 1/3 the output inductance is about 8 uH and a 9 mA/us edge dips 55 to 80 mV.
+     - serious
+     - Pass device cut to W of about 5 mm (C1 near 7 pF), Cc near 20 pF, and Cff raises β in
+       the MHz band.
+     - ``load_step_dip`` at every corner, both input ends and both temperature ends.
+   * - 3
+     - The input pair's gate capacitance on FB with the divider's 133 kΩ makes a pole near or
+       under the fast crossover, and the phase margin at 1 mA falls to 15 to 33°.
+     - serious
+     - Cff across Rtop compensates the divider.
+     - ``pm_fast``; the loop bench prints p2 and f_c of each case.
+   * - 4
+     - The phase-margin rule was written against GBW, not against the crossover at β·GBW.
+     - minor
+     - Sized to p2 ≥ 2.5·f_c with f_c = β(f)·GBW.
+     - ``pm_fast``, ``pm_slow``.
+   * - 5
+     - In slow mode the loop could not follow the load back to zero. With only the divider's
+       3 uA, p2 sits near 40 kHz and releasing 1 mA in 100 us overshoots by 0.14 to 0.3 V.
+     - serious
+     - A 10 uA bleeder on VOUT, a slow tail of about 1/80 of the fast one, and slow-mode load
+       changes limited to (I + 10 uA)/50 us in the stated conditions.
+     - ``function_tt`` and ``function`` (0.1 to 1 mA and back over 500 us); the
+       out-of-contract 1 us slow-mode step in ``slow_step_dip`` and ``slow_step_overshoot``.
+   * - 6
+     - A slow tail 100 to 300 times below the fast one was either unstable at no load or took
+       over 1 ms to slew the gate at start-up.
+     - serious
+     - With the bleeder the slow tail is about 1/80 of the fast one.
+     - ``pm_slow``, ``startup``.
+   * - 7
+     - An ideal 1 mA sink on an unpowered output pulls it far negative in the start-up run.
+     - serious
+     - Every load present while VOUT is unpowered is a resistor or a sink that falls to zero
+       below 0.3 V, in startup, function and every other transient bench.
+     - ``startup``, ``function``.
+   * - 8
+     - The bandgap start-up could release while the core is still in its low-current band; at
+       −40 °C with an op-amp offset of the wrong sign, VREF can park near 0.3 V.
+     - serious
+     - The start-up keeps injecting until the core carries about 70 % of its branch current.
+     - ``startup_mismatch`` (20 fixed-seed samples at the slow corner).
+   * - 9
+     - With VIN up and VDIG absent, a level shifter without static current keeps its
+       power-up state, and fast mode at no load has no phase margin.
+     - minor
+     - mode_ls falls to slow mode when VDIG is absent.
+     - ``startup`` (third case, VDIG 200 us late); ``novdig`` prints the output with VDIG
+       missing.
+   * - 10
+     - The output-error stack used ×5 for the op-amp offset instead of
+       R3·(1/RPTAT + 1/R1) ≈ 6.2, and the mirrors' matching area was not in the core area.
+     - minor
+     - Budget carried at 74 mV of 90 mV, with the mirrors' area inside the core.
+     - ``vout_low``, ``vout_high`` with 30 samples; ``bgr_opamp_offset``.
+   * - 11
+     - The model row has no temperature points, while the model must agree across
+       temperature.
+     - minor
+     - The model bench sweeps −40 to 85 °C itself at each corner.
+     - ``model_match`` (not built yet; on the pending list).
+   * - 12
+     - In slow mode at no load, a 1 V input step in 20 us needs Cc·dV/dt = 1 uA at the gate,
+       twice the slow tail, so VOUT could follow VIN out of its ±5 % window. No bench moved
+       VIN in time after start-up.
+     - serious
+     - See the linestep bench and the result in the design notes.
+     - ``linestep_slow`` (1 V in 20 us, up and back, at every corner).
+   * - 13
+     - No time was defined between MODE rising and the first burst; a 10 mA step right after
+       MODE rises meets an EA whose bias has not settled.
+     - serious
+     - The stated conditions give a MODE-to-burst time, and the benches step the load exactly
+       that long after MODE rises.
+     - ``wake_dip`` in the loadstep bench, and ``function`` (the burst follows MODE by the same
+       time).
