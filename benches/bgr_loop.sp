@@ -23,10 +23,10 @@ set num_threads=1
 save vgo vg vprobe#branch
 
 alter vprobe acmag=1
-ac dec 40 1 100meg
+ac dec 40 10m 100meg
 alter vprobe acmag=0
 alter iprobe acmag=1
-ac dec 40 1 100meg
+ac dec 40 10m 100meg
 
 * T from the voltage and current injections
 let tv = -ac1.v(vgo) / ac1.v(vg)
@@ -36,7 +36,9 @@ let gain_db = db(loop_gain)
 let phase_deg = 180 / pi * cph(loop_gain)
 let freq = real(ac1.frequency)
 let dc_gain_db = gain_db[0]
+let dc_phase_deg = phase_deg[0]
 print dc_gain_db
+print dc_phase_deg
 
 * phase margin at every crossing of 0 dB, keeping the worst
 let points = length(gain_db)
@@ -45,10 +47,10 @@ let ugf_hz = 0
 let crossings = 0
 let k = 1
 while k < points
-  if (gain_db[k-1] >= 0) & (gain_db[k] < 0) | (gain_db[k-1] < 0) & (gain_db[k] >= 0)
+  if ((gain_db[k-1] >= 0) & (gain_db[k] < 0)) | ((gain_db[k-1] < 0) & (gain_db[k] >= 0))
     let frac = gain_db[k-1] / (gain_db[k-1] - gain_db[k])
     let phase_here = phase_deg[k-1] + frac * (phase_deg[k] - phase_deg[k-1])
-    let margin = 180 + phase_here - 360 * floor((180 + phase_here) / 360 + 0.5) 
+    let margin = 180 + phase_here - 360 * floor((180 + phase_here) / 360 + 0.5)
     let crossings = crossings + 1
     if margin < pm_deg
       let pm_deg = margin

@@ -24,7 +24,7 @@ Xdut vin 0 vout vdig mode ldo
 
 .control
 set num_threads=1
-dc vin 2.5 1.5 -0.002
+dc vin 2.5 1.7 -0.005
 meas dc vout_ref find v(vout) at=2.5
 let target = 0.98 * vout_ref
 meas dc vin_drop find v(vin) when v(vout)=$&target cross=1

@@ -39,7 +39,7 @@ RP1 VB P1 VSS res_high_po_0p69 W=0.69 L=118 ; dVBE of 54 mV at 0.5 uA
 RP2 P1 E8 VSS res_high_po_0p69 W=0.69 L=118
 
 * R1 on VA, 22 units, tapped at 14/22 for the start-up comparator
-RA1 VA A1 VSS res_high_po_0p69 W=0.69 L=114 ; R1 = 11 RPTAT for zero TC
+RA1 VA A1 VSS res_high_po_0p69 W=0.69 L=114 ; R1 = 10.6 RPTAT for zero TC
 RA2 A1 A2 VSS res_high_po_0p69 W=0.69 L=114
 RA3 A2 A3 VSS res_high_po_0p69 W=0.69 L=114
 RA4 A3 A4 VSS res_high_po_0p69 W=0.69 L=114
@@ -92,7 +92,7 @@ RR2 R1 R2 VSS res_high_po_0p69 W=0.69 L=114
 RR3 R2 R3 VSS res_high_po_0p69 W=0.69 L=114
 RR4 R3 R4 VSS res_high_po_0p69 W=0.69 L=114
 RR5 R4 R5 VSS res_high_po_0p69 W=0.69 L=114
-RRH R5 VC VSS res_high_po_0p69 W=0.69 L=76 ; half unit sets VREF
+RRH R5 VC VSS res_high_po_0p69 W=0.69 L=76 ; short unit sets VREF
 RR6 VC R6 VSS res_high_po_0p69 W=0.69 L=114 ; cascode gates at 0.29 V
 RR7 R6 R7 VSS res_high_po_0p69 W=0.69 L=114
 RR8 R7 R8 VSS res_high_po_0p69 W=0.69 L=114

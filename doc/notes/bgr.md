@@ -9,8 +9,8 @@ through a 2 MΩ, 25 pF filter.
 
 ## Transistor data
 
-`benches/pnp_vbe.sp` drives one unit and eight units with 0.5 uA each and sweeps the temperature
-(tt).
+`benches/pnp_vbe.sp` drives one unit with 0.5 uA and eight parallel units with 0.5 uA in all, and
+sweeps the temperature (tt).
 
 | temperature | VEB, 1 unit | ΔVBE, 1 against 8 units |
 |---|---|---|
@@ -40,9 +40,9 @@ hold over process and temperature.
   12 mV in simulation, a gain of 6.1.
 
 The mirrors are stacks of two W = 16 um, L = 20 um devices (L = 40 um, 640 um² a leg). The long
-channel keeps gm/I low, which helps their matching and lowers the loop gain. With single devices
-of the same area (W/L = 1.6), the loop crossed over higher and the phase margin fell to 26°.
-The cascodes (W = 8 um, L = 2 um) take their gate from a tap of R3 at 0.29 V, so they cost no
+channel keeps gm/I low, which helps their matching and lowers the loop gain. Single devices of
+the same area (W = 32 um, L = 20 um) doubled the crossover frequency and cost 13° of phase margin
+(ff, 2.1 V, 85 C). The cascodes (W = 8 um, L = 2 um) take their gate from a tap of R3 at 0.29 V, so they cost no
 current and need no start-up of their own. At 2.1 V, ss and -40 C, the lower mirror device still
 has 0.34 V across it against a VDSAT of 0.21 V.
 
@@ -57,10 +57,12 @@ phase margin over every 0 dB crossing.
 
 | corner | supply, temperature | phase margin | unity-gain frequency |
 |---|---|---|---|
-| tt | 3.3 V, 27 C (by hand) | 56.6° | 135 kHz |
-| tt | 2.1 and 4.5 V, -40 and 85 C | 56.0° worst | |
-| slow | 2.1 and 4.5 V, -40 and 85 C | 58.1° worst | |
-| fast | 2.1 and 4.5 V, -40 and 85 C | 51.9° worst | |
+| tt | 3.3 V, 27 C (by hand) | 81.2° | 101 kHz |
+| tt | 2.1 and 4.5 V, -40 and 85 C | 76.9° to 85.9° | 74 to 171 kHz |
+| slow | 2.1 and 4.5 V, -40 and 85 C | 79.3° to 90.0° | 63 to 154 kHz |
+| fast | 2.1 and 4.5 V, -40 and 85 C | 74.1° to 81.1° | 88 to 192 kHz |
+
+The lowest margin is at 85 C in every corner.
 
 ## Start-up
 
@@ -101,11 +103,11 @@ reference in each of these cases: tt at 3.3 V and -40, 27 and 85 C; ss at -40 C 
 
 | case | DONE rises | REF within 1 % | REF at the end | start-up current |
 |---|---|---|---|---|
-| tt, 3.3 V, 27 C | 56 us | 354 us | 0.5999 V | 0.17 uA |
-| ss, 2.1 V, -40 C | 102 us | 392 us | 0.5980 V | 0.19 uA |
-| ff, 4.5 V, 85 C | 44 us | 400 us | 0.5973 V | 0.16 uA |
+| tt, 3.3 V, 27 C | 57 us | 355 us | 0.5999 V | 0.17 uA |
+| ss, 2.1 V, -40 C | 103 us | 392 us | 0.5980 V | 0.19 uA |
+| ff, 4.5 V, 85 C | 44 us | 401 us | 0.5973 V | 0.16 uA |
 
-Times are from the start of the ramp. VREF itself overshoots to between 0.85 and 1.09 V for a few
+Times are from the start of the ramp. VREF itself overshoots to between 0.72 and 0.87 V for a few
 microseconds at release at 3.3 and 4.5 V, but REF does not overshoot.
 
 ## Reference and filter
@@ -121,9 +123,9 @@ a corner of 3.2 kHz. With the source impedance of VREF it is nearer 2.5 kHz.
 
 | corner | REF/VIN at 100 kHz | VREF/VIN at 100 kHz | REF/VIN, worst from 10 Hz to 10 MHz | REF noise at 100 kHz |
 |---|---|---|---|---|
-| tt, 3.3 V, 27 C | -76 dB | -46 dB | -68 dB | 15 nV/√Hz |
-| ss, 2.1 V, -40 C | -75 dB | -45 dB | -50 dB (at 10 Hz) | 13 nV/√Hz |
-| ff, 4.5 V, 85 C | -74 dB | -43 dB | -60 dB (at 10 Hz) | 16 nV/√Hz |
+| tt, 3.3 V, 27 C | -78 dB | -48 dB | -70 dB (at 0.9 MHz) | 13 nV/√Hz |
+| ss, 2.1 V, -40 C | -72 dB | -42 dB | -50 dB (at 10 Hz) | 12 nV/√Hz |
+| ff, 4.5 V, 85 C | -77 dB | -46 dB | -60 dB (at 10 Hz) | 13 nV/√Hz |
 
 The filter resistor alone would give 180 nV/√Hz, which the filter cuts to about 5 nV/√Hz at 100 kHz.
 Below a few kilohertz the op-amp and mirror noise dominates (1.2 uV/√Hz at 1 kHz at tt).
