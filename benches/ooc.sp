@@ -48,6 +48,10 @@ let slow_step_dip_mv = 1000 * (before2 - low2)
 let slow_step_overshoot_mv = 1000 * (high2 - before2)
 print slow_step_dip_mv
 print slow_step_overshoot_mv
+meas tran settled_low2 min v(vout2) from=320u to=400u
+meas tran settled_high2 max v(vout2) from=320u to=400u
+let slow_settle_pp_mv = 1000 * (settled_high2 - settled_low2)
+print slow_settle_pp_mv
 let err3 = 100 * abs(v(vout3) - 1.8) / 1.8
 meas tran novdig_err_pct max err3 from=100u to=400u
 .endc

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who saw only the specification and
-the plan, and worked concrete cases through it by hand. A second reading of the plan and the
+the plan, and worked concrete cases through it without simulation. A second reading of the plan and the
 specification added cases 12 and 13. Each row gives the failing case, its severity, what the
 design does about it and the sign-off row or run that covers it. Rows are the names in
 ``signoff/jinsupply.limits.toml`` and ``signoff/jinsupply.toml``.
@@ -93,13 +93,18 @@ design does about it and the sign-off row or run that covers it. Rows are the na
        twice the slow tail, so VOUT could follow VIN out of its ±5 % window. No bench moved
        VIN in time after start-up.
      - serious
-     - See the linestep bench and the result in the design notes.
+     - Open. The case holds: the linestep bench measures well over 90 mV at every corner. Three
+       gate-drive changes did not help (design failures, "Output follows a fast input ramp in
+       slow mode"), and a feed-forward from the input slope into the gate is the next fix. The
+       row is on the open list.
      - ``linestep_slow`` (1 V in 20 us, up and back, at every corner).
    * - 13
      - No time was defined between MODE rising and the first burst; a 10 mA step right after
        MODE rises meets an EA whose bias has not settled.
      - serious
-     - The stated conditions give a MODE-to-burst time, and the benches step the load exactly
-       that long after MODE rises.
+     - The pin conditions allow the 10 mA step from 2 us after MODE rises, and the loadstep and
+       function benches step the load exactly then. The first EA missed this at the slow corner
+       (134 mV), because its fast tail turned on through a weak pass device. The fast legs now
+       have source switches, and the tail is at its full current about 0.5 us after MODE.
      - ``wake_dip`` in the loadstep bench, and ``function`` (the burst follows MODE by the same
        time).

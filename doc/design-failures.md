@@ -2,3 +2,79 @@
 
 Each entry is a failure met while designing, with its cause and the fix.
 
+## Bandgap op-amp load mirror out of headroom
+
+The first PMOS load of the op-amp (W = 2 um, L = 20 um) needed a VSG of over 1.5 V at ss and
+-40 C, which left the native pair without drain headroom at 2.1 V. Cause: a small W/L chosen to
+keep gm3 low. Fix: each side is a stack of two W = 20 um, L = 20 um devices, which keeps gm3 low
+through the long channel and sits at VSG = 1.39 V in that case.
+
+## Bandgap op-amp zero resistor too small
+
+The 9 kΩ first chosen for Rz left the zero in the right half plane. Cause: the estimate took a
+sheet resistance several times too low for res_high_po, which is about 330 Ω/sq. Fix: Rz of
+140 kΩ, which places the zero at 160 kHz in the left half plane.
+
+## Bandgap op-amp systematic offset
+
+With an output PMOS of L = 2 um the op-amp had a systematic offset of about 1 mV, because its
+VSG differed from the mirror's by far more than a first-stage gain of 950 can hide. Fix: L = 4 um,
+which brings the offset to +0.18 to +0.28 mV over the corners.
+
+## Mode level shifter leak chain too short
+
+The first pull-up chain that forces slow mode without VDIG had 16 PMOS and drew 70 nA from a
+4.5 V input with VDIG present. Fix: 24 devices, 47 nA at the fast corner.
+
+## Slow fast-mode wake-up at 2.1 V and -40 C
+
+In the first EA the fast tail and folding bias were switched by NMOS pass devices in the bias
+line, and the tail's gate was fed through a W = 0.42 um, L = 20 um device to delay it behind
+the folding sources. At ss, -40 C and 2.1 V those devices had only about 1 V of gate drive at a
+bias line near 1.1 V, so the tail reached 1 uA 2.5 us after MODE rose and 7 uA after 12 us. A
+10 mA step 2 us after MODE dipped 134 mV (loadstep bench, wake_dip, slow corner). Fix: the
+fast legs have source switches with full gate drive, and the tail's switch is turned on by a
+0.17 uA copy of the folding bias, so it follows the folding sources by about 0.3 us at every
+corner. The first switch (W = 8 um) dropped enough to cut the tail by 15 % and gm1 by 14 %,
+which cost 1.7 dB of supply rejection at 100 kHz. It is now W = 40 um.
+
+## Limit cycle and latch of the large-error boosts in slow mode
+
+With the slow folding sources only 9 % above the half tail and an unlimited gate lift, the two
+boosts fired on a few millivolts of error. After a 1 mA load pulse in slow mode at no load the
+output went into a limit cycle of 212 mV peak to peak at 160 kHz, with F1 and F2 collapsing in
+turn, at tt and at any input offset from -6 to +6 mV (a scratch testbench with an offset source
+between FB_DIV and FB_EA). One mismatch sample of the startup bench at tt started in that cycle
+and ended at 1.60 V. The out-of-contract step in the ooc bench had shown it as a 209 mV
+"overshoot". Limiting the lift to 2 uA then let a second sample latch with the output at VIN,
+because F2 sat about 1 V under VIN with both boosts on, the F2 detector tripped, and the 2 uA
+pull-down beat the 2 uA lift. Fix: slow folding current raised to 1.23 times the half tail, the
+lift limited to 4 uA (twice the pull-down), and the F2 detector made weak (W = 0.42 um,
+L = 2 um against 0.25 uA) so that only a real collapse trips it. The pulse now settles to
+0.02 mV of ripple at tt, ss (-40 C, 2.1 V) and ff (85 C, 4.5 V), with 5 mA as well as 1 mA, and
+the ooc bench holds the ripple after its slow-mode step in the slow_settle row.
+
+## Output follows a fast input ramp in slow mode
+
+A 1 V input ramp in 20 us at no load moved VOUT by 108 mV at tt in a plain ngspice run of the
+first EA (limit of our linestep row 90 mV). In the first microsecond the gate picks up only about 60 % of the input
+step through C1, and the slow EA cannot supply the 0.8 uA that Cc needs at 50 mV/us, so the
+existing collapse boosts fire in bursts and VOUT swings by about ±40 mV around an offset of 50 mV.
+Three changes were tried and none helped, so the row stays on the open list.
+
+1. A detector pair with skewed PMOS loads (0.25 uA tail) whose outputs drove a 2.5 uA gate lift
+   and the 2 uA pull-down. It fired only beyond a 48 mV lead of FB, because the skewed sources
+   were still in triode at rest. Linestep stayed at 108 to 109 mV.
+2. The same pair with diodes on both outputs and 20:1 mirrors into the gate, so that only the
+   excess over the skew reaches the gate. With the gain at 10 to 40 the result stayed at 109 mV
+   going up, and at 40 the pull-down side oscillated. The gain beyond the threshold puts the
+   slow loop's crossover above its output pole, so it cannot be made large enough.
+3. A capacitor from VIN into the folding node F2, meant to inject Cc·dVIN/dt through the
+   cascode. F2 follows VIN, so the capacitor injects almost nothing and only slows F2. The
+   deviation grew to 340 to 590 mV.
+
+The boost fix of the entry above made this worse (160 mV at tt in a plain run), because the
+boosts now need a larger error to fire. An ideal current of Cc·dVIN/dt injected into the gate
+(a test source, not a circuit) brings the deviation to 13 mV. With a 1 us lag it is 36 mV, with a 3 us lag 69 mV, and at 80 % of the
+needed current 73 mV. A feed-forward path from the input slope into the gate, with about a 1 us
+response, is therefore the fix we expect to work.

@@ -1,0 +1,426 @@
+# jinsupply design notes
+
+jinsupply is a single Miller loop around a 5 mm pass PMOS. The error amplifier's first stage is
+a folded cascode with a native NMOS pair, and the pass device is its second stage, with Cc from
+the gate to VOUT. MODE switches the tail and folding currents together between a fast bias of
+about 40 uA and a slow bias of about 0.75 uA. Three things make both modes stable with only the
+200 pF on chip: the feed-forward capacitor across Rtop, which lifts the feedback factor to about
+0.9 above 60 kHz; the 10 uA bleeder, which keeps the output pole above 150 kHz at no load; and a
+tail that follows the bandgap's bias current, so the fast crossover holds over temperature.
+
+All figures here come from ngspice runs of the schematic (xschem netlists of the leaf cells and
+the SPICE levels above them). Unless a line says otherwise they are at tt, 27 C and 3.3 V.
+
+## Pins
+
+| pin | range | function |
+|---|---|---|
+| VIN | 2.1 to 4.5 V | input and supply of every block |
+| VOUT | 1.8 V, 0 to 10 mA | output, with the on-chip 200 pF |
+| VSS | 0 V | ground and substrate |
+| VDIG | 1.62 to 1.98 V | the radio's always-on logic supply, for MODE only |
+| MODE | VDIG logic | high for the fast bias, low for the slow bias |
+
+The load may step from 1 to 10 mA no sooner than 2 us after MODE rises. The loadstep and
+function benches apply the step exactly 2 us after the MODE edge.
+
+## Blocks and ports
+
+| block | view | ports |
+|---|---|---|
+| bgr_startup | xschem | VIN VSS VG VA VTAP VREF IBIAS |
+| bgr_core | xschem | VIN VSS VG VA VB VREF IPTAT IBLEED IBIAS VTAP |
+| bgr_opamp | xschem | VIN VSS INP INN OUT IBIAS |
+| ea | xschem | VIN VSS VOUT REF FB IPTAT FAST FASTB |
+| divider | xschem | VOUT FB VSS IPTAT |
+| mode_ls | xschem | VIN VDIG VSS MODE FAST FASTB |
+| bgr | SPICE | VIN VSS REF IPTAT IBLEED VGO VG |
+| ldo_open | SPICE | VIN VSS VOUT VDIG MODE FB_DIV FB_EA |
+| ldo | SPICE | VIN VSS VOUT VDIG MODE |
+
+Three ports differ from the plan. The core brings out IBLEED, a second 1 uA leg for the
+bleeder, because the EA and the bleeder each sink their 1 uA into an NMOS diode of their own,
+and two diodes on one leg would split its current. IBIAS feeds the op-amp from a core leg,
+because the op-amp has no bias of its own. VTAP is a tap on R1 that the start-up compares with
+VREF. The divider's IPTAT port takes IBLEED at the top level.
+
+The leaf cells are written as netlists in `cells/*.cir`, with the reason for each size beside
+the device, and `tools/cir2sch.py` turns each into the xschem schematic `cells/*.sch`, which is
+what the build netlists.
+
+## Output capacitor and wire loads
+
+Cout is 55 cap_mim_m3_1 units of 30 × 30 um under 55 cap_mim_m3_2 units of the same size,
+1.82 pF a unit (measured in ngspice), so 200 pF in 0.05 mm². The wiring between the blocks is
+estimated, not extracted, at 0.1 fF per um of metal 2 or 3 over a route length guessed from the
+floorplan, plus 1 fF a pin. VIN and VOUT get 0.1 Ω each for 20 um wide metal 4. These parts
+are named `Cw_<net>` and `Rw_<net>` in `spice/ldo.spice`.
+
+## Bandgap reference
+
+The reference is a current-mode (Banba) bandgap. Two equal PMOS legs feed VA and VB. VA carries
+one pnp_05v5_W3p40L3p40 unit in parallel with R1, and VB carries eight units behind RPTAT, in
+parallel with a second R1. The op-amp holds VA = VB, so each leg carries VEB/R1 + ΔVBE/RPTAT. A
+third leg mirrors that current into R3 and gives VREF = 0.600 V. Three more legs give the bias
+currents IPTAT, IBLEED and IBIAS of about 1 uA each. VREF reaches the error amplifier as REF
+through a 2 MΩ, 25 pF filter.
+
+### Transistor data
+
+`benches/pnp_vbe.sp` drives one unit with 0.5 uA and eight parallel units with 0.5 uA in all, and
+sweeps the temperature (tt).
+
+| temperature | VEB, 1 unit | ΔVBE, 1 against 8 units |
+|---|---|---|
+| -40 C | 790.0 mV | 42.29 mV |
+| 27 C | 661.5 mV | 54.43 mV |
+| 85 C | 544.2 mV | 64.98 mV |
+| slope | -1.967 mV/K | +0.1815 mV/K |
+
+ΔVBE at 27 C is 1.2 % above VT ln 8 = 53.8 mV.
+
+### Sizing
+
+Every resistor is built from res_high_po_0p69 units (L = 114 um, 54.2 kΩ at tt), so the ratios
+hold over process and temperature.
+
+- We chose a pnp current of about 0.5 uA, so RPTAT = ΔVBE/IQ = 54.4 mV / 0.485 uA = 112 kΩ, made
+  of two units of L = 118 um.
+- For zero TC, (1/R1)·dVEB/dT + (1/RPTAT)·dΔVBE/dT = 0. At constant current this gives R1/RPTAT =
+  1.967/0.1815 = 10.8. In the core, Q1 runs at a PTAT current, which makes its VEB fall a little
+  more slowly. The temperature sweep of the whole bandgap is flattest at 10.5 (tt) and at about 11
+  (ff), and we use R1 = 22 units = 1.193 MΩ, a ratio of 10.6.
+- The leg current is I = VEB/R1 + ΔVBE/RPTAT = 0.661 V / 1.193 MΩ + 54.4 mV / 112 kΩ = 0.555 +
+  0.485 = 1.04 uA (1.037 uA simulated).
+- R3 sets VREF = I·R3 = 1.04 uA × 578.5 kΩ = 0.600 V. It is ten units and one short unit of
+  L = 76 um (36.3 kΩ), so R3/R1 = 0.485.
+- An op-amp offset reaches VREF multiplied by R3·(1/RPTAT + 1/R1) = 5.6. A 2 mV offset moved VREF by
+  12 mV in simulation, a gain of 6.1.
+
+The mirrors are stacks of two W = 16 um, L = 20 um devices (L = 40 um, 640 um² a leg). The long
+channel keeps gm/I low, which helps their matching and lowers the loop gain. Single devices of
+the same area (W = 32 um, L = 20 um) doubled the crossover frequency and cost 13° of phase margin
+(ff, 2.1 V, 85 C). The cascodes (W = 8 um, L = 2 um) take their gate from a tap of R3 at 0.29 V, so they cost no
+current and need no start-up of their own. At 2.1 V, ss and -40 C, the lower mirror device still
+has 0.34 V across it against a VDSAT of 0.21 V.
+
+### Loop
+
+The op-amp's INP is VB and its INN is VA. When VG rises, both legs lose current. VB sees
+R1 ‖ (RPTAT + re8) ≈ 145 kΩ and VA sees R1 ‖ re1 ≈ 51 kΩ, so VB falls further than VA. The op-amp
+output moves with INP, so it then pulls VG back down, and the loop is negative.
+
+`benches/bgr_loop.sp` breaks the loop between VGO and VG with a Tian probe and prints the worst
+phase margin over every 0 dB crossing.
+
+| corner | supply, temperature | phase margin | unity-gain frequency |
+|---|---|---|---|
+| tt | 3.3 V, 27 C (by hand) | 81.2° | 101 kHz |
+| tt | 2.1 and 4.5 V, -40 and 85 C | 76.9° to 85.9° | 74 to 171 kHz |
+| slow | 2.1 and 4.5 V, -40 and 85 C | 79.3° to 90.0° | 63 to 154 kHz |
+| fast | 2.1 and 4.5 V, -40 and 85 C | 74.1° to 81.1° | 88 to 192 kHz |
+
+The lowest margin is at 85 C in every corner.
+
+### Start-up
+
+With no current in the core, nothing else defines the op-amp's bias, so the start-up circuit
+must get both going. A native-NMOS comparator (tail of 0.05 uA, copied from the core) compares
+VREF with VTAP, a tap at 14/22 of the R1 on VA. While VREF < VTAP its output DONE is low, and two
+PMOS switches feed current through 2 MΩ resistors into VA and into the op-amp's bias input
+(0.6 to 1.9 uA each, depending on VIN). The op-amp, now biased and seeing VA above VB, pulls VG
+down itself, so the start-up never fights the loop.
+
+VREF > VTAP means that the R1 share of the leg current has fallen below R3/(0.636·R1) = 0.76,
+which only happens once the pnp carry their proper share. The injection into VA raises VTAP, so
+the comparator has hysteresis, and after release VTAP drops and leaves a margin of about
+100 mV at -40 C. DONE rests low on a 0.2 pF MIM capacitor and a native NMOS held at VGS = 0,
+which is what selects the injecting state when every node starts at 0 V.
+
+The release level was measured with the mirror gates forced from a source and is given as a
+fraction of the closed-loop leg current.
+
+| case | release at |
+|---|---|
+| tt, 3.3 V, 27 C | 73 % |
+| tt, 3.3 V, -40 C | 86 % |
+| tt, 3.3 V, 85 C | 61 % |
+| ss, 2.1 V, -40 C | 85 % |
+| ss, 4.5 V, -40 C | 87 % |
+| ff, 2.1 V, 85 C | 60 % |
+| ff, 4.5 V, 85 C | 62 % |
+
+The release level follows temperature, because it is set by the pnp share of the current.
+After release the start-up draws 0.16 to 0.19 uA (the sense leg and the comparator tail).
+
+A transient with every node at 0 V and VIN ramped from 0 in 100 us (1 ms in all) started the
+reference in each of these cases: tt at 3.3 V and -40, 27 and 85 C; ss at -40 C with 2.1 and
+4.5 V; ss at 85 C with 2.1 V; ff at 85 C with 2.1 and 4.5 V. It also started with a 10 ms ramp
+(ss, 2.1 V, -40 C), with a 1 us ramp (ff, 4.5 V, 85 C), and with an op-amp offset of ±2 mV and
+±10 mV added in series with INP.
+
+| case | DONE rises | REF within 1 % | REF at the end | start-up current |
+|---|---|---|---|---|
+| tt, 3.3 V, 27 C | 57 us | 355 us | 0.5999 V | 0.17 uA |
+| ss, 2.1 V, -40 C | 103 us | 392 us | 0.5980 V | 0.19 uA |
+| ff, 4.5 V, 85 C | 44 us | 401 us | 0.5973 V | 0.16 uA |
+
+Times are from the start of the ramp. VREF itself overshoots to between 0.72 and 0.87 V for a few
+microseconds at release at 3.3 and 4.5 V, but REF does not overshoot.
+
+### Reference and filter
+
+| corner | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| tt, 3.3 V | 0.5979 V | 0.5999 V | 0.5993 V |
+| ss, 2.1 V | 0.5980 V | 0.6002 V | 0.5996 V |
+| ff, 4.5 V | 0.6026 V | 0.6008 V | 0.5972 V |
+
+The filter is four res_high_po_0p35 units (1.99 MΩ) and fourteen 30 × 30 um cap_mim_m3_1 (25 pF),
+a corner of 3.2 kHz. With the source impedance of VREF it is nearer 2.5 kHz.
+
+| corner | REF/VIN at 100 kHz | VREF/VIN at 100 kHz | REF/VIN, worst from 10 Hz to 10 MHz | REF noise at 100 kHz |
+|---|---|---|---|---|
+| tt, 3.3 V, 27 C | -78 dB | -48 dB | -70 dB (at 0.9 MHz) | 13 nV/√Hz |
+| ss, 2.1 V, -40 C | -72 dB | -42 dB | -50 dB (at 10 Hz) | 12 nV/√Hz |
+| ff, 4.5 V, 85 C | -77 dB | -46 dB | -60 dB (at 10 Hz) | 13 nV/√Hz |
+
+The filter resistor alone would give 180 nV/√Hz, which the filter cuts to about 5 nV/√Hz at 100 kHz.
+Below a few kilohertz the op-amp and mirror noise dominates (1.2 uV/√Hz at 1 kHz at tt).
+
+### Currents
+
+At tt, 3.3 V and 27 C, the bandgap takes 6.9 uA: three core legs of 1.04 uA, the op-amp bias leg
+of 1.04 uA, the op-amp (about 2.6 uA) and the start-up (0.17 uA). IPTAT and IBLEED add 1.04 uA
+each. Despite its name, IPTAT is a copy of the leg current and is nearly flat (1.064, 1.037 and
+1.003 uA at -40, 27 and 85 C, tt).
+
+## Bandgap op-amp
+
+The op-amp is a two-stage Miller amplifier. A native NMOS pair (nfet_05v0_nvt) drives a PMOS
+mirror load, and a PMOS common-source stage drives the core's mirror gates. OUT rises when INP
+rises, so INP is the non-inverting input. The 1 uA that the core sources into IBIAS is sunk by
+an NMOS diode and mirrored into a 1 uA tail and a 1.5 uA output sink, so the amplifier draws
+3.5 uA in all (3.48 uA measured at tt, 27 C, 3.3 V).
+
+| port | use |
+|---|---|
+| VIN, VSS | supply, 2.1 to 4.5 V |
+| INP, INN | inputs, common mode 0.55 to 0.75 V (the core's VEB) |
+| OUT | drives the core's mirror gates, about 1 to 1.3 V below VIN |
+| IBIAS | 1 uA sunk, pin at 0.91 V (tt) |
+
+### Offset
+
+The kit models mismatch as a threshold shift of sigma A/sqrt(WL), with A = 6 mV um for the
+native device and 12 mV um for pfet_g5v0d10v5. Both matched pairs are referred to the input:
+
+- pair: sqrt(2) x 6 / sqrt(90 x 20) = 0.20 mV
+- mirror: each side is two 20/20 devices in series (800 um² a side), so the threshold difference
+  is about sqrt(2) x 12 / sqrt(800) = 0.60 mV. It reaches the input scaled by gm3/gm1 =
+  3.9 uS / 12.7 uS, which gives 0.19 mV.
+- total: sqrt(0.20² + 0.19²) = 0.28 mV
+
+We keep the mirror's gm low with a long channel rather than a small W/L, because its VSG must
+stay below about 1.4 V at ss and -40 C for the pair to keep its drain headroom at 2.1 V. The
+20/20 stack sits at VSG = 1.27 V at tt (1.39 V at ss, -40 C, leaving node D at 0.71 V over a
+tail at 0.46 V).
+
+The first stage is not balanced exactly, since MP6 sits about 0.18 V higher in VSG than the
+mirror diode, and its gain of about 950 turns that into a systematic offset of +0.18 to
++0.28 mV (OUT above INP) over the corners. This is a fixed shift of the mean, not part of the
+sigma.
+
+### Compensation
+
+| quantity | value at tt, 27 C |
+|---|---|
+| gm1 (0.5 uA a side, weak inversion) | 12.7 uS |
+| gm2 (MP6 at 1.5 uA) | 23 uS |
+| Cc (72 x 72 um MIM) | 10.5 pF |
+| GBW = gm1/2 pi Cc | 190 kHz |
+| p2 = gm2/2 pi CL at CL = 10 pF | 370 kHz |
+| RHP zero gm2/2 pi Cc without Rz | 350 kHz |
+| LHP zero 1/2 pi Cc (Rz - 1/gm2) with Rz = 140 kOhm | 160 kHz |
+| third pole 1/2 pi Rz C(X), C(X) about 0.3 pF | about 4 MHz |
+| mirror pole gm3/2 pi C(D), C(D) about 3 pF | 200 kHz (doublet, zero at 400 kHz) |
+| slew, 1 uA into Cc | 0.1 V/us |
+
+A plain Miller stage would need Cc well above CL here, because gm2 is only twice gm1 and the
+mirror doublet sits near the GBW. Instead Rz moves the zero into the left half plane, below
+p2, where it makes up for the doublet and for p2 at loads up to a few tens of pF. The open-loop
+gain is 87 to 91 dB. As a unity follower (the hardest case, since the feedback factor of the
+bandgap loop is below one) the phase margin and unity-gain frequency are:
+
+| corner, VIN, input level | CL = 3 pF | CL = 10 pF | CL = 30 pF |
+|---|---|---|---|
+| tt, 27 C, 3.3 V, 0.65 V | over 90 deg, 310 kHz | 89 deg, 240 kHz | 64 deg, 150 kHz |
+| ss, -40 C, 2.1 V, 0.75 V | over 90 deg, 520 kHz | 89 deg, 350 kHz | 66 deg, 200 kHz |
+| ff, 85 C, 4.5 V, 0.55 V | over 90 deg, 230 kHz | 87 deg, 190 kHz | 62 deg, 125 kHz |
+
+A 10 mV step on the follower (through 30 kOhm) settles with no overshoot at 3 and 10 pF and
+with 5 to 8 % at 30 pF, at the same three points.
+
+The amplifier has no bias of its own. With no current into IBIAS the output stage is off and
+OUT floats, so the core's start-up must not rely on OUT.
+
+### Measured offset
+
+The offset testbench runs the op-amp as a follower at 0.65 V with 10 pF on OUT and prints
+vos_mv = OUT - INP. With 30 fixed-seed mismatch samples the sigma is 0.29 mV at tt, 0.27 mV
+at the slow corner and 0.30 mV at the fast corner (limit 0.5 mV). Without mismatch it reads
++0.195 mV at tt.
+
+## Error amplifier and loop
+
+### Circuit
+
+The input pair is two native NMOS (nfet_05v0_nvt, W = 100 um, L = 1 um in ten fingers), which
+run in weak inversion at both biases, so gm1 = I/(n·VT). Their drains fold into PMOS sources of
+14 units, cascoded, and an NMOS mirror turns the folded current round to the gate node PG. Each
+current is a copy of the 1 uA from IPTAT. Measured at no load:
+
+| current | fast | slow |
+|---|---|---|
+| tail | 41.9 + 0.75 uA | 0.75 uA |
+| each folding source | 26.3 uA | 0.46 uA |
+| output leg (cascode, mirror) | 5.0 uA | 87 nA |
+
+In slow mode the folding sources carry 1.23 times the half tail. With less margin a folding node
+collapses on a few millivolts of error, and the large-error boosts below take part in ordinary
+regulation (see the design failures).
+
+The fast tail and the fast folding bias have NMOS switches in their sources, driven from FAST,
+so they get the full input voltage as gate drive even at 2.1 V. The tail's switch is not driven
+from FAST directly. Its gate FASTD is pulled up by a 0.17 uA copy of the folding bias, so the
+tail turns on about 0.3 us after the folding sources, and the folding nodes do not collapse on
+a MODE edge. FASTB discharges FASTD at once when MODE falls. Native devices are never used as
+switches.
+
+Two more parts act only on large signals. While IPTAT is still 0 a native device holds HOLD
+low and a PMOS pulls PG to VIN, so the pass device stays off until the EA is biased. When a
+folding node collapses, a boost acts on the gate. F1 collapsing (VOUT high) lifts PG through a
+PMOS limited to 4 uA, and F2 collapsing (VOUT low) trips a weak PMOS against a 0.25 uA sink,
+which turns on a 2 uA pull-down. The lift is twice the pull-down, so if both ever fire the
+output goes low and recovers rather than latching high. In regulation both are off.
+
+### Pass device and Miller capacitor
+
+The pass device is five pfet_g5v0d10v5 of W = 1000 um, L = 0.5 um (100 fingers each), since
+the kit's largest instance is about 1 mm. Cc is four 45 × 45 um cap_mim_m3_1 units, 16.4 pF.
+
+| quantity (op point) | fast, 1 mA | fast, 10 mA | slow, no load (13 uA) |
+|---|---|---|---|
+| gm1 | 550 uS | 550 uS | 10.9 uS |
+| gmp | 17.5 mS | 99.7 mS | 0.31 mS |
+| C1, the pass gate | 2.8 pF | 3.5 pF | 2.1 pF |
+
+### Loop arithmetic
+
+The crossover is f_c = β(f)·GBW with GBW = gm1/2πCc. The output pole is
+p2 = gmp·Cc/2π(C1·Cout + Cc·(C1 + Cout)) and the RHP zero is gmp/2πCc.
+
+- Fast: GBW = 550 uS/(2π·16.4 pF) = 5.3 MHz, and with β ≈ 0.9 the crossover is near 4.8 MHz.
+  At 1 mA, p2 = 17.5 mS·16.4 pF/2π(2.8·200 + 16.4·203) pF² = 11.7 MHz, and the RHP zero is at
+  170 MHz.
+- Slow: GBW = 10.9 uS/(2π·16.4 pF) = 106 kHz. Near 80 kHz β is about 0.75, so the crossover is
+  near 70 kHz. At no load, p2 = 0.31 mS·16.4 pF/2π(2.1·200 + 16.4·202) pF² = 217 kHz.
+- Load step: the loop looks like L = (C1 + Cc)/(β·gm1·gmp) = 19.2 pF/(0.9·550 uS·17.5 mS) =
+  2.2 uH at 1 mA, so a 9 mA/us edge gives about 2.2 uH·9 mA/us = 20 mV.
+- Slew: the fast tail moves C1 + Cc at 40 uA/19 pF = 2 V/us, so the 0.2 V that the gate moves
+  between 1 and 10 mA takes 0.1 us.
+
+The loop bench breaks FB between FB_DIV and FB_EA with a Tian probe and prints f_c, p2 (taken
+where the phase reaches -135°) and the phase margin of each case. At tt over 2.1 and 4.5 V and
+-40 and 85 C:
+
+| mode | loads | f_c | p2 | phase margin |
+|---|---|---|---|---|
+| fast | 1, 3, 10 mA | 3.2 to 5.6 MHz | 7.0 to 31 MHz | 63.9 to 83.6° |
+| slow | 0, 0.1, 1 mA | 43 to 81 kHz | 0.16 to 1.0 MHz | 90.2 to 116° |
+
+The worst fast margin is at 1 mA and -40 C, where p2 is lowest against the highest gm1.
+
+### Slow mode and a moving input
+
+In slow mode at no load the pass device runs at 13 uA, in weak inversion, so a few millivolts
+of its VSG change its current by tens of percent. When VIN rises by 1 V in 20 us, the gate must
+follow VIN, and the charge for Cc alone is Cc·dV/dt = 16.4 pF × 50 mV/us = 0.8 uA, about the
+whole slow tail. The pass gate picks up only about 60 % of the input step through C1, so in the
+first microsecond VSG grows by about 19 mV and VOUT rises at 30 mV/us. The slow loop, crossing
+at about 70 kHz, cannot follow that, and only the collapse boosts act on this time scale. The
+linestep bench measures LINESTEP_FIGURES, against our limit of 90 mV, and the row stays open.
+An ideal current of Cc·dVIN/dt injected into the gate brings the deviation to 13 mV in
+simulation, so a feed-forward from the input slope into the gate is the fix we expect to work.
+
+## Divider and bleeder
+
+The divider is six res_high_po_0p69 units of L = 200 um (100 kΩ each at tt), four for Rtop and
+two for Rbot, so β = 1/3 at DC and the divider carries 3 uA at 1.8 V. Unit resistors keep the
+ratio over process and temperature. Cff is four 50 × 50 um cap_mim_m3_1 units (20.2 pF) across
+Rtop. It puts a zero at 1/2π·400 kΩ·20.2 pF = 19.7 kHz and a pole at 1/2π·133 kΩ·20.2 pF =
+59 kHz, so β is about 0.9 from a few hundred kilohertz up. It also swamps the 45 fF that the
+input pair's gates put on FB.
+
+The bleeder sinks 10 uA from VOUT with a W = 20 um, L = 4 um NMOS copying a 1 uA diode of
+W = 2 um on IBLEED. It keeps gmp at no load at 0.31 mS, and so the slow-mode output pole above
+150 kHz. Because its current comes from the bandgap, it is zero until the reference is up and
+does not load VOUT before the reference is up.
+
+## Mode level shifter
+
+MODE arrives as VDIG logic and is buffered by two inverters on VDIG, which give MODEB and
+MODEBUF. These drive the NMOS pull-downs of a cross-coupled PMOS latch on VIN, and an inverter
+on each latch node drives FAST and FASTB. The latch draws no current once it has switched. All
+devices are nfet_g5v0d10v5 and pfet_g5v0d10v5.
+
+| MODE | VDIG | FAST | FASTB |
+|---|---|---|---|
+| high | 1.62 to 1.98 V | VIN | 0 |
+| low | 1.62 to 1.98 V | 0 | VIN |
+| any | 0 | 0 | VIN |
+
+### Level shifting
+
+The pull-downs (4/0.5) are sized to beat the latch PMOS (0.42/1) at the worst pairing, VDIG =
+1.62 V on the NMOS gate against VIN = 4.5 V on the PMOS gate. The output inverters (4/0.5 and
+2/0.5) drive 2 pF each.
+
+### Missing VDIG
+
+A latch alone keeps whatever state it had when VDIG goes away, and fast mode at no load leaves
+the regulator loop without phase margin. We therefore add a weak pull-up of 24 series PMOS
+(0.42/20 each, L = 480 um in all) whose gates sit on VDIG, from VIN to a node ABSENT. While
+VDIG is present, MNSENSE (gate on VDIG) holds ABSENT at 0 and the stack carries only a few nA,
+since its gate-source voltage is VIN - VDIG. With VDIG at 0 the stack raises ABSENT to VIN and
+MNFORCE pulls NB low, which sets the latch to slow mode. The stack needs no bias and costs
+about 200 um². When VDIG arrives late, ABSENT has already held the latch in slow mode, and
+MNSENSE releases it as VDIG comes up, so the shifter then follows MODE.
+
+### Results
+
+Transient runs in scratch decks at 2 pF on each output, MODE through 1 kOhm with 10 ns edges.
+Static currents are averages over 40 us of steady state (90 us with VDIG absent).
+
+| corner | VIN | VDIG | delay MODE to FAST (rise, fall) | I(VIN) static, either mode | I(VDIG) | VDIG removed to slow mode |
+|---|---|---|---|---|---|---|
+| tt, 27 C | 2.1 V | 1.62 V | 13.0, 13.0 ns | 0.03 nA | 2 pA | 8.5 us |
+| tt, 27 C | 2.1 V | 1.98 V | 12.3, 12.0 ns | 0.02 nA | 6 pA | 8.7 us |
+| tt, 27 C | 3.3 V | 1.62 V | 7.8, 9.5 ns | 7.2 nA | 6 pA | 1.0 us |
+| tt, 27 C | 3.3 V | 1.8 V | 7.2, 8.2 ns | 4.3 nA | 6 pA | 1.5 us |
+| tt, 27 C | 3.3 V | 1.98 V | 7.0, 8.2 ns | 2.1 nA | 7 pA | 2.4 us |
+| tt, 27 C | 4.5 V | 1.62 V | 6.4, 7.1 ns | 44 nA | 6 pA | 0.25 us |
+| tt, 27 C | 4.5 V | 1.98 V | 5.6, 7.0 ns | 30 nA | 7 pA | 0.41 us |
+| ss, -40 C | 2.1 V | 1.62 V | 13.9, 13.9 ns | 0.01 nA | 2 pA | 8.0 us |
+| ff, 85 C | 4.5 V | 1.62 V | 5.8, 7.3 ns | 47 nA | 0.14 nA | 0.33 us |
+| ss, 85 C | 4.5 V | 1.62 V | 7.1, 8.1 ns | 35 nA | 23 pA | 0.34 us |
+| ff, -40 C | 2.1 V | 1.98 V | 10.2, 10.5 ns | 0.01 nA | 4 pA | 6.3 us |
+
+With VDIG absent the shifter draws 0.01 to 1 nA. The outputs reach the rails within 35 nV in
+every case above.
+
+With VIN ramped to its level in 100 us and VDIG arriving 200 us later (tt 3.3 V, ss -40 C
+2.1 V, ff 85 C 4.5 V), FAST stays below 3 mV until MODE rises at 300 us and then reaches VIN.
+A copy started in fast mode with VIN up and VDIG absent falls to slow mode in 4.1 us (tt),
+7.6 us (ss, -40 C, 2.1 V) and 3.1 us (ff, 85 C, 4.5 V).
+
