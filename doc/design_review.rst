@@ -93,7 +93,7 @@ design does about it and the sign-off row or run that covers it. Rows are the na
        twice the slow tail, so VOUT could follow VIN out of its ±5 % window. No bench moved
        VIN in time after start-up.
      - serious
-     - Open. The case holds: the linestep bench measures well over 90 mV at every corner. Three
+     - Open. The case holds: the linestep bench measures 172 to 189 mV over the corners. Three
        gate-drive changes did not help (design failures, "Output follows a fast input ramp in
        slow mode"), and a feed-forward from the input slope into the gate is the next fix. The
        row is on the open list.
@@ -106,5 +106,6 @@ design does about it and the sign-off row or run that covers it. Rows are the na
        function benches step the load exactly then. The first EA missed this at the slow corner
        (134 mV), because its fast tail turned on through a weak pass device. The fast legs now
        have source switches, and the tail is at its full current about 0.5 us after MODE.
+       The wake dip is now 15 to 21 mV over the corners.
      - ``wake_dip`` in the loadstep bench, and ``function`` (the burst follows MODE by the same
        time).

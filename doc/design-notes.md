@@ -331,15 +331,16 @@ p2 = gmp·Cc/2π(C1·Cout + Cc·(C1 + Cout)) and the RHP zero is gmp/2πCc.
   between 1 and 10 mA takes 0.1 us.
 
 The loop bench breaks FB between FB_DIV and FB_EA with a Tian probe and prints f_c, p2 (taken
-where the phase reaches -135°) and the phase margin of each case. At tt over 2.1 and 4.5 V and
--40 and 85 C:
+where the phase reaches -135°) and the phase margin of each case. In the sign-off run of
+`.ci/run` at tt, over 2.1 and 4.5 V and -40 and 85 C:
 
 | mode | loads | f_c | p2 | phase margin |
 |---|---|---|---|---|
-| fast | 1, 3, 10 mA | 3.2 to 5.6 MHz | 7.0 to 31 MHz | 63.9 to 83.6° |
-| slow | 0, 0.1, 1 mA | 43 to 81 kHz | 0.16 to 1.0 MHz | 90.2 to 116° |
+| fast | 1, 3, 10 mA | 3.1 to 5.5 MHz | 6.7 to 30 MHz | 63.9 to 83.3° |
+| slow | 0, 0.1, 1 mA | 45 to 96 kHz | 0.18 to 1.5 MHz | 88.3 to 116.6° |
 
-The worst fast margin is at 1 mA and -40 C, where p2 is lowest against the highest gm1.
+The worst fast margin is at 1 mA and -40 C, where p2 is lowest against the highest gm1. Over
+all three corners the worst margins are 62.0° (fast mode, fast corner) and 88.3° (slow mode).
 
 ### Slow mode and a moving input
 
@@ -349,7 +350,8 @@ follow VIN, and the charge for Cc alone is Cc·dV/dt = 16.4 pF × 50 mV/us = 0.8
 whole slow tail. The pass gate picks up only about 60 % of the input step through C1, so in the
 first microsecond VSG grows by about 19 mV and VOUT rises at 30 mV/us. The slow loop, crossing
 at about 70 kHz, cannot follow that, and only the collapse boosts act on this time scale. The
-linestep bench measures LINESTEP_FIGURES, against our limit of 90 mV, and the row stays open.
+linestep bench measures 179 mV at tt, 172 mV at the slow corner and 189 mV at the fast corner in
+the sign-off run, against our limit of 90 mV, and the row stays open.
 An ideal current of Cc·dVIN/dt injected into the gate brings the deviation to 13 mV in
 simulation, so a feed-forward from the input slope into the gate is the fix we expect to work.
 
