@@ -23,8 +23,8 @@ Bload vout 0 I = v(prog) * min(1, max(v(vout), 0) / 0.3)
 
 Xdut vin 0 vout vdig mode fb_div fb_ea ldo_open
 
-* Tian probe: a voltage run and a current run at the break
-Vprobe fb_div fb_ea dc 0 ac 1
+* Tian probe, divider side on the minus side, EA input on the plus side, as in bgr_loop
+Vprobe fb_ea fb_div dc 0 ac 1
 Iprobe 0 fb_ea dc 0 ac 0
 
 .control
@@ -53,31 +53,39 @@ foreach case fast_1m fast_3m fast_10m slow_0m slow_100u slow_1m
   alter iprobe acmag = 0
   ac dec 40 10 1g
   set voltage_run = $curplot
-  let i_v = i(vprobe)
-  let fb_v = v(fb_ea)
+  let tv = -v(fb_div) / v(fb_ea)
   alter vprobe acmag = 0
   alter iprobe acmag = 1
   ac dec 40 10 1g
-  let fb_i = v(fb_ea)
+  let ti = i(vprobe) / (1 - i(vprobe))
 
-  * impedances either side of the break and the open-circuit gain, then the return ratio
-  let z_ea = {$voltage_run}.fb_v / {$voltage_run}.i_v
-  let z_div = -fb_i / {$voltage_run}.fb_v
-  let gain = 1 + (1 / {$voltage_run}.i_v + z_div) / z_ea
-  let loop_gain = -gain * z_ea / (z_div + z_ea)
+  * Middlebrook's general return ratio, then the worst margin over every 0 dB crossing
+  let loop_gain = ({$voltage_run}.tv * ti - 1) / ({$voltage_run}.tv + ti + 2)
   let gain_db = db(loop_gain)
   let phase_deg = 180 / pi * cph(loop_gain)
-
+  let freq = real(frequency)
+  let points = length(gain_db)
   let fc = -1
-  let phase_c = -999
-  let p2 = -1
-  meas ac fc when gain_db=0 fall=1
-  meas ac phase_c find phase_deg when gain_db=0 fall=1
-  meas ac p2 when phase_deg=-135 fall=1
-  let pm = 180 + phase_c
+  let pm = 999
+  let j = 1
+  while j < points
+    if ((gain_db[j-1] >= 0) & (gain_db[j] < 0)) | ((gain_db[j-1] < 0) & (gain_db[j] >= 0))
+      let frac = gain_db[j-1] / (gain_db[j-1] - gain_db[j])
+      let phase_here = phase_deg[j-1] + frac * (phase_deg[j] - phase_deg[j-1])
+      let margin = 180 + phase_here - 360 * floor((180 + phase_here) / 360 + 0.5)
+      if margin < pm
+        let pm = margin
+        let fc = freq[j-1] * (freq[j] / freq[j-1]) ^ frac
+      end
+    end
+    let j = j + 1
+  end
   if fc < 0
     let pm = -999
   end
+
+  let p2 = -1
+  meas ac p2 when phase_deg=-135 fall=1
   echo fc_{$case}_hz = $&fc
   echo p2_{$case}_hz = $&p2
   echo pm_{$case}_deg = $&pm

@@ -14,7 +14,7 @@ MN2 F2 REF TAIL VSS nfet_05v0_nvt W=100 L=1 nf=10 ; weak inversion for gm1, offs
 * folding source bias
 MNBF VBP IPTAT SBF VSS nfet_g5v0d10v5 W=4 L=2 nf=2 ; 2 uA fast
 MNSBF SBF FAST VSS VSS nfet_g5v0d10v5 W=1 L=0.5 ; source switch
-MNBS VBP IPTAT VSS VSS nfet_g5v0d10v5 W=0.9 L=20 ; 45 nA always, folding 1.3 times the half tail in slow mode
+MNBS VBP IPTAT VSS VSS nfet_g5v0d10v5 W=0.9 L=20 ; 45 nA always, folding 1.2 times the half tail in slow mode
 MPB VBP VBP VIN VIN pfet_g5v0d10v5 W=6 L=2 ; source replica, 1/14
 * cascode bias
 MNAF VBPC IPTAT SAF VSS nfet_g5v0d10v5 W=4 L=2 nf=2 ; 2 uA fast
@@ -23,13 +23,13 @@ MNAS VBPC IPTAT VSS VSS nfet_g5v0d10v5 W=0.9 L=20 ; 45 nA always
 MPA1 A VBP VIN VIN pfet_g5v0d10v5 W=8 L=2 ; 4/3 of MPB, runs at 75 % of its own current
 MPA2 VBPC VBPC A VIN pfet_g5v0d10v5 W=1 L=2 ; dense replica of the cascode sets the source headroom
 * folding sources and cascodes
-MP3 F1 VBP VIN VIN pfet_g5v0d10v5 W=84 L=2 nf=14 ; 28 uA fast
-MP4 F2 VBP VIN VIN pfet_g5v0d10v5 W=84 L=2 nf=14 ; 28 uA fast
+MP3 F1 VBP VIN VIN pfet_g5v0d10v5 W=84 L=2 nf=14 ; 26 uA fast
+MP4 F2 VBP VIN VIN pfet_g5v0d10v5 W=84 L=2 nf=14 ; 26 uA fast
 MP5 D1 VBPC F1 VIN pfet_g5v0d10v5 W=32 L=1 nf=4 ; cascode
 MP6 PG VBPC F2 VIN pfet_g5v0d10v5 W=32 L=1 nf=4 ; cascode
 * mirror
-MN7 D1 D1 VSS VSS nfet_g5v0d10v5 W=8 L=4 nf=2 ; 8 uA fast
-MN8 PG D1 VSS VSS nfet_g5v0d10v5 W=8 L=4 nf=2 ; 8 uA fast
+MN7 D1 D1 VSS VSS nfet_g5v0d10v5 W=8 L=4 nf=2 ; 5 uA fast
+MN8 PG D1 VSS VSS nfet_g5v0d10v5 W=8 L=4 nf=2 ; 5 uA fast
 * pass gate held at VIN until biased
 MPH HOLD VBP VIN VIN pfet_g5v0d10v5 W=6 L=2 ; lifts HOLD once biased
 MNH HOLD VSS IPTAT VSS nfet_05v0_nvt W=10 L=1 ; leaks HOLD low while unbiased, cut off by the bias itself
