@@ -1,14 +1,20 @@
 # jinsupply build: leaf schematics to SPICE, and the runs of the README
-CELLS := bgr_startup bgr_core bgr_opamp ea divider mode_ls
+CELLS := bgr_startup bgr_core bgr_opamp r3_trim ea divider mode_ls
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
+
+DRAWN := bgr_startup bgr_core bgr_opamp
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TRANSISTOR_BENCHES := function dc dropout loadstep psrr loop bgr_loop iq noise startup
 JOBS ?= 8
 
-.PHONY: netlists schematics typical test clean
+.PHONY: netlists schematics layout typical test clean
 netlists: $(NETLISTS)
+
+layout: $(LAYOUTS)
 
 schematics: $(CELLS:%=cells/%.sch)
 
@@ -25,12 +31,20 @@ build/netlists/%.spice: cells/%.sch
 		build/netlists/$*.raw.spice > $@
 	grep -q '^\.subckt $* ' $@
 
+# Each script draws its cell afresh, because the device generator stops on an instance that
+# already exists in an old .mag.
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && rm -f $*.mag && \
+		magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
+	test -s $@
+
 # the whole regulator at typical, with its figures
-typical: netlists
+typical: netlists layout
 	signoff sim signoff/jinsupply.toml $(TRANSISTOR_BENCHES) --corner tt --samples 0 -j $(JOBS)
 
 # every sign-off configuration, whole; the open items are printed first
-test: netlists
+test: netlists layout
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \

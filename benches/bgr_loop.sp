@@ -3,15 +3,17 @@ jinsupply bgr_loop: bandgap reference loop broken at VGO and VG with a Tian prob
 .include ../build/netlists/bgr_core.spice
 .include ../build/netlists/bgr_startup.spice
 .include ../build/netlists/bgr_opamp.spice
+.include ../build/netlists/r3_trim.spice
 .include ../spice/bgr.spice
 .param vdd=3.3 vdig=1.8
 
 Vin vin_src 0 {vdd}
 Rin vin_src vin 50m
-X1 vin 0 ref iptat ibleed vgo vg bgr
+Vdig vdig 0 dc {vdig}
+X1 vin 0 ref iflat ibleed vgo vg done vdig 0 0 0 vdig bgr
 
 * EA and divider bias inputs
-XMiptat iptat iptat 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMiflat iflat iflat 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMibleed ibleed ibleed 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Tian probe, op-amp output on the minus side, mirror gates on the plus side

@@ -3,6 +3,7 @@ jinsupply linestep: slow mode at no load, input moved by 1 V in 20 us and back
 .include ../build/netlists/bgr_startup.spice
 .include ../build/netlists/bgr_core.spice
 .include ../build/netlists/bgr_opamp.spice
+.include ../build/netlists/r3_trim.spice
 .include ../build/netlists/ea.spice
 .include ../build/netlists/divider.spice
 .include ../build/netlists/mode_ls.spice

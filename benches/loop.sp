@@ -3,6 +3,7 @@ jinsupply loop: regulation loop gain by a Tian probe between FB_DIV and FB_EA, b
 .include ../build/netlists/bgr_startup.spice
 .include ../build/netlists/bgr_core.spice
 .include ../build/netlists/bgr_opamp.spice
+.include ../build/netlists/r3_trim.spice
 .include ../build/netlists/ea.spice
 .include ../build/netlists/divider.spice
 .include ../build/netlists/mode_ls.spice

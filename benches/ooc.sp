@@ -3,6 +3,7 @@ jinsupply ooc: outside the stated conditions, printed and not gated
 .include ../build/netlists/bgr_startup.spice
 .include ../build/netlists/bgr_core.spice
 .include ../build/netlists/bgr_opamp.spice
+.include ../build/netlists/r3_trim.spice
 .include ../build/netlists/ea.spice
 .include ../build/netlists/divider.spice
 .include ../build/netlists/mode_ls.spice

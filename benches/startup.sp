@@ -3,6 +3,7 @@ jinsupply startup: every node at 0, input ramped from 0 in 100 us, slow mode
 .include ../build/netlists/bgr_startup.spice
 .include ../build/netlists/bgr_core.spice
 .include ../build/netlists/bgr_opamp.spice
+.include ../build/netlists/r3_trim.spice
 .include ../build/netlists/ea.spice
 .include ../build/netlists/divider.spice
 .include ../build/netlists/mode_ls.spice

@@ -1,4 +1,4 @@
-.subckt bgr_core VIN VSS VG VA VB VREF IPTAT IBLEED IBIAS VTAP
+.subckt bgr_core VIN VSS VG VA VB VREF IFLAT IBLEED IBIAS VTAP R3B
 * core mirrors, each a stack of two for L = 40 and 640 um2
 MPA1 SA1 VG VIN VIN pfet_g5v0d10v5 W=16 L=20 nf=2 ; low gm/I for matching and loop gain
 MPA2 SA VG SA1 VIN pfet_g5v0d10v5 W=16 L=20 nf=2
@@ -15,7 +15,7 @@ MPR3 VREF VC SR VIN pfet_g5v0d10v5 W=8 L=2 ; cascode
 * bias legs
 MPP1 SP1 VG VIN VIN pfet_g5v0d10v5 W=16 L=20 nf=2 ; 1 uA to the EA
 MPP2 SP VG SP1 VIN pfet_g5v0d10v5 W=16 L=20 nf=2
-MPP3 IPTAT VC SP VIN pfet_g5v0d10v5 W=8 L=2 ; cascode
+MPP3 IFLAT VC SP VIN pfet_g5v0d10v5 W=8 L=2 ; cascode
 MPL1 SL1 VG VIN VIN pfet_g5v0d10v5 W=16 L=20 nf=2 ; 1 uA to the divider bleeder
 MPL2 SL VG SL1 VIN pfet_g5v0d10v5 W=16 L=20 nf=2
 MPL3 IBLEED VC SL VIN pfet_g5v0d10v5 W=8 L=2 ; cascode
@@ -86,16 +86,16 @@ RB20 B19 B20 VSS res_high_po_0p69 W=0.69 L=114
 RB21 B20 B21 VSS res_high_po_0p69 W=0.69 L=114
 RB22 B21 VSS VSS res_high_po_0p69 W=0.69 L=114
 
-* R3, 10.5 units, tapped at 5/10.5 for the cascode gates
+* R3 down to R3B, where the trim continues it to VSS; tapped for the cascode gates
 RR1 VREF R1 VSS res_high_po_0p69 W=0.69 L=114 ; R3 = 0.48 R1 for 0.600 V
 RR2 R1 R2 VSS res_high_po_0p69 W=0.69 L=114
 RR3 R2 R3 VSS res_high_po_0p69 W=0.69 L=114
 RR4 R3 R4 VSS res_high_po_0p69 W=0.69 L=114
 RR5 R4 R5 VSS res_high_po_0p69 W=0.69 L=114
-RRH R5 VC VSS res_high_po_0p69 W=0.69 L=76 ; short unit sets VREF
-RR6 VC R6 VSS res_high_po_0p69 W=0.69 L=114 ; cascode gates at 0.29 V
+RRH R5 VC VSS res_high_po_0p69 W=0.69 L=26.5 ; short unit, 76 um less the trim at code 8
+RR6 VC R6 VSS res_high_po_0p69 W=0.69 L=114 ; cascode gates at 0.31 V
 RR7 R6 R7 VSS res_high_po_0p69 W=0.69 L=114
 RR8 R7 R8 VSS res_high_po_0p69 W=0.69 L=114
 RR9 R8 R9 VSS res_high_po_0p69 W=0.69 L=114
-RR10 R9 VSS VSS res_high_po_0p69 W=0.69 L=114
+RR10 R9 R3B VSS res_high_po_0p69 W=0.69 L=114
 .ends

@@ -1,4 +1,4 @@
-.subckt bgr_startup VIN VSS VG VA VTAP VREF IBIAS
+.subckt bgr_startup VIN VSS VG VA VTAP VREF IBIAS DONE
 * sense leg and comparator tail
 MPS1 SN1 VG VIN VIN pfet_g5v0d10v5 W=1.5 L=20 ; 0.1 uA, 1/10.7 of a core leg
 MPS2 SN VG SN1 VIN pfet_g5v0d10v5 W=1.5 L=20

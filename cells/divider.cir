@@ -1,4 +1,4 @@
-.subckt divider VOUT FB VSS IPTAT
+.subckt divider VOUT FB VSS IFLAT
 * Rtop, four units
 RT1 VOUT T1 VSS res_high_po_0p69 W=0.69 L=200 ; 100 kOhm unit
 RT2 T1 T2 VSS res_high_po_0p69 W=0.69 L=200 ; 100 kOhm unit
@@ -13,6 +13,6 @@ CFF2 VOUT FB cap_mim_m3_1 W=50 L=50 MF=1 ; Cff/4
 CFF3 VOUT FB cap_mim_m3_1 W=50 L=50 MF=1 ; Cff/4
 CFF4 VOUT FB cap_mim_m3_1 W=50 L=50 MF=1 ; Cff/4
 * bleeder
-MNB IPTAT IPTAT VSS VSS nfet_g5v0d10v5 W=2 L=4 ; 1 uA diode
-MNL VOUT IPTAT VSS VSS nfet_g5v0d10v5 W=20 L=4 nf=10 ; 10 uA bleeder
+MNB IFLAT IFLAT VSS VSS nfet_g5v0d10v5 W=2 L=4 ; 1 uA diode
+MNL VOUT IFLAT VSS VSS nfet_g5v0d10v5 W=20 L=4 nf=10 ; 10 uA bleeder
 .ends

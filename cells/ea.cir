@@ -1,10 +1,10 @@
-.subckt ea VIN VSS VOUT REF FB IPTAT FAST FASTB
-* bias from IPTAT
-MNB IPTAT IPTAT VSS VSS nfet_g5v0d10v5 W=2 L=2 ; 1 uA diode, unit for every leg
+.subckt ea VIN VSS VOUT REF FB IFLAT FAST FASTB
+* bias from IFLAT
+MNB IFLAT IFLAT VSS VSS nfet_g5v0d10v5 W=2 L=2 ; 1 uA diode, unit for every leg
 * tail
-MNTF TAIL IPTAT STF VSS nfet_g5v0d10v5 W=80 L=2 nf=40 ; 40 uA fast
+MNTF TAIL IFLAT STF VSS nfet_g5v0d10v5 W=80 L=2 nf=40 ; 40 uA fast
 MNSTF STF FASTD VSS VSS nfet_g5v0d10v5 W=40 L=0.5 nf=8 ; source switch, full VGS even at 2.1 V, 20 mV drop
-MNTS TAIL IPTAT VSS VSS nfet_g5v0d10v5 W=1.5 L=2 ; 0.75 uA always
+MNTS TAIL IFLAT VSS VSS nfet_g5v0d10v5 W=1.5 L=2 ; 0.75 uA always
 * fast tail enable, after the folding bias
 MPFD FASTD VBP VIN VIN pfet_g5v0d10v5 W=0.5 L=2 ; 0.17 uA into the switch gate once the folding bias is up, so the tail follows in 0.3 us
 MNFD FASTD FASTB VSS VSS nfet_g5v0d10v5 W=1 L=0.5 ; drops the tail at once in slow mode
@@ -12,14 +12,14 @@ MNFD FASTD FASTB VSS VSS nfet_g5v0d10v5 W=1 L=0.5 ; drops the tail at once in sl
 MN1 F1 FB TAIL VSS nfet_05v0_nvt W=100 L=1 nf=10 ; weak inversion for gm1, offset
 MN2 F2 REF TAIL VSS nfet_05v0_nvt W=100 L=1 nf=10 ; weak inversion for gm1, offset
 * folding source bias
-MNBF VBP IPTAT SBF VSS nfet_g5v0d10v5 W=4 L=2 nf=2 ; 2 uA fast
+MNBF VBP IFLAT SBF VSS nfet_g5v0d10v5 W=4 L=2 nf=2 ; 2 uA fast
 MNSBF SBF FAST VSS VSS nfet_g5v0d10v5 W=1 L=0.5 ; source switch
-MNBS VBP IPTAT VSS VSS nfet_g5v0d10v5 W=0.9 L=20 ; 45 nA always, folding 1.2 times the half tail in slow mode
+MNBS VBP IFLAT VSS VSS nfet_g5v0d10v5 W=0.9 L=20 ; 45 nA always, folding 1.2 times the half tail in slow mode
 MPB VBP VBP VIN VIN pfet_g5v0d10v5 W=6 L=2 ; source replica, 1/14
 * cascode bias
-MNAF VBPC IPTAT SAF VSS nfet_g5v0d10v5 W=4 L=2 nf=2 ; 2 uA fast
+MNAF VBPC IFLAT SAF VSS nfet_g5v0d10v5 W=4 L=2 nf=2 ; 2 uA fast
 MNSAF SAF FAST VSS VSS nfet_g5v0d10v5 W=1 L=0.5 ; source switch
-MNAS VBPC IPTAT VSS VSS nfet_g5v0d10v5 W=0.9 L=20 ; 45 nA always
+MNAS VBPC IFLAT VSS VSS nfet_g5v0d10v5 W=0.9 L=20 ; 45 nA always
 MPA1 A VBP VIN VIN pfet_g5v0d10v5 W=8 L=2 ; 4/3 of MPB, runs at 75 % of its own current
 MPA2 VBPC VBPC A VIN pfet_g5v0d10v5 W=1 L=2 ; dense replica of the cascode sets the source headroom
 * folding sources and cascodes
@@ -32,17 +32,17 @@ MN7 D1 D1 VSS VSS nfet_g5v0d10v5 W=8 L=4 nf=2 ; 5 uA fast
 MN8 PG D1 VSS VSS nfet_g5v0d10v5 W=8 L=4 nf=2 ; 5 uA fast
 * pass gate held at VIN until biased
 MPH HOLD VBP VIN VIN pfet_g5v0d10v5 W=6 L=2 ; lifts HOLD once biased
-MNH HOLD VSS IPTAT VSS nfet_05v0_nvt W=10 L=1 ; leaks HOLD low while unbiased, cut off by the bias itself
+MNH HOLD VSS IFLAT VSS nfet_05v0_nvt W=10 L=1 ; leaks HOLD low while unbiased, cut off by the bias itself
 MPU PG HOLD VIN VIN pfet_g5v0d10v5 W=4 L=0.5 ; pulls the gate to VIN
 * boost on a large error
-MNLB VBL IPTAT VSS VSS nfet_g5v0d10v5 W=0.5 L=2 ; 0.25 uA for the lift limit
+MNLB VBL IFLAT VSS VSS nfet_g5v0d10v5 W=0.5 L=2 ; 0.25 uA for the lift limit
 MPLB VBL VBL VIN VIN pfet_g5v0d10v5 W=1 L=2 ; lift limit diode
 MPBL BU VBL VIN VIN pfet_g5v0d10v5 W=16 L=2 ; limits the lift to 4 uA, twice the pull-down so the lift wins when both fire, none until biased
 MPBU PG F1 BU VIN pfet_g5v0d10v5 W=1 L=2 ; lifts the gate once F1 collapses
 MPBS X F2 VIN VIN pfet_g5v0d10v5 W=0.42 L=2 ; senses F2 collapsing, weak so that F2 a volt under VIN does not trip it
-MNBX X IPTAT VSS VSS nfet_g5v0d10v5 W=0.5 L=2 ; 0.25 uA keeps X low in regulation
+MNBX X IFLAT VSS VSS nfet_g5v0d10v5 W=0.5 L=2 ; 0.25 uA keeps X low in regulation
 MNBD PG X BD VSS nfet_g5v0d10v5 W=1 L=2 ; pulls the gate down
-MNBE BD IPTAT VSS VSS nfet_g5v0d10v5 W=4 L=2 ; limits the pull-down to 2 uA, none until biased
+MNBE BD IFLAT VSS VSS nfet_g5v0d10v5 W=4 L=2 ; limits the pull-down to 2 uA, none until biased
 * pass device
 MPP1 VOUT PG VIN VIN pfet_g5v0d10v5 W=1000 L=0.5 nf=100 ; 1/5 of the pass device
 MPP2 VOUT PG VIN VIN pfet_g5v0d10v5 W=1000 L=0.5 nf=100 ; 1/5 of the pass device

@@ -1,8 +1,9 @@
-* jinsupply bandgap: core, start-up, op-amp and the reference filter
+* jinsupply bandgap: core, start-up, op-amp, R3 trim and the reference filter
 
-.subckt bgr VIN VSS REF IPTAT IBLEED VGO VG
-Xcore VIN VSS VG VA VB VREF IPTAT IBLEED IBIAS VTAP bgr_core
-Xstartup VIN VSS VG VA VTAP VREF IBIAS bgr_startup
+.subckt bgr VIN VSS REF IFLAT IBLEED VGO VG DONE VDIG TRIM0 TRIM1 TRIM2 TRIM3
+Xcore VIN VSS VG VA VB VREF IFLAT IBLEED IBIAS VTAP R3B bgr_core
+Xstartup VIN VSS VG VA VTAP VREF IBIAS DONE bgr_startup
+Xtrim R3B VSS VDIG TRIM0 TRIM1 TRIM2 TRIM3 r3_trim
 
 * VB, the node behind RPTAT, moves more than VA when VG moves, so it goes to INP
 Xopamp VIN VSS VB VA VGO IBIAS bgr_opamp

@@ -5,9 +5,10 @@
 * square of metal 4, 20 um wide.
 .subckt ldo_open VIN VSS VOUT VDIG MODE FB_DIV FB_EA
 * blocks
-Xbgr vin_core VSS REF IPTAT IBLEED VGO VGO bgr
+* trim at code 8 until the logic drives it
+Xbgr vin_core VSS REF IFLAT IBLEED VGO VGO DONE VDIG VSS VSS VSS VDIG bgr
 Xmode vin_core VDIG VSS MODE FAST FASTB mode_ls
-Xea vin_core VSS vout_pass REF FB_EA IPTAT FAST FASTB ea
+Xea vin_core VSS vout_pass REF FB_EA IFLAT FAST FASTB ea
 Xdiv VOUT FB_DIV VSS IBLEED divider
 
 * output capacitor, 200 pF as stacked MIM (cap_mim_m3_1 under cap_mim_m3_2, 1.8 pF each per 30 x 30 um)
@@ -22,7 +23,7 @@ Rw_vout vout_pass VOUT 0.1
 Cw_ref REF VSS 20f
 Cw_fb_div FB_DIV VSS 15f
 Cw_fb_ea FB_EA VSS 10f
-Cw_iptat IPTAT VSS 30f
+Cw_iflat IFLAT VSS 30f
 Cw_ibleed IBLEED VSS 30f
 Cw_fast FAST VSS 30f
 Cw_fastb FASTB VSS 30f
