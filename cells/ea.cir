@@ -20,7 +20,7 @@ MPB VBP VBP VIN VIN pfet_g5v0d10v5 W=6 L=2 ; source replica, 1/14
 MNAF VBPC IFLAT SAF VSS nfet_g5v0d10v5 W=4 L=2 nf=2 ; 2 uA fast
 MNSAF SAF FAST VSS VSS nfet_g5v0d10v5 W=1 L=0.5 ; source switch
 MNAS VBPC IFLAT VSS VSS nfet_g5v0d10v5 W=0.9 L=20 ; 45 nA always
-MPA1 A VBP VIN VIN pfet_g5v0d10v5 W=8 L=2 ; 4/3 of MPB, runs at 75 % of its own current
+MPA1 A VBP VIN VIN pfet_g5v0d10v5 W=12 L=2 ; twice MPB, stays in triode at half its own current whatever the mismatch
 MPA2 VBPC VBPC A VIN pfet_g5v0d10v5 W=1 L=2 ; dense replica of the cascode sets the source headroom
 * folding sources and cascodes
 MP3 F1 VBP VIN VIN pfet_g5v0d10v5 W=84 L=2 nf=14 ; 26 uA fast
@@ -31,14 +31,15 @@ MP6 PG VBPC F2 VIN pfet_g5v0d10v5 W=32 L=1 nf=4 ; cascode
 MN7 D1 D1 VSS VSS nfet_g5v0d10v5 W=8 L=4 nf=2 ; 5 uA fast
 MN8 PG D1 VSS VSS nfet_g5v0d10v5 W=8 L=4 nf=2 ; 5 uA fast
 * pass gate held at VIN until biased
-MPH HOLD VBP VIN VIN pfet_g5v0d10v5 W=6 L=2 ; lifts HOLD once biased
+MPH HOLD VBP VIN VIN pfet_g5v0d10v5 W=48 L=2 ; lifts HOLD once biased, 8 times the folding bias so that HOLD keeps up with a fast input
 MNH HOLD VSS IFLAT VSS nfet_05v0_nvt W=10 L=1 ; leaks HOLD low while unbiased, cut off by the bias itself
 MPU PG HOLD VIN VIN pfet_g5v0d10v5 W=4 L=0.5 ; pulls the gate to VIN
+CH HOLD VSS cap_mim_m3_1 W=16 L=16 MF=1 ; keeps HOLD low while VIN returns after a brown-out
 * boost on a large error
 MNLB VBL IFLAT VSS VSS nfet_g5v0d10v5 W=0.5 L=2 ; 0.25 uA for the lift limit
 MPLB VBL VBL VIN VIN pfet_g5v0d10v5 W=1 L=2 ; lift limit diode
-MPBL BU VBL VIN VIN pfet_g5v0d10v5 W=16 L=2 ; limits the lift to 4 uA, twice the pull-down so the lift wins when both fire, none until biased
-MPBU PG F1 BU VIN pfet_g5v0d10v5 W=1 L=2 ; lifts the gate once F1 collapses
+MPBL BU VBL VIN VIN pfet_g5v0d10v5 W=64 L=2 ; limits the lift to 16 uA, eight times the pull-down, none until biased
+MPBU PG F1 BU VIN pfet_g5v0d10v5 W=4 L=1 ; lifts the gate once F1 collapses, strong enough to pass the whole 16 uA
 MPBS X F2 VIN VIN pfet_g5v0d10v5 W=0.42 L=2 ; senses F2 collapsing, weak so that F2 a volt under VIN does not trip it
 MNBX X IFLAT VSS VSS nfet_g5v0d10v5 W=0.5 L=2 ; 0.25 uA keeps X low in regulation
 MNBD PG X BD VSS nfet_g5v0d10v5 W=1 L=2 ; pulls the gate down

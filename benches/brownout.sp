@@ -1,0 +1,43 @@
+jinsupply brownout: slow mode at 1 mA, the input falls to vlow for hold and comes back
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/netlists/bgr_startup.spice
+.include ../build/netlists/bgr_core.spice
+.include ../build/netlists/bgr_opamp.spice
+.include ../build/netlists/r3_trim.spice
+.include ../build/netlists/ea.spice
+.include ../build/netlists/divider.spice
+.include ../build/netlists/mode_ls.spice
+.include ../spice/bgr.spice
+.include ../spice/ldo.spice
+.param vdd=3.3 vdig=1.8 vlow=0.5 hold=100u
+.param tback={70u + hold}
+
+* 10 us edges, the input back at tback
+Vin vin_src 0 PWL(0 {vdd} 50u {vdd} 60u {vlow} {60u + hold} {vlow} {tback} {vdd})
+Rin vin_src vin 50m
+Vdig vdig 0 dc {vdig}
+Xdut vin 0 vout vdig 0 ldo
+Rload vout 0 1.8k
+
+* tback, readable in the control block
+Vtback tback 0 {tback}
+
+.control
+set num_threads=1
+save v(vout) v(tback)
+tran 0.1u 800u
+meas tran before avg v(vout) from=30u to=50u
+meas tran vout_peak_v max v(vout) from=50u to=800u
+
+* last time outside 5 % of the level before the fall
+let outside = abs(v(vout) - before) - 0.05 * before
+let points = length(time)
+let k = points - 1
+while (k > 0) & (outside[k] < 0)
+  let k = k - 1
+end
+let recovery_us = 1e6 * (time[k] - v(tback)[0])
+print vout_peak_v
+print recovery_us
+.endc
+.end
