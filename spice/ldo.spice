@@ -3,10 +3,9 @@
 * Wire loads are estimated, not extracted: 0.1 fF per um of metal 2 or 3 over a route length
 * guessed from the floorplan, plus 1 fF a gate or pin; supply and output routes get 25 mOhm per
 * square of metal 4, 20 um wide.
-.subckt ldo_open VIN VSS VOUT VDIG MODE FB_DIV FB_EA
+.subckt ldo_core VIN VSS VOUT VDIG MODE FB_DIV FB_EA TRIM0 TRIM1 TRIM2 TRIM3
 * blocks
-* trim at code 8 until the logic drives it
-Xbgr vin_core VSS REF IFLAT IBLEED VGO VGO DONE VDIG VSS VSS VSS VDIG bgr
+Xbgr vin_core VSS REF IFLAT IBLEED VGO VGO DONE VDIG TRIM0 TRIM1 TRIM2 TRIM3 bgr
 Xmode vin_core VDIG VSS MODE FAST FASTB mode_ls
 Xea vin_core VSS vout_pass REF FB_EA IFLAT FAST FASTB ea
 Xdiv VOUT FB_DIV VSS IBLEED divider
@@ -28,6 +27,11 @@ Cw_ibleed IBLEED VSS 30f
 Cw_fast FAST VSS 30f
 Cw_fastb FASTB VSS 30f
 Cw_vgo VGO VSS 10f
+.ends ldo_core
+
+* trim at code 8 until the logic drives it
+.subckt ldo_open VIN VSS VOUT VDIG MODE FB_DIV FB_EA
+X1 VIN VSS VOUT VDIG MODE FB_DIV FB_EA VSS VSS VSS VDIG ldo_core
 .ends ldo_open
 
 .subckt ldo VIN VSS VOUT VDIG MODE
