@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TRANSISTOR_BENCHES := function dc dropout loadstep psrr loop bgr_loop iq noise startup
 JOBS ?= 8
 
-.PHONY: netlists schematics layout typical test clean
+.PHONY: netlists schematics layout picture typical test crossings clean
 netlists: $(NETLISTS)
 
 layout: $(LAYOUTS)
@@ -35,9 +35,24 @@ build/netlists/%.spice: cells/%.sch
 # already exists in an old .mag.
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
-	cd build/layout && rm -f $*.mag && \
-		magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
+	cd build/layout && rm -f $*.mag $*.gds && \
+		magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.log 2>&1 || \
+		{ tail -n 20 $*.log; exit 1; }
 	test -s $@
+
+# picture of the drawn core for the docs
+picture: layout
+	$(PYTHON_EXE) tools/layout_png.py doc/bgr_layout.png $(LAYOUTS)
+
+# each block's shortest bench at the corner crossings, kept under records/ with its command
+CROSSING_BENCHES := bgr_loop offset loop dc mode_edge startup brownout
+crossings: netlists layout
+	@mkdir -p records
+	{ echo "# command: signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --samples 0 -j $(JOBS)"; \
+	  echo "# commit: $$(git describe --always --dirty 2>/dev/null)"; \
+	  signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --samples 0 -j $(JOBS) \
+	    --out build/signoff/crossings 2>&1; } > records/crossings.txt
+	cp build/signoff/crossings/spec/table.md records/crossings-table.md
 
 # the whole regulator at typical, with its figures
 typical: netlists layout

@@ -22,6 +22,9 @@ Iprobe 0 vg dc 0 ac 0
 
 .control
 set num_threads=1
+op
+let vref_v = v(x1.vref)
+print vref_v
 save vgo vg vprobe#branch
 
 alter vprobe acmag=1

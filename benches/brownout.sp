@@ -29,7 +29,8 @@ tran 0.1u 800u
 meas tran before avg v(vout) from=30u to=50u
 meas tran vout_peak_v max v(vout) from=50u to=800u
 
-* last time outside 5 % of the level before the fall
+* last time outside 5 % of the level before the fall, as time after the input is back
+* (0 where the output stayed inside)
 let outside = abs(v(vout) - before) - 0.05 * before
 let points = length(time)
 let k = points - 1
@@ -37,6 +38,9 @@ while (k > 0) & (outside[k] < 0)
   let k = k - 1
 end
 let recovery_us = 1e6 * (time[k] - v(tback)[0])
+if recovery_us < 0
+  let recovery_us = 0
+end
 print vout_peak_v
 print recovery_us
 .endc

@@ -1,4 +1,4 @@
-jinsupply linestep: slow mode at no load, input moved by 1 V in 20 us and back
+jinsupply linestep: slow mode at no load and at 1 mA, input moved by 1 V in 20 us and back
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlists/bgr_startup.spice
 .include ../build/netlists/bgr_core.spice
@@ -18,13 +18,22 @@ Rin vin_src vin 50m
 Vdig vdig 0 dc {vdig}
 Xdut vin 0 vout vdig 0 ldo
 
+* 1 mA as a resistor
+Xdut2 vin 0 vout2 vdig 0 ldo
+Rload2 vout2 0 1.8k
+
 .control
 set num_threads=1
 tran 50n 900u
 meas tran before avg v(vout) from=80u to=100u
+meas tran before2 avg v(vout2) from=80u to=100u
 let deviation = abs(v(vout) - before)
+let deviation2 = abs(v(vout2) - before2)
 meas tran dev_max max deviation from=100u to=900u
+meas tran dev_max2 max deviation2 from=100u to=900u
 let vout_dev_mv = 1000 * dev_max
+print vout_dev_mv
+let vout_dev_mv = 1000 * dev_max2
 print vout_dev_mv
 .endc
 .end

@@ -1,4 +1,4 @@
-jinsupply startup: every node at 0, input ramped from 0 in 100 us, slow mode
+jinsupply startup: every node at 0, input ramped from 0 in 100 us (or ramp), slow mode
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlists/bgr_startup.spice
 .include ../build/netlists/bgr_core.spice
@@ -10,6 +10,10 @@ jinsupply startup: every node at 0, input ramped from 0 in 100 us, slow mode
 .include ../spice/bgr.spice
 .include ../spice/ldo.spice
 .param vdd=3.3 vdig=1.8
+* the window ends 1 ms after the ramp
+.param ramp=100u
+.csparam tend={ramp + 1m}
+.csparam tstop={ramp + 1.02m}
 
 * VDIG comes up with the input, or 200 us late in the third case
 Vdig vdig 0 PWL(0 0 100u {vdig})
@@ -17,31 +21,31 @@ Vdig_late vdig_late 0 PWL(0 0 200u 0 300u {vdig})
 Vmode mode 0 dc 0
 
 * no load
-Vin1 vin1_src 0 PWL(0 0 100u {vdd})
+Vin1 vin1_src 0 PWL(0 0 {ramp} {vdd})
 Rin1 vin1_src vin1 50m
 X1 vin1 0 vout1 vdig mode ldo
 
 * 1 mA as a resistor
-Vin2 vin2_src 0 PWL(0 0 100u {vdd})
+Vin2 vin2_src 0 PWL(0 0 {ramp} {vdd})
 Rin2 vin2_src vin2 50m
 X2 vin2 0 vout2 vdig mode ldo
 Rload2 vout2 0 1.8k
 
 * 1 mA as a resistor, VDIG late
-Vin3 vin3_src 0 PWL(0 0 100u {vdd})
+Vin3 vin3_src 0 PWL(0 0 {ramp} {vdd})
 Rin3 vin3_src vin3 50m
 X3 vin3 0 vout3 vdig_late mode ldo
 Rload3 vout3 0 1.8k
 
 .control
 set num_threads=1
-tran 0.2u 1.12m uic
-meas tran end1 find v(vout1) at=1.1m
-meas tran end2 find v(vout2) at=1.1m
-meas tran end3 find v(vout3) at=1.1m
-meas tran peak1 max v(vout1) from=0 to=1.1m
-meas tran peak2 max v(vout2) from=0 to=1.1m
-meas tran peak3 max v(vout3) from=0 to=1.1m
+tran 0.2u $&tstop uic
+meas tran end1 find v(vout1) at=$&tend
+meas tran end2 find v(vout2) at=$&tend
+meas tran end3 find v(vout3) at=$&tend
+meas tran peak1 max v(vout1) from=0 to=$&tend
+meas tran peak2 max v(vout2) from=0 to=$&tend
+meas tran peak3 max v(vout3) from=0 to=$&tend
 let vout_end_v = end1
 print vout_end_v
 let vout_end_v = end2

@@ -28,21 +28,30 @@ function benches apply the step exactly 2 us after the MODE edge.
 
 | block | view | ports |
 |---|---|---|
-| bgr_startup | xschem | VIN VSS VG VA VTAP VREF IBIAS |
-| bgr_core | xschem | VIN VSS VG VA VB VREF IPTAT IBLEED IBIAS VTAP |
-| bgr_opamp | xschem | VIN VSS INP INN OUT IBIAS |
-| ea | xschem | VIN VSS VOUT REF FB IPTAT FAST FASTB |
-| divider | xschem | VOUT FB VSS IPTAT |
+| bgr_startup | xschem, drawn | VIN VSS VG VA VTAP VREF IBIAS DONE |
+| bgr_core | xschem, drawn | VIN VSS VG VA VB VREF IFLAT IBLEED IBIAS VTAP R3B |
+| bgr_opamp | xschem, drawn | VIN VSS INP INN OUT IBIAS |
+| r3_trim | xschem | R3B VSS VDIG TRIM0 TRIM1 TRIM2 TRIM3 |
+| ea | xschem | VIN VSS VOUT REF FB IFLAT FAST FASTB |
+| divider | xschem | VOUT FB VSS IFLAT |
 | mode_ls | xschem | VIN VDIG VSS MODE FAST FASTB |
-| bgr | SPICE | VIN VSS REF IPTAT IBLEED VGO VG |
-| ldo_open | SPICE | VIN VSS VOUT VDIG MODE FB_DIV FB_EA |
+| bgr | SPICE | VIN VSS REF IFLAT IBLEED VGO VG DONE VDIG TRIM0 TRIM1 TRIM2 TRIM3 |
+| ldo_core | SPICE | VIN VSS VOUT VDIG MODE FB_DIV FB_EA TRIM0 TRIM1 TRIM2 TRIM3 |
+| ldo_open | SPICE | VIN VSS VOUT VDIG MODE FB_DIV FB_EA (trim at code 8) |
 | ldo | SPICE | VIN VSS VOUT VDIG MODE |
 
 Three ports differ from the plan. The core brings out IBLEED, a second 1 uA leg for the
 bleeder, because the EA and the bleeder each sink their 1 uA into an NMOS diode of their own,
 and two diodes on one leg would split its current. IBIAS feeds the op-amp from a core leg,
 because the op-amp has no bias of its own. VTAP is a tap on R1 that the start-up compares with
-VREF. The divider's IPTAT port takes IBLEED at the top level.
+VREF. The divider's IFLAT port takes IBLEED at the top level.
+
+IFLAT is the bias current that the EA takes from the core. It is a copy of the core's leg
+current, which is nearly flat over temperature, and the name says so. R3B is the bottom of R3,
+where the trim cell continues it to VSS, and DONE is the start-up's release node, brought out
+for the power good that will read it. ldo_core has the trim word as pins for the trim bench,
+and ldo_open ties it to code 8 (TRIM3 to VDIG, the others to VSS) until the control logic
+drives it.
 
 The leaf cells are written as netlists in `cells/*.cir`, with the reason for each size beside
 the device, and `tools/cir2sch.py` turns each into the xschem schematic `cells/*.sch`, which is
@@ -62,7 +71,7 @@ The reference is a current-mode (Banba) bandgap. Two equal PMOS legs feed VA and
 one pnp_05v5_W3p40L3p40 unit in parallel with R1, and VB carries eight units behind RPTAT, in
 parallel with a second R1. The op-amp holds VA = VB, so each leg carries VEB/R1 + ΔVBE/RPTAT. A
 third leg mirrors that current into R3 and gives VREF = 0.600 V. Three more legs give the bias
-currents IPTAT, IBLEED and IBIAS of about 1 uA each. VREF reaches the error amplifier as REF
+currents IFLAT, IBLEED and IBIAS of about 1 uA each. VREF reaches the error amplifier as REF
 through a 2 MΩ, 25 pF filter.
 
 ### Transistor data
@@ -92,15 +101,19 @@ hold over process and temperature.
   (ff), and we use R1 = 22 units = 1.193 MΩ, a ratio of 10.6.
 - The leg current is I = VEB/R1 + ΔVBE/RPTAT = 0.661 V / 1.193 MΩ + 54.4 mV / 112 kΩ = 0.555 +
   0.485 = 1.04 uA (1.037 uA simulated).
-- R3 sets VREF = I·R3 = 1.04 uA × 578.5 kΩ = 0.600 V. It is ten units and one short unit of
-  L = 76 um (36.3 kΩ), so R3/R1 = 0.485.
+- R3 sets VREF = I·R3 = 1.04 uA × 578.5 kΩ = 0.600 V, so R3/R1 = 0.485. It was ten units and
+  one short unit of L = 76 um (36.3 kΩ). The trim cell now carries the bottom of R3 (see "R3
+  trim" below), so the short unit in the core is shortened by the trim's resistance at code 8
+  to L = 26.5 um, and the core's R3 ends at R3B. Code 8 gives 1.8014 V at tt and 3.3 V, where the
+  untrimmed design gave 1.8012 V (trim bench and dc bench).
 - An op-amp offset reaches VREF multiplied by R3·(1/RPTAT + 1/R1) = 5.6. A 2 mV offset moved VREF by
   12 mV in simulation, a gain of 6.1.
 
 The mirrors are stacks of two W = 16 um, L = 20 um devices (L = 40 um, 640 um² a leg). The long
 channel keeps gm/I low, which helps their matching and lowers the loop gain. Single devices of
 the same area (W = 32 um, L = 20 um) doubled the crossover frequency and cost 13° of phase margin
-(ff, 2.1 V, 85 C). The cascodes (W = 8 um, L = 2 um) take their gate from a tap of R3 at 0.29 V, so they cost no
+(ff, 2.1 V, 85 C). The cascodes (W = 8 um, L = 2 um) take their gate from a tap of R3 at 0.31 V (0.29 V before the
+trim took the bottom of R3), so they cost no
 current and need no start-up of their own. At 2.1 V, ss and -40 C, the lower mirror device still
 has 0.34 V across it against a VDSAT of 0.21 V.
 
@@ -191,8 +204,8 @@ Below a few kilohertz the op-amp and mirror noise dominates (1.2 uV/√Hz at 1 k
 ### Currents
 
 At tt, 3.3 V and 27 C, the bandgap takes 6.9 uA: three core legs of 1.04 uA, the op-amp bias leg
-of 1.04 uA, the op-amp (about 2.6 uA) and the start-up (0.17 uA). IPTAT and IBLEED add 1.04 uA
-each. Despite its name, IPTAT is a copy of the leg current and is nearly flat (1.064, 1.037 and
+of 1.04 uA, the op-amp (about 2.6 uA) and the start-up (0.17 uA). IFLAT and IBLEED add 1.04 uA
+each. IFLAT is a copy of the leg current and is nearly flat (1.064, 1.037 and
 1.003 uA at -40, 27 and 85 C, tt).
 
 ## Bandgap op-amp
@@ -278,7 +291,7 @@ at the slow corner and 0.30 mV at the fast corner (limit 0.5 mV). Without mismat
 The input pair is two native NMOS (nfet_05v0_nvt, W = 100 um, L = 1 um in ten fingers), which
 run in weak inversion at both biases, so gm1 = I/(n·VT). Their drains fold into PMOS sources of
 14 units, cascoded, and an NMOS mirror turns the folded current round to the gate node PG. Each
-current is a copy of the 1 uA from IPTAT. Measured at no load:
+current is a copy of the 1 uA from IFLAT. Measured at no load:
 
 | current | fast | slow |
 |---|---|---|
@@ -297,12 +310,21 @@ tail turns on about 0.3 us after the folding sources, and the folding nodes do n
 a MODE edge. FASTB discharges FASTD at once when MODE falls. Native devices are never used as
 switches.
 
-Two more parts act only on large signals. While IPTAT is still 0 a native device holds HOLD
-low and a PMOS pulls PG to VIN, so the pass device stays off until the EA is biased. When a
+Two more parts act only on large signals. While IFLAT is still 0 a native device holds HOLD
+low and a PMOS pulls PG to VIN, so the pass device stays off until the EA is biased. HOLD is
+lifted by an 8:1 copy of the folding bias into a 0.5 pF MIM capacitor, so it follows a fast
+input when the EA is biased (0.7 V/us in slow mode) and lags far behind one when the bias is
+weak or gone, which holds the gate at VIN as the input returns after a brown-out. When a
 folding node collapses, a boost acts on the gate. F1 collapsing (VOUT high) lifts PG through a
-PMOS limited to 4 uA, and F2 collapsing (VOUT low) trips a weak PMOS against a 0.25 uA sink,
-which turns on a 2 uA pull-down. The lift is twice the pull-down, so if both ever fire the
+PMOS limited to 16 uA, and F2 collapsing (VOUT low) trips a weak PMOS against a 0.25 uA sink,
+which turns on a 2 uA pull-down. The lift is eight times the pull-down, so if both ever fire the
 output goes low and recovers rather than latching high. In regulation both are off.
+
+The cascode bias replica (MPA1 into the diode MPA2) must keep MPA1 in triode. MPA1 was first
+4/3 of the folding bias diode at 75 % of its current, and in slow mode at 45 nA a mismatch
+sample could push it into saturation, where VBPC drops by 0.8 V, F1 sits a volt under VIN and
+the lift fires with the output at 0 V (design failures). MPA1 is now twice the diode and runs
+at half its own current.
 
 ### Pass device and Miller capacitor
 
