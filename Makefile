@@ -51,8 +51,9 @@ crossings: netlists layout
 	{ echo "# command: signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --samples 0 -j $(JOBS)"; \
 	  echo "# commit: $$(git describe --always --dirty 2>/dev/null)"; \
 	  signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --samples 0 -j $(JOBS) \
-	    --out build/signoff/crossings 2>&1; } > records/crossings.txt
+	    --out build/signoff/crossings 2>&1; echo "# exit status: $$?"; } > records/crossings.txt
 	cp build/signoff/crossings/spec/table.md records/crossings-table.md
+	tail -n 16 records/crossings.txt
 
 # the whole regulator at typical, with its figures
 typical: netlists layout
