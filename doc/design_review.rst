@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who saw only the specification and
 the plan, and worked concrete cases through it without simulation. A second reading of the plan and the
-specification added cases 12 and 13. Each row gives the failing case, its severity, what the
+specification added cases 12 and 13. Cases 14 to 21 come from the review of the plan for the
+drawn core, the trim, the enable and the model, and cases 22 to 25 from runs of the first
+circuit outside the project. Each row gives the failing case, its severity, what the
 design does about it and the sign-off row or run that covers it. Rows are the names in
 ``signoff/jinsupply.limits.toml`` and ``signoff/jinsupply.toml``.
 
@@ -109,3 +111,86 @@ design does about it and the sign-off row or run that covers it. Rows are the na
        The wake dip is now 15 to 21 mV over the corners.
      - ``wake_dip`` in the loadstep bench, and ``function`` (the burst follows MODE by the same
        time).
+   * - 14
+     - A short EN low (1 to 3 clocks) leaves the bandgap dead for 6 to 60 ms at the slow corner,
+       because DONE keeps its charge and the switched supply stops about 1.1 V above ground, and
+       EN low does not turn VOUT off at −40 °C.
+     - serious
+     - The enable pulls the switched supply, IFLAT and IBLEED low and the gate to VIN. DONE is
+       a port of the drawn start-up now, so the enable and power good need no change inside
+       the core.
+     - Not built yet (the enable is on the open list); the restart and turn-off rows come with it.
+   * - 15
+     - READY is a timer that cannot see VIN or the reference, so with VIN late it rises over a
+       dead rail.
+     - serious
+     - A power good (FB against 95 % of REF, and DONE) gates READY. DONE is brought out of the
+       drawn start-up for it.
+     - Not built yet (power good and logic are on the open list).
+   * - 16
+     - The model takes VEB at a fixed current, while the core's pnp current is PTAT, so it
+       errs by +7.4 and −5.1 mV at VOUT at the temperature ends.
+     - serious
+     - VEB(I, T) from IS and the ideality at two currents, measured offset gain and switch
+       resistance, and a term-by-term budget of the 3 mV.
+     - Not built yet (``model_match`` is on the open list).
+   * - 17
+     - Equal resistor strips cannot be drawn from the schematic's sizes without moving VOUT
+       by +29 mV and the R1/RPTAT ratio.
+     - serious
+     - Every strip is drawn at its schematic length (114, 118 and 26.5 um) in one interleaved
+       array, with a dummy of its own length beside each odd strip and a dummy at each end.
+     - ``lvs`` of the bgr configuration (sizes within 1 %), and every row of the regulator on
+       the extracted core.
+   * - 18
+     - The trim sense was reversed as written, so code 8 was one step low and the range ran
+       the wrong way.
+     - minor
+     - In r3_trim a high bit opens its switch and puts its units in, so the trim adds code × u.
+       The core's short R3 unit is shortened by the trim's resistance at code 8.
+     - ``trim_step_min`` (every step upward), ``trim_step_max``, ``trim_low`` and
+       ``trim_high`` of the trim bench at every corner.
+   * - 19
+     - With the enable, the VDIG-missing row loses its meaning.
+     - minor
+     - Re-aimed at VOUT under 0.1 V and I(VIN) under 1 uA once the enable exists. Today
+       ``novdig`` prints the output error with VDIG missing (3.5 %, since the trim word then
+       reads as code 15).
+     - Not built yet (the enable is on the open list).
+   * - 20
+     - The logic testbench took figures that the model does not have.
+     - minor
+     - The wake-up time and trim step are typed in from the wake-up row and the trim bench.
+     - Not built yet (the logic is on the open list).
+   * - 21
+     - The bandgap core does not fit 200 × 200 um.
+     - minor
+     - Budget of about 250 × 250 um for the three drawn cells.
+     - The drawn cells measure 173.8 × 136.0, 106.0 × 85.9 and 83.7 × 70.3 um (38,640 um² in
+       all), from ``lvs`` of the bgr configuration.
+   * - 22
+     - Brown-out in slow mode at 1.8 kΩ: VIN from 3.3 V to 0.5 V for 100 us and back, both in
+       10 us. HOLD follows VIN down, the gate is left near 0 V, and VOUT peaks at 2.17 V as VIN
+       returns, then sags to 0.9 V while REF recharges.
+     - serious
+     - A MIM capacitor holds HOLD low while VIN returns with the bias gone, HOLD is lifted by
+       eight times the folding bias, and the gate lift is 16 uA through a stronger switch
+       (design failures, "Output overshoot after a brown-out"). Two crossings outside CI still
+       overshoot after a dip to 1.0 V at 2.1 V and 85 °C, and that case is on the open list.
+     - ``brownout_peak`` (falls to 0, 0.5, 1.0 and 1.5 V for 10 and 100 us, every corner);
+       the bench prints the time back to within 5 %.
+   * - 23
+     - The slow-mode line step misses at 1 mA as well (about 145 to 181 mV).
+     - serious
+     - Open, as case 12. The linestep bench has a 1 mA case under the same row.
+     - ``linestep_slow`` (no load and 1 mA).
+   * - 24
+     - IPTAT is a copy of the flat leg current, not a PTAT current.
+     - minor
+     - Renamed IFLAT in the cells, the SPICE levels, the benches and the documents.
+     - A name only; nothing to run.
+   * - 25
+     - ``startup_peak`` covered only a 100 us input ramp.
+     - minor
+     - The startup bench takes the ramp as a parameter, and the row runs it at 100 us and 10 ms.
+     - ``startup_peak`` (``ramp`` of 100 us and 10 ms, every corner).

@@ -78,3 +78,42 @@ boosts now need a larger error to fire. An ideal current of Cc·dVIN/dt injected
 (a test source, not a circuit) brings the deviation to 13 mV. With a 1 us lag it is 36 mV, with a 3 us lag 69 mV, and at 80 % of the
 needed current 73 mV. A feed-forward path from the input slope into the gate, with about a 1 us
 response, is therefore the fix we expect to work.
+
+## Output overshoot after a brown-out
+
+A brown-out in slow mode at 1 mA (VIN from 3.3 V down to 0 to 1.5 V for 10 or 100 us, with
+10 us edges) made VOUT peak at up to 2.48 V at tt in the brownout bench. When the bias dies the
+folding bias VBP is left low, so the HOLD lift turns on hard as VIN returns and HOLD follows VIN
+up, and the pass gate, left near 0 V, keeps the pass device fully on. Where the bias survives
+(VIN down to 1.5 V), the EA has pulled the gate down in dropout, and the 4 uA gate lift could
+not raise it as fast as VIN came back (2.35 V peak). What we tried, in order:
+
+1. A slope feed-forward, a 45 nA PMOS diode with Cc/4 to VSS mirrored 1:4 into the gate and
+   its standing current taken back by an NMOS copy. The two 180 nA copies did not cancel, and
+   VOUT moved up by 31 mV at tt in steady state. It was taken out.
+2. A 0.5 pF MIM capacitor from HOLD to VSS, so that HOLD stays low while VIN returns when the
+   bias is gone. This cured the cases down to 1.0 V, but the 1.5 V case still peaked at 1.92 V,
+   and with the lift of only 45 nA in slow mode HOLD also lagged a biased input and cut VOUT to
+   0 V during the return.
+3. The lift limit raised to 16 uA. It still peaked at 1.93 V, because the switch in series with
+   the limit (W = 1 um, L = 2 um) passed only about 2 uA.
+
+Fix: the lift switch is W = 4 um, L = 1 um and the limit 16 uA, and HOLD is lifted by eight
+times the folding bias, so it follows a biased input at 0.7 V/us. The brownout row is met at
+every corner (1.83 V at tt, 1.83 V at the slow corner, 1.80 V at the fast corner before
+extraction of the core). At two crossings outside CI (ff at 85 C and ss with low passives at
+85 C, both at 2.1 V) a dip to 1.0 V still peaks at 2.08 and 2.01 V, because the core dies but
+IFLAT floats at about 0.64 V, so the EA keeps a trace of bias that holds HOLD up while the gate
+rides up with VIN and VOUT. A larger HOLD capacitor (2 pF, with a 16:1 lift) did not change
+this (2.08 V). The case is on the open list, and the enable's pull-downs on IFLAT are the
+expected fix.
+
+## Cascode bias replica leaves triode in a mismatch sample
+
+With the stronger gate lift, one fixed-seed sample of the startup bench at tt stayed at 0 V at
+no load. The cascode bias replica MPA1, sized 4/3 of the folding bias diode to run at 75 % of
+its current, had been pushed into saturation by mismatch at the slow bias of 45 nA. VBPC then
+sat at 0.91 V instead of 1.73 V, F1 about 1.15 V under VIN, and the lift held the gate at VIN
+against the whole EA. The same sample with the old 4 uA lift ended at 1.65 V. Fix: MPA1 is twice
+the diode (W = 12 um) and runs at half its own current. All 60 runs of the startup bench at tt
+with 20 samples then end between 1.771 and 1.827 V.
