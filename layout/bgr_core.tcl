@@ -1,6 +1,6 @@
 # bgr_core layout: mirror stacks, pnp array and the matched resistor array
 
-# The short R3 strip may still be retuned by about 1 um.
+# short R3 strip, 76 um less the trim at code 8
 set rrh_length 26.5
 
 cellname rename (UNNAMED) bgr_core

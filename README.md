@@ -11,9 +11,10 @@ mode.
 VIN ──┬───────────────┬──────────────────────────────┬──────────────┐
       │               │                              │              │
  bgr_startup ──▶ bgr_core ──VREF──RC──REF──▶ ea (folded cascode, ──gate──▶ pass PMOS
-                  ▲ VG │        IPTAT ────▶   native NMOS pair)             │
+                  ▲ VG │ R3B    IFLAT ────▶   native NMOS pair)             │
               bgr_opamp┘        IBLEED ──┐    tail × FAST    Cc ◀────────── VOUT ──┬── 200 pF
 VDIG, MODE ──▶ mode_ls ──▶ FAST, FASTB   │    FB ◀── divider, Cff ◀──────────────┤
+VDIG, TRIM ──▶ r3_trim (R3B to VSS)      │                                        │
                                          └──────▶ 10 uA bleeder ◀──────────────┘
 VSS ─────────────────────────────────────────────────────────────────────────────
 ```
@@ -68,30 +69,50 @@ sooner than 2 us after MODE rises. In fast mode the load moves between 1 and 10 
 (I + 10 uA)/50 us. What happens outside these conditions is measured in the out-of-contract
 rows of the table.
 
+## Drawn core
+
+The bandgap core (start-up, core with its pnp array and resistors, and op-amp) is drawn in
+Magic, and every regulator bench simulates its extracted netlist. The picture is made from the
+built layouts by `tools/layout_png.py` (`make picture`); from left to right, bgr_core,
+bgr_opamp and bgr_startup.
+
+![drawn bandgap core](doc/bgr_layout.png)
+
 ## Use
 
 Two commands do all the set-up on a fresh machine with the tools below installed:
 
 ```
 make typical   # the whole regulator at the typical corner, printing its figures
-make test      # builds the netlists and runs the sign-off on every configuration in signoff/
+make test      # builds the netlists and layouts and runs the sign-off on every configuration in signoff/
 ```
 
-`.ci/run` installs the packages it needs and runs `make test`.
+`.ci/run` installs the packages it needs and runs `make test`. Other targets:
+
+```
+make layout      # build/layout/CELL.gds of the three drawn cells
+make crossings   # each block's shortest bench at the corner crossings, into records/ (outside CI)
+make picture     # doc/bgr_layout.png from the layouts, with KLayout's Python ($PYTHON_EXE)
+```
 
 The project needs `signoff`, the sign-off command of this design environment, together with
-xschem, ngspice 45 and the sky130A PDK under `$PDK_ROOT`. The last line that `signoff run`
-prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failing item is on the open list in `signoff/pending`, which `make test` prints first.
+xschem, ngspice 45, Magic and the sky130A PDK under `$PDK_ROOT`. The last line that
+`signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that every failing item is on the open list in `signoff/pending`, which `make test` prints
+first. `signoff/jinsupply.toml` holds the regulator's rows, and `signoff/bgr.toml` the drawn
+core with its DRC, LVS and bandgap loop row.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | `cells/` | leaf cells: netlist sources (`.cir`) and the xschem schematics made from them (`.sch`) |
-| `spice/` | hand-written SPICE levels above the leaves: `bgr`, `ldo_open`, `ldo` |
+| `spice/` | hand-written SPICE levels above the leaves: `bgr`, `ldo_core`, `ldo_open`, `ldo` |
+| `layout/` | one Magic Tcl script for each drawn cell |
 | `benches/` | plain ngspice testbenches, one per bench of the sign-off |
-| `signoff/` | the sign-off configuration, the locked limits and the open list |
+| `signoff/` | the sign-off configurations, the locked limits and the open list |
+| `crossings/` | the configuration of the corner crossings run outside CI |
+| `records/` | results of runs too long for CI, with the command that made them |
 | `tests/faults/` | planted faults that the sign-off applies to a copy |
-| `tools/` | the schematic generator |
-| `doc/` | design notes, design review, design failures |
+| `tools/` | the schematic generator and the layout picture script |
+| `doc/` | design notes, design review, design failures, layout picture |

@@ -373,7 +373,8 @@ whole slow tail. The pass gate picks up only about 60 % of the input step throug
 first microsecond VSG grows by about 19 mV and VOUT rises at 30 mV/us. The slow loop, crossing
 at about 70 kHz, cannot follow that, and only the collapse boosts act on this time scale. The
 linestep bench measures 179 mV at tt, 172 mV at the slow corner and 189 mV at the fast corner in
-the sign-off run, against our limit of 90 mV, and the row stays open.
+the sign-off run of the first circuit, against our limit of 90 mV, and the row stays open. The
+bench now has a 1 mA case as well.
 An ideal current of Cc·dVIN/dt injected into the gate brings the deviation to 13 mV in
 simulation, so a feed-forward from the input slope into the gate is the fix we expect to work.
 
@@ -448,3 +449,83 @@ With VIN ramped to its level in 100 us and VDIG arriving 200 us later (tt 3.3 V,
 A copy started in fast mode with VIN up and VDIG absent falls to slow mode in 4.1 us (tt),
 7.6 us (ss, -40 C, 2.1 V) and 3.1 us (ff, 85 C, 4.5 V).
 
+
+## R3 trim
+
+The bottom of R3 runs through r3_trim, a leaf cell between R3B and VSS. It holds fifteen equal
+res_high_po_0p69 strips of L = 5 um (one unit u, 2.88 kΩ at tt, 0.5 % of R3) in four series
+groups of 1, 2, 4 and 8 strips. Each group has an NMOS switch across it (nfet_g5v0d10v5,
+W = 40 um, L = 0.5 um), driven from VDIG through an inverter. A high TRIM bit opens its switch
+and puts its group in series, so the trim adds code × u.
+
+| pin | function |
+|---|---|
+| R3B | bottom of the core's R3 |
+| VSS | ground, and the switches' end |
+| VDIG | supply of the bit inverters |
+| TRIM0 to TRIM3 | the trim word, VDIG logic, TRIM3 the most significant bit |
+
+The switches sit at the ground end, where they see about 25 mV. A switch measured 0.39 kΩ at
+W = 10 um with 1.62 V on its gate at ss and -40 C, so the W = 40 um switch is near 0.1 kΩ,
+under u/10 at every corner. The core's short R3 unit was shortened by the trim's resistance at
+code 8 (8u plus three closed switches), so code 8 gives the output of the untrimmed design.
+
+With VDIG missing the inverters have no supply, every switch stays open and the trim reads as
+code 15 (+3.4 %).
+
+## Brown-out
+
+A brown-out (VIN falling below the operating range and coming back within 10 to 100 us) is
+the hardest large signal for the slow loop. Two things hold VOUT under 1.89 V as VIN returns.
+When the bias dies, HOLD sits on a 0.5 pF MIM capacitor and lags the returning VIN, so MPU
+pulls the gate to VIN until the EA is biased again. When the bias survives, the EA has pulled
+the gate down in dropout, and the F1-collapse lift raises it with up to 16 uA as soon as VOUT
+passes its target. The brownout bench runs falls to 0, 0.5, 1.0 and 1.5 V for 10 and 100 us with
+10 us edges in slow mode at 1 mA, and prints the highest output and the time back to within
+5 % of the level before the fall. The time back is set by the reference filter, which REF must
+recharge through after the core restarts (about 70 to 510 us).
+
+## Drawn bandgap core
+
+The three cells of the bandgap core are drawn by one Magic Tcl script each in `layout/`, and
+`make layout` writes `build/layout/CELL.gds`. The scripts place the kit's devices with Magic's
+device generator, wire them by coordinates and label every port on metal in the top cell.
+
+| cell | size | area |
+|---|---|---|
+| bgr_core | 173.8 × 136.0 um | 23,645 um² |
+| bgr_opamp | 106.0 × 85.9 um | 9,109 um² |
+| bgr_startup | 83.7 × 70.3 um | 5,886 um² |
+
+The matching is placed as follows.
+
+- The resistors of the core are one row of 63 res_high_po_0p69 strips at a 1.17 um pitch,
+  symmetric about the short R3 strip in the centre, so the centroid of each resistor (both R1,
+  RPTAT and R3) is the centre of the row. Every strip keeps its schematic length (114, 118 and
+  26.5 um), each odd strip has a dummy of its own length beside it, and a 114 um dummy ends the
+  row on each side.
+- The pnp array is 3 × 3 with Q1 in the centre and the eight units of Q2 around it. The kit's
+  fixed cell brings its own collector ring, and the rings of neighbours touch, so they form one
+  shared grid on VSS.
+- The mirrors are three rows of eight PMOS (lower devices, upper devices, cascodes), each with
+  a dummy at both ends. The VA, VB and VREF legs sit in the middle, in the order VA VREF VB in
+  one row and VB VREF VA in the next, and the bias legs sit outside them.
+- The op-amp's input pair is a quad of four W = 22.5 um parts per device (ABBA over BAAB). The
+  two load stacks sit side by side, and the 72 × 72 um Miller capacitor sits over the pair
+  and the loads.
+- The start-up's injection resistors are 64 strips of L = 62.5 um in one array with a dummy at
+  each end.
+
+Both DRC decks (KLayout and Magic's full rules) find no error and LVS matches in the bgr
+configuration, which also holds the bandgap loop's phase margin on the extracted cells.
+Every regulator bench simulates the extracted cells with their capacitance. Magic adds about
+0.44 pF from the op-amp's OUT to XZ over the Miller capacitor's top plate (about 4 % on Cc), and
+about 35 fF from OUT to each input, since the capacitor covers the pair. The loop margin holds
+with both.
+
+## Corner crossings
+
+`make crossings` runs each block's shortest bench at the crossings outside the three sign-off
+corners (slow and cold at both input ends, fast and hot at 2.1 V, and the passives against the
+transistors), and `records/crossings.md` keeps the result. Every block works and meets its rows
+there except the brownout row after a dip to 1.0 V at 2.1 V and 85 C, which is on the open list.
