@@ -21,45 +21,53 @@ VSS ─────────────────────────�
 
 ## Results
 
-The table is copied from `build/signoff/jinsupply/spec/table.md`, which the sign-off run of
-`.ci/run` writes. Every figure comes from ngspice runs of the schematic netlists (no layout is
-drawn yet), is the worst over the corners and conditions that its row names, and names where it
-was found. Stretch rows gate nothing. Rows that are not met or not built yet are on the open
-list, `signoff/pending`.
+The table comes from the sign-off run of `.ci/run` (`build/signoff/jinsupply/spec/table.md`,
+with the From column added). In every regulator bench the three bandgap cells are simulated
+from their extracted layouts (capacitance only) and the other blocks from their schematic
+netlists, and the offset row simulates the extracted op-amp alone. Each figure is the worst
+over the corners and conditions that its row names, and says where it was found. Stretch rows
+gate nothing. Rows that are not met or not built yet are on the open list, `signoff/pending`.
+The bgr configuration holds the drawn core to DRC (no errors in either deck), LVS (match) and
+the bandgap loop's phase margin (74.0 degrees at worst, fast corner at 2.1 V and 85 C).
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Output voltage, lowest over 2.1-4.5 V input, 0-1 mA slow and 1-10 mA fast, mean - 3 sigma | at least 1.71 | 1.7564 | V | tt temp=-40, 3sigma of 30 samples | 1.7564 | 1.839 | met on the schematic |
-| Output voltage, highest over 2.1-4.5 V input, 0-1 mA slow and 1-10 mA fast, mean + 3 sigma | at most 1.89 | 1.8468 | V | slow temp=-40, 3sigma of 30 samples | 1.7598 | 1.8468 | met on the schematic |
-| Dropout at 10 mA in fast mode (output 2 % below its value at 2.5 V input) | at most 300 | 163.64 | mV | slow temp=-40 | 39.563 | 163.64 | met on the schematic |
-| Dip on a 1 to 10 mA load step with 1 us edges, fast mode | at most 60 | 27.14 | mV | slow temp=85 vdd=2.1 | 10.897 | 27.14 | met on the schematic |
-| Supply rejection at 100 kHz, 10 mA, fast mode | at least 26 | 27.671 | dB | slow temp=85 vdd=2.1 | 27.671 | 35.022 | met on the schematic |
-| Supply rejection at 1 MHz, 10 mA, fast mode | at least 16 | 8.8159 | dB | slow temp=85 vdd=2.1 | 8.8159 | 16.63 | missed on the schematic (stretch) |
-| Regulation loop phase margin, fast mode, worst over 1 to 10 mA | at least 45 | 61.96 | deg | fast temp=-40 vdd=4.5 | 61.96 | 69.311 | met on the schematic |
-| Regulation loop phase margin, slow mode, worst over 0 to 1 mA | at least 45 | 88.278 | deg | tt temp=-40 vdd=4.5 | 88.278 | 100.95 | met on the schematic |
-| Bandgap loop phase margin (its op-amp closing the reference loop) | at least 45 | 74.115 | deg | fast temp=85 vdd=2.1 | 74.115 | 90.041 | met on the schematic |
-| Bandgap op-amp input offset, sigma of mismatch | at most 0.5 | 0.28978 | mV | tt, sigma of 30 samples | 0.28978 | 0.28978 | met on the schematic |
-| Quiescent current in fast mode, worst of 1 and 10 mA loads | at most 160 | 83.119 | uA | tt temp=-40 vdd=4.5 | 75.11 | 83.119 | met on the schematic |
-| Quiescent current in slow mode, worst of 0 and 1 mA loads | at most 40 | 24.581 | uA | tt temp=-40 vdd=4.5 | 23.294 | 24.581 | met on the schematic |
-| Output noise density at 100 kHz, from .noise, worst of the modes and their loads | at most 500 | 83.35 | nV/rtHz | fast | 54.068 | 83.35 | met on the schematic (stretch) |
-| Output at the end of the start-up window, after an input ramp from 0 V with every node at 0 | at least 1.71, at most 1.89 | 1.7977 | V | fast | 1.7977 | 1.8013 | met on the schematic |
-| Output at the end of the start-up window, every mismatch sample at the slow corner | at least 1.71, at most 1.89 | 1.7585 | V | slow sample 8 | 1.7585 | 1.8302 | met on the schematic |
-| Whole regulator through sleep, wake, burst and sleep: worst output error after start-up | at most 5 | 1.0961 | % | tt | 1.0961 | 1.0961 | met on the schematic |
-| Whole regulator through sleep, wake, burst and sleep: worst output error after start-up | at most 5 | 1.3013 | % | fast | 0.8848 | 1.3013 | met on the schematic |
-| Python model against the transistors: output at 1 mA over -40 to 85 C, worst difference | at most 3 |  | mV |  |  |  | not measured |
-| Self-checking bench of the control logic around its model: failed checks | at most 0 |  |  |  |  |  | not measured |
-| Reset test in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Worst setup or hold slack of the routed logic at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup or hold slack of the routed logic at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing and antenna violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
-| Highest output during start-up, every case of the startup bench | at most 1.89 | 1.8013 | V | tt | 1.7977 | 1.8013 | met on the schematic |
-| Dip on a 1 to 10 mA step with 1 us edge, 2 us after MODE rises from slow mode at 1 mA | at most 60 | 21.252 | mV | fast | 14.991 | 21.252 | met on the schematic |
-| Output excursion in slow mode at no load when the input moves by 1 V in 20 us and back | at most 90 | 188.82 | mV | fast | 171.93 | 188.82 | missed on the schematic |
-| Output ripple 120 to 200 us after the out-of-contract 1 mA release in slow mode (no limit cycle) | at most 5 | 0.021 | mV | tt | 0.015 | 0.021 | met on the schematic |
-| Outside the stated conditions: fast mode with the load released from 1 mA to none | at most 90 | 77.653 | mV | tt | 47.571 | 77.653 | met on the schematic (stretch) |
-| Outside the stated conditions: slow mode, 0 to 1 mA in 1 us, dip | at most 90 | 275.78 | mV | fast | 190.21 | 275.78 | missed on the schematic (stretch) |
-| Outside the stated conditions: slow mode, 1 mA to 0 in 1 us, overshoot | at most 90 | 242.79 | mV | fast | 172.05 | 242.79 | missed on the schematic (stretch) |
-| Outside the stated conditions: VDIG missing with the input up, 1 mA, output error | at most 5 | 0.12762 | % | fast | 0.006337 | 0.12762 | met on the schematic (stretch) |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | From | Status |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Output voltage, lowest over 2.1-4.5 V input, 0-1 mA slow and 1-10 mA fast, mean - 3 sigma | at least 1.71 | 1.7548 | V | fast temp=-40, 3sigma of 30 samples | 1.7548 | 1.838 | extracted core, schematic rest | met |
+| Output voltage, highest over 2.1-4.5 V input, 0-1 mA slow and 1-10 mA fast, mean + 3 sigma | at most 1.89 | 1.8477 | V | slow temp=-40, 3sigma of 30 samples | 1.7586 | 1.8477 | extracted core, schematic rest | met |
+| Dropout at 10 mA in fast mode (output 2 % below its value at 2.5 V input) | at most 300 | 162.43 | mV | slow temp=-40 | 39.499 | 162.43 | extracted core, schematic rest | met |
+| Dip on a 1 to 10 mA load step with 1 us edges, fast mode | at most 60 | 27.329 | mV | slow temp=85 vdd=2.1 | 10.953 | 27.329 | extracted core, schematic rest | met |
+| Supply rejection at 100 kHz, 10 mA, fast mode | at least 26 | 27.538 | dB | slow temp=85 vdd=2.1 | 27.538 | 34.764 | extracted core, schematic rest | met |
+| Supply rejection at 1 MHz, 10 mA, fast mode | at least 16 | 8.7655 | dB | slow temp=85 vdd=2.1 | 8.7655 | 16.598 | extracted core, schematic rest | missed (stretch) |
+| Regulation loop phase margin, fast mode, worst over 1 to 10 mA | at least 45 | 61.998 | deg | fast temp=-40 vdd=4.5 | 61.998 | 69.354 | extracted core, schematic rest | met |
+| Regulation loop phase margin, slow mode, worst over 0 to 1 mA | at least 45 | 92.347 | deg | tt temp=-40 vdd=4.5 | 92.347 | 102.47 | extracted core, schematic rest | met |
+| Bandgap loop phase margin (its op-amp closing the reference loop) | at least 45 | 74.043 | deg | fast temp=85 vdd=2.1 | 74.043 | 88.895 | extracted core, schematic rest | met |
+| Bandgap op-amp input offset, sigma of mismatch | at most 0.5 | 0.24138 | mV | tt, sigma of 30 samples | 0.24138 | 0.24138 | extracted op-amp | met |
+| Quiescent current in fast mode, worst of 1 and 10 mA loads | at most 160 | 82.736 | uA | tt temp=-40 vdd=4.5 | 74.825 | 82.736 | extracted core, schematic rest | met |
+| Quiescent current in slow mode, worst of 0 and 1 mA loads | at most 40 | 24.559 | uA | tt temp=-40 vdd=4.5 | 23.281 | 24.559 | extracted core, schematic rest | met |
+| Output noise density at 100 kHz, from .noise, worst of the modes and their loads | at most 500 | 82.654 | nV/rtHz | fast | 51.234 | 82.654 | extracted core, schematic rest | met (stretch) |
+| Output at the end of the start-up window, after an input ramp from 0 V with every node at 0 | at least 1.71, at most 1.89 | 1.798 | V | fast | 1.798 | 1.8017 | extracted core, schematic rest | met |
+| Output at the end of the start-up window, every mismatch sample at the slow corner | at least 1.71, at most 1.89 | 1.7728 | V | slow sample 8 | 1.7728 | 1.8237 | extracted core, schematic rest | met |
+| Whole regulator through sleep, wake, burst and sleep: worst output error after start-up | at most 5 | 1.1084 | % | tt | 1.1084 | 1.1084 | extracted core, schematic rest | met |
+| Whole regulator through sleep, wake, burst and sleep: worst output error after start-up | at most 5 | 1.2902 | % | fast | 0.92572 | 1.2902 | extracted core, schematic rest | met |
+| Python model against the transistors: output at 1 mA over -40 to 85 C, worst difference | at most 3 |  | mV |  |  |  | not built yet | not measured |
+| Self-checking bench of the control logic around its model: failed checks | at most 0 |  |  |  |  |  | not built yet | not measured |
+| Reset test in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not built yet | not measured |
+| Worst setup or hold slack of the routed logic at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not built yet | not measured |
+| Worst setup or hold slack of the routed logic at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not built yet | not measured |
+| Routing and antenna violations of the routed logic | at most 0 |  |  |  |  |  | not built yet | not measured |
+| Highest output during start-up, every case of the startup bench, with 100 us and 10 ms input ramps | at most 1.89 | 1.8673 | V | fast ramp=10m | 1.798 | 1.8673 | extracted core, schematic rest | met |
+| Dip on a 1 to 10 mA step with 1 us edge, 2 us after MODE rises from slow mode at 1 mA | at most 60 | 21.465 | mV | fast | 15.152 | 21.465 | extracted core, schematic rest | met |
+| Output excursion in slow mode at no load and at 1 mA when the input moves by 1 V in 20 us and back | at most 90 | 188.18 | mV | fast | 145.97 | 188.18 | extracted core, schematic rest | missed |
+| Highest output after the input falls to 0, 0.5, 1.0 or 1.5 V for 10 or 100 us with 10 us edges, slow mode at 1 mA | at most 1.89 | 1.831 | V | slow hold=10u vlow=1.0 | 1.798 | 1.831 | extracted core, schematic rest | met |
+| R3 trim: smallest step between neighbouring codes, in % of the output at code 8 (every step upward) | at least 0.4 | 0.4777 | % | fast | 0.4777 | 0.48043 | extracted core, schematic rest | met |
+| R3 trim: largest step between neighbouring codes, in % of the output at code 8 | at most 0.6 | 0.53303 | % | fast | 0.52787 | 0.53303 | extracted core, schematic rest | met |
+| R3 trim: output at code 0 against code 8 | at most -3.5 | -3.9516 | % | fast | -3.9635 | -3.9516 | extracted core, schematic rest | met |
+| R3 trim: output at code 15 against code 8 | at least 3 | 3.4178 | % | fast | 3.4178 | 3.431 | extracted core, schematic rest | met |
+| Output ripple 120 to 200 us after the out-of-contract 1 mA release in slow mode (no limit cycle) | at most 5 | 0.082 | mV | tt | 0.028 | 0.082 | extracted core, schematic rest | met |
+| Outside the stated conditions: fast mode with the load released from 1 mA to none | at most 90 | 79.974 | mV | tt | 48.569 | 79.974 | extracted core, schematic rest | met (stretch) |
+| Outside the stated conditions: slow mode, 0 to 1 mA in 1 us, dip | at most 90 | 277.79 | mV | fast | 194.47 | 277.79 | extracted core, schematic rest | missed (stretch) |
+| Outside the stated conditions: slow mode, 1 mA to 0 in 1 us, overshoot | at most 90 | 233.8 | mV | fast | 177.14 | 233.8 | extracted core, schematic rest | missed (stretch) |
+| Outside the stated conditions: VDIG missing with the input up, 1 mA, output error | at most 5 | 3.5127 | % | tt | 3.304 | 3.5127 | extracted core, schematic rest | met (stretch) |
 
 ## Conditions of use
 
