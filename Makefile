@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TRANSISTOR_BENCHES := function dc dropout loadstep psrr loop bgr_loop iq noise startup
 JOBS ?= 8
 
-.PHONY: netlists schematics layout picture typical test crossings clean
+.PHONY: netlists schematics layout picture curves typical test crossings clean
 netlists: $(NETLISTS)
 
 layout: $(LAYOUTS)
@@ -43,6 +43,12 @@ build/layout/%.gds: layout/%.tcl
 # picture of the drawn core for the docs
 picture: layout
 	$(PYTHON_EXE) tools/layout_png.py doc/bgr_layout.png $(LAYOUTS)
+
+# the datasheet's curves at the three corners, drawn into doc/curves/
+CURVE_BENCHES := vout_temp loadstep_wave psrr_curve loop_curve startup_curve
+curves: netlists layout
+	signoff sim curves/curves.toml $(CURVE_BENCHES) --samples 0 -j $(JOBS) --out build/signoff/curves
+	python3 tools/curves.py build/signoff/curves/spec doc/curves
 
 # each block's shortest bench at the corner crossings, kept under records/ with its command
 CROSSING_BENCHES := bgr_loop offset loop dc mode_edge startup brownout

@@ -1,0 +1,36 @@
+jinsupply curve: output over temperature, slow mode at 1 mA and fast mode at 10 mA
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/netlists/bgr_startup.spice
+.include ../build/netlists/bgr_core.spice
+.include ../build/netlists/bgr_opamp.spice
+.include ../build/netlists/r3_trim.spice
+.include ../build/netlists/ea.spice
+.include ../build/netlists/divider.spice
+.include ../build/netlists/mode_ls.spice
+.include ../spice/bgr.spice
+.include ../spice/ldo.spice
+.param vdd=3.3 vdig=1.8
+
+Vin vin_src 0 dc {vdd}
+Rin vin_src vin 50m
+Vdig vdig 0 dc {vdig}
+Vslow slow_src 0 dc 0
+Rslow slow_src mode_slow 1k
+Vfast fast_src 0 dc {vdig}
+Rfast fast_src mode_fast 1k
+
+X1 vin 0 vout_slow vdig mode_slow ldo
+Bload1 vout_slow 0 I = 1m * min(1, max(v(vout_slow), 0) / 0.3)
+X2 vin 0 vout_fast vdig mode_fast ldo
+Bload2 vout_fast 0 I = 10m * min(1, max(v(vout_fast), 0) / 0.3)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vout_slow) v(vout_fast)
+dc temp -40 85 12.5
+wrdata vout_temp.txt v(vout_slow) v(vout_fast)
+meas dc vout_temp_min_v min v(vout_slow)
+.endc
+.end
