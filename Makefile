@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TRANSISTOR_BENCHES := function dc dropout loadstep psrr loop bgr_loop iq noise startup
 JOBS ?= 8
 
-.PHONY: netlists schematics layout picture typical test crossings clean
+.PHONY: netlists schematics layout picture typical unit test records crossings clean
 netlists: $(NETLISTS)
 
 layout: $(LAYOUTS)
@@ -59,8 +59,16 @@ crossings: netlists layout
 typical: netlists layout
 	signoff sim signoff/jinsupply.toml $(TRANSISTOR_BENCHES) --corner tt --samples 0 -j $(JOBS)
 
+# tests of the model's own measurements
+unit:
+	python3 -m unittest tests/test_model.py
+
+# the model's mismatch yield and the integrated output noise, into records/ (outside CI)
+records: netlists layout
+	python3 -m model.records
+
 # every sign-off configuration, whole; the open items are printed first
-test: netlists layout
+test: unit netlists layout
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
