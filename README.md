@@ -92,11 +92,14 @@ make test      # builds the netlists and layouts and runs the sign-off on every 
 ```
 make layout      # build/layout/CELL.gds of the three drawn cells
 make crossings   # each block's shortest bench at the corner crossings, into records/ (outside CI)
+make records     # the model's mismatch yield and the integrated output noise, into records/ (outside CI)
+make unit        # tests of the model's measurements (part of make test)
 make picture     # doc/bgr_layout.png from the layouts, with KLayout's Python ($PYTHON_EXE)
 ```
 
 The project needs `signoff`, the sign-off command of this design environment, together with
-xschem, ngspice 45, Magic and the sky130A PDK under `$PDK_ROOT`. The last line that
+xschem, ngspice 45, Magic, the sky130A PDK under `$PDK_ROOT`, and numpy and scipy for the
+model. The last line that
 `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every failing item is on the open list in `signoff/pending`, which `make test` prints
 first. `signoff/jinsupply.toml` holds the regulator's rows, and `signoff/bgr.toml` the drawn
@@ -113,6 +116,7 @@ core with its DRC, LVS and bandgap loop row.
 | `signoff/` | the sign-off configurations, the locked limits and the open list |
 | `crossings/` | the configuration of the corner crossings run outside CI |
 | `records/` | results of runs too long for CI, with the command that made them |
-| `tests/faults/` | planted faults that the sign-off applies to a copy |
+| `model/` | the Python model of the regulator, its bench and its records (see its README) |
+| `tests/` | tests of the model's measurements, and `faults/`, the planted faults that the sign-off applies to a copy |
 | `tools/` | the schematic generator and the layout picture script |
 | `doc/` | design notes, design review, design failures, layout picture |
