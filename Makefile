@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TRANSISTOR_BENCHES := function dc dropout loadstep psrr loop bgr_loop iq noise startup
 JOBS ?= 8
 
-.PHONY: netlists schematics layout picture typical test crossings clean
+.PHONY: netlists schematics layout picture typical test crossings cosim ctrl_cosim logic flow clean
 netlists: $(NETLISTS)
 
 layout: $(LAYOUTS)
@@ -40,6 +40,25 @@ build/layout/%.gds: layout/%.tcl
 		{ tail -n 20 $*.log; exit 1; }
 	test -s $@
 
+# ldo_ctrl compiled for ngspice's d_cosim, which loads it into Icarus (simulation="ivlng")
+cosim: build/cosim/ldo_ctrl.vvp
+
+build/cosim/ldo_ctrl.vvp: rtl/ldo_ctrl.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -o $@ $<
+
+# ldo_ctrl alone in ngspice through its bridges; the deck names the .vvp from the project's root
+ctrl_cosim: cosim
+	ngspice -b benches/ctrl_cosim.sp > build/cosim/ctrl_cosim.log 2>&1 || { tail -n 20 build/cosim/ctrl_cosim.log; exit 1; }
+	grep -E '^[a-z0-9_]+ += ' build/cosim/ctrl_cosim.log
+
+# the logic's testbench and reset test, and its OpenROAD flow, as the sign-off runs them
+logic:
+	tests/logic/run.sh
+
+flow:
+	flow/run.sh
+
 # picture of the drawn core for the docs
 picture: layout
 	$(PYTHON_EXE) tools/layout_png.py doc/bgr_layout.png $(LAYOUTS)
@@ -60,7 +79,7 @@ typical: netlists layout
 	signoff sim signoff/jinsupply.toml $(TRANSISTOR_BENCHES) --corner tt --samples 0 -j $(JOBS)
 
 # every sign-off configuration, whole; the open items are printed first
-test: netlists layout
+test: netlists layout cosim
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \

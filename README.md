@@ -93,10 +93,15 @@ make test      # builds the netlists and layouts and runs the sign-off on every 
 make layout      # build/layout/CELL.gds of the three drawn cells
 make crossings   # each block's shortest bench at the corner crossings, into records/ (outside CI)
 make picture     # doc/bgr_layout.png from the layouts, with KLayout's Python ($PYTHON_EXE)
+make logic       # the control logic's testbench and reset test in Icarus
+make flow        # the control logic through the OpenROAD flow, with its slack and violations
+make cosim       # the control logic compiled for ngspice's d_cosim
+make ctrl_cosim  # the control logic alone in ngspice through d_cosim
 ```
 
 The project needs `signoff`, the sign-off command of this design environment, together with
-xschem, ngspice 45, Magic and the sky130A PDK under `$PDK_ROOT`. The last line that
+xschem, ngspice 45, Magic and the sky130A PDK under `$PDK_ROOT`. The control logic needs
+Icarus Verilog, Yosys, OpenROAD and its flow under `/opt/orfs/flow` (or `$FLOW_HOME`). The last line that
 `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every failing item is on the open list in `signoff/pending`, which `make test` prints
 first. `signoff/jinsupply.toml` holds the regulator's rows, and `signoff/bgr.toml` the drawn
@@ -107,12 +112,15 @@ core with its DRC, LVS and bandgap loop row.
 | folder | contents |
 |---|---|
 | `cells/` | leaf cells: netlist sources (`.cir`) and the xschem schematics made from them (`.sch`) |
+| `rtl/` | the control logic ldo_ctrl in SystemVerilog |
+| `flow/` | the OpenROAD flow's configuration, constraints and script for ldo_ctrl |
 | `spice/` | hand-written SPICE levels above the leaves: `bgr`, `ldo_core`, `ldo_open`, `ldo` |
 | `layout/` | one Magic Tcl script for each drawn cell |
 | `benches/` | plain ngspice testbenches, one per bench of the sign-off |
 | `signoff/` | the sign-off configurations, the locked limits and the open list |
 | `crossings/` | the configuration of the corner crossings run outside CI |
 | `records/` | results of runs too long for CI, with the command that made them |
+| `tests/logic/` | the logic's testbench with its regulator model, its reset test and their script |
 | `tests/faults/` | planted faults that the sign-off applies to a copy |
 | `tools/` | the schematic generator and the layout picture script |
 | `doc/` | design notes, design review, design failures, layout picture |

@@ -529,3 +529,117 @@ with both.
 corners (slow and cold at both input ends, fast and hot at 2.1 V, and the passives against the
 transistors), and `records/crossings.md` keeps the result. Every block works and meets its rows
 there except the brownout row after a dip to 1.0 V at 2.1 V and 85 C, which is on the open list.
+
+## Control logic
+
+ldo_ctrl (`rtl/ldo_ctrl.sv`) is the small block on VDIG that turns the radio's requests into
+the regulator's EN, MODE and trim word. It is synthesisable SystemVerilog for sky130hd, clocked
+by the radio's 32.768 kHz always-on clock (30.5 us a period).
+
+| port | direction | function |
+|---|---|---|
+| clk | in | 32.768 kHz always-on clock |
+| rst_n | in | reset, asserted at once and released two rising edges after it goes high |
+| en_req | in | the radio asks for the rail (asynchronous, two flops) |
+| mode_req | in | the radio asks for the fast bias |
+| trim_we, trim_d[3:0] | in | trim write, sampled on the rising edge |
+| pgood | in | analog power good (asynchronous, two flops) |
+| en | out | regulator enable, the second flop of en_req |
+| mode | out | mode_req AND ready, one gate and no flop |
+| trim[3:0] | out | R3 trim code, 8 from reset |
+| ready | out | the rail can carry a burst |
+
+In normal operation the radio releases reset, writes the trim word once and raises en_req. en
+follows two edges later. When the regulator's pgood has been seen high through its two flops,
+a count of WAKE_CYCLES clocks starts, and ready rises at its end, so ready comes WAKE_CYCLES + 2
+edges after pgood rises (10 edges, 305 us, with the default of 8). ready falls on the edge
+where en or the synchronised pgood is seen low, without waiting for the count, and the count
+starts again from zero when both are back. mode is then gated by ready, so a burst can never
+be asked for over a rail that is not up.
+
+WAKE_CYCLES is a parameter of the module (default 8, set in `rtl/ldo_ctrl.sv`). It will be
+chosen against the measured wake-up time. Because ready also waits for pgood, a VIN that
+arrives after EN keeps ready low until the output is up.
+
+The trim word holds 8 from reset. The first write after reset is kept and every later one is
+ignored until the next reset. A write while rst_n is low, or in the two edges after it rises,
+falls inside the reset and is ignored, and it does not use up the one write. The reset
+synchroniser is there so that every register leaves reset on the same edge, away from its
+recovery window.
+
+### Testbench and reset test
+
+`tests/logic/ldo_ctrl_tb.sv` drives ldo_ctrl around a behavioural model of the regulator
+(`tests/logic/regulator_model.sv`): pgood and VOUT come up a wake-up time after both EN and VIN
+are present, and the trim moves VOUT by (code − 8) times a step. The model's wake-up time is
+300 us. The trim step is taken at both ends of the range that the trim bench of the sign-off
+run measured, 0.48 and 0.53 % of VOUT (extracted bandgap core, schematic rest), with two model
+instances. The testbench checks, edge by edge:
+
+- the reset values and that a write during reset is ignored;
+- en two edges after en_req, in both directions;
+- ready exactly WAKE_CYCLES + 2 edges after pgood rises, for the first wake-up, after a pgood
+  drop, after a one-clock drop in the middle of the count, after EN low, with VIN arriving
+  40 clocks after EN, and after a brown-out;
+- ready falling on the second edge after pgood or en_req falls, with pgood held high in the en
+  case;
+- mode gated by ready, and following mode_req with no clock once ready;
+- the first trim write kept, the second and third ignored, the code kept over EN low, and the
+  same again after a second reset, including a write in the two edges after release;
+- that a radio's trim routine (nearest code for the designed 0.5 % step) brings the model's
+  output within 0.5 % of 1.8 V from −1.7 % and +2.3 % untrimmed, at both step ends;
+- throughout, that ready is never high over an output outside 5 % for longer than the two
+  edges the synchroniser needs.
+
+The reset test (`tests/logic/ldo_ctrl_reset_tb.sv`) starts ldo_ctrl with every register
+unknown, holds the inputs at legal levels (en_req, mode_req and pgood high), runs three clocks
+with no reset, then asserts reset for two clocks, releases it and runs 20 more. It counts the
+output bits that are unknown at any sample after reset was applied. Before reset, 6 of the 7
+output bits are unknown.
+
+### Flow
+
+`flow/run.sh` takes ldo_ctrl through the stock OpenROAD flow on sky130hd (`flow/config.mk`,
+`flow/ldo_ctrl.sdc`), in `build/flow`. The flow repairs and times two corners,
+ss_100C_1v60 and ff_n40C_1v95, which bracket VDIG's 1.62 to 1.98 V and −40 to 85 C, with a
+hold margin of 0.1 ns. The SDC sets 5 % early and late derates, 0.5 ns of setup and 0.1 ns of
+hold uncertainty, and budgets of 20 % of the period on the ports, with a minimum of 0 so that
+the input paths get hold repair. The stock final report gives only the worst slack over both
+corners, so `flow/corner_slack.tcl` runs at the end of the final report and writes the worst
+setup and hold slack of each corner, after extraction, to `6_corner_slack.rpt`. The script
+prints the worse of the two at each corner, and the routing and antenna violations from the
+detailed router's metrics.
+
+| figure | value |
+|---|---|
+| worst setup slack, slow / fast | 18,309.0 / 18,309.7 ns |
+| worst hold slack, slow / fast | 0.578 / 0.105 ns |
+| routing and antenna violations | 0 |
+| cells | 67 logic cells (15 flops, 19 gates, 4 clock tree cells, 29 port and hold buffers) and 30 taps |
+| cell area | 880 um² without fill, in a 60 × 60 um die |
+
+The flow puts a buffer on each of the 16 ports other than clk. Hold repair turns them into
+delay cells and adds 13 more, because the input budgets have a minimum of 0 against a clock
+tree of about 0.4 ns. The core is sized for the power grid's met4 and met5 straps, not for the
+cells.
+
+### Running the logic in ngspice
+
+`make cosim` compiles the RTL with Icarus into `build/cosim/ldo_ctrl.vvp`, which ngspice's
+d_cosim loads (`simulation="ivlng"`). `make ctrl_cosim` runs `benches/ctrl_cosim.sp` from the
+project's root: ldo_ctrl alone, with adc_bridge inputs at VDIG/2 and dac_bridge outputs at VDIG
+levels, a 32.768 kHz clock with 20 ns edges through 2 kΩ, reset, a trim write of 11, an ignored
+second write of 2, en_req at 350 us and a stand-in pgood (en through 4.3 MΩ and 100 pF, which
+crosses VDIG/2 about 300 us after en). Note that ngspice waits for ever when the .vvp file is
+missing, so the target builds it first.
+
+### Figures and commands
+
+| command | figures |
+|---|---|
+| `signoff sim signoff/jinsupply.toml logic` | failures = 0, unknown_outputs = 0 |
+| `signoff sim signoff/jinsupply.toml flow` | slack_slow_ns = 0.5777, slack_fast_ns = 0.1054, violations = 0 |
+| `make ctrl_cosim` | trim_code_first = 11, trim_code = 11, en_rise_us = 381.486, ready_rise_us = 961.319 |
+
+The planted fault `trim_rewrite` lets every trim write through. Applied to a copy, it makes
+the logic bench print failures = 6.
