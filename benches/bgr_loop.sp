@@ -10,7 +10,7 @@ jinsupply bgr_loop: bandgap reference loop broken at VGO and VG with a Tian prob
 Vin vin_src 0 {vdd}
 Rin vin_src vin 50m
 Vdig vdig 0 dc {vdig}
-X1 vin 0 ref iflat ibleed vgo vg done vdig 0 0 0 vdig bgr
+X1 vin 0 ref vref iflat ibleed vgo vg done vdig 0 0 0 vdig bgr
 
 * EA and divider bias inputs
 XMiflat iflat iflat 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -23,7 +23,7 @@ Iprobe 0 vg dc 0 ac 0
 .control
 set num_threads=1
 op
-let vref_v = v(x1.vref)
+let vref_v = v(vref)
 print vref_v
 save vgo vg vprobe#branch
 

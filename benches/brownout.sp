@@ -7,6 +7,8 @@ jinsupply brownout: slow mode at 1 mA, the input falls to vlow for hold and come
 .include ../build/netlists/ea.spice
 .include ../build/netlists/divider.spice
 .include ../build/netlists/mode_ls.spice
+.include ../build/netlists/bgr_switch.spice
+.include ../build/netlists/pgood.spice
 .include ../spice/bgr.spice
 .include ../spice/ldo.spice
 .param vdd=3.3 vdig=1.8 vlow=0.5 hold=100u
@@ -16,7 +18,9 @@ jinsupply brownout: slow mode at 1 mA, the input falls to vlow for hold and come
 Vin vin_src 0 PWL(0 {vdd} 50u {vdd} 60u {vlow} {60u + hold} {vlow} {tback} {vdd})
 Rin vin_src vin 50m
 Vdig vdig 0 dc {vdig}
-Xdut vin 0 vout vdig 0 ldo
+Ren vdig en 1k
+Xdut vin 0 vout vdig en 0 0 0 0 vdig pgood ldo
+Cpgood pgood 0 20f
 Rload vout 0 1.8k
 
 * tback, readable in the control block

@@ -7,6 +7,8 @@ jinsupply dc: output over the input range, slow mode at 0 and 1 mA, fast mode at
 .include ../build/netlists/ea.spice
 .include ../build/netlists/divider.spice
 .include ../build/netlists/mode_ls.spice
+.include ../build/netlists/bgr_switch.spice
+.include ../build/netlists/pgood.spice
 .include ../spice/bgr.spice
 .include ../spice/ldo.spice
 .param vdd=3.3 vdig=1.8
@@ -15,6 +17,7 @@ jinsupply dc: output over the input range, slow mode at 0 and 1 mA, fast mode at
 Vin vin_src 0 dc {vdd}
 Rin vin_src vin 50m
 Vdig vdig 0 dc {vdig}
+Ren vdig en 1k
 Bmode mode_src 0 V = {vdig} * v(fast_sel)
 Rmode mode_src mode 1k
 Vsel fast_sel 0 dc 0
@@ -24,7 +27,8 @@ Vprog prog 0 dc 0
 Vsense vout vload 0
 Bload vload 0 I = v(prog) * min(1, max(v(vload), 0) / 0.3)
 
-Xdut vin 0 vout vdig mode ldo
+Xdut vin 0 vout vdig en mode 0 0 0 vdig pgood ldo
+Cpgood pgood 0 20f
 
 .control
 set num_threads=1

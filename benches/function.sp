@@ -7,6 +7,8 @@ jinsupply function: start-up, sleep, wake, burst and sleep again
 .include ../build/netlists/ea.spice
 .include ../build/netlists/divider.spice
 .include ../build/netlists/mode_ls.spice
+.include ../build/netlists/bgr_switch.spice
+.include ../build/netlists/pgood.spice
 .include ../spice/bgr.spice
 .include ../spice/ldo.spice
 .param vdd=3.3 vdig=1.8
@@ -17,6 +19,7 @@ jinsupply function: start-up, sleep, wake, burst and sleep again
 Vin vin_src 0 PWL(0 0 100u {vdd})
 Rin vin_src vin 50m
 Vdig vdig 0 PWL(0 0 100u {vdig})
+Ren vdig en 1k
 
 * MODE high from 1.75 ms to 1.82 ms
 Vmode mode_src 0 PWL(0 0 1.75m 0 1.75001m {vdig} 1.82m {vdig} 1.82001m 0)
@@ -27,7 +30,8 @@ Vprog prog 0 PWL(0 0.1m 1.2m 0.1m 1.7m 1m {1.75m + tready} 1m {1.751m + tready} 
 + 1.78m 10m 1.781m 1m 1.85m 1m 2.35m 0.1m)
 Bload vout 0 I = v(prog) * min(1, max(v(vout), 0) / 0.3)
 
-Xdut vin 0 vout vdig mode ldo
+Xdut vin 0 vout vdig en mode 0 0 0 vdig pgood ldo
+Cpgood pgood 0 20f
 
 .control
 set num_threads=1

@@ -7,12 +7,15 @@ jinsupply iq: ground current from a transient, each mode at its two loads
 .include ../build/netlists/ea.spice
 .include ../build/netlists/divider.spice
 .include ../build/netlists/mode_ls.spice
+.include ../build/netlists/bgr_switch.spice
+.include ../build/netlists/pgood.spice
 .include ../spice/bgr.spice
 .include ../spice/ldo.spice
 .param vdd=3.3 vdig=1.8
 
 * one regulator a case, each with its own input source
 Vdig vdig 0 dc {vdig}
+Ren vdig en 1k
 Vslow mode_slow 0 dc 0
 Vfast mode_fast_src 0 dc {vdig}
 Rfast mode_fast_src mode_fast 1k
@@ -20,28 +23,32 @@ Rfast mode_fast_src mode_fast 1k
 * slow mode, no load
 Vin1 vin1_src 0 dc {vdd}
 Rin1 vin1_src vin1 50m
-X1 vin1 0 vout1 vdig mode_slow ldo
+X1 vin1 0 vout1 vdig en mode_slow 0 0 0 vdig pgood1 ldo
+Cpgood1 pgood1 0 20f
 Vsense1 vout1 load1 0
 Bload1 load1 0 I = 0
 
 * slow mode, 1 mA
 Vin2 vin2_src 0 dc {vdd}
 Rin2 vin2_src vin2 50m
-X2 vin2 0 vout2 vdig mode_slow ldo
+X2 vin2 0 vout2 vdig en mode_slow 0 0 0 vdig pgood2 ldo
+Cpgood2 pgood2 0 20f
 Vsense2 vout2 load2 0
 Bload2 load2 0 I = 1m * min(1, max(v(load2), 0) / 0.3)
 
 * fast mode, 1 mA
 Vin3 vin3_src 0 dc {vdd}
 Rin3 vin3_src vin3 50m
-X3 vin3 0 vout3 vdig mode_fast ldo
+X3 vin3 0 vout3 vdig en mode_fast 0 0 0 vdig pgood3 ldo
+Cpgood3 pgood3 0 20f
 Vsense3 vout3 load3 0
 Bload3 load3 0 I = 1m * min(1, max(v(load3), 0) / 0.3)
 
 * fast mode, 10 mA
 Vin4 vin4_src 0 dc {vdd}
 Rin4 vin4_src vin4 50m
-X4 vin4 0 vout4 vdig mode_fast ldo
+X4 vin4 0 vout4 vdig en mode_fast 0 0 0 vdig pgood4 ldo
+Cpgood4 pgood4 0 20f
 Vsense4 vout4 load4 0
 Bload4 load4 0 I = 10m * min(1, max(v(load4), 0) / 0.3)
 

@@ -7,6 +7,8 @@ jinsupply linestep: slow mode at no load and at 1 mA, input moved by 1 V in 20 u
 .include ../build/netlists/ea.spice
 .include ../build/netlists/divider.spice
 .include ../build/netlists/mode_ls.spice
+.include ../build/netlists/bgr_switch.spice
+.include ../build/netlists/pgood.spice
 .include ../spice/bgr.spice
 .include ../spice/ldo.spice
 .param vdd=3.3 vdig=1.8
@@ -16,10 +18,13 @@ jinsupply linestep: slow mode at no load and at 1 mA, input moved by 1 V in 20 u
 Vin vin_src 0 PWL(0 {vdd} 100u {vdd} 120u {vstep} 500u {vstep} 520u {vdd})
 Rin vin_src vin 50m
 Vdig vdig 0 dc {vdig}
-Xdut vin 0 vout vdig 0 ldo
+Ren vdig en 1k
+Xdut vin 0 vout vdig en 0 0 0 0 vdig pgood ldo
+Cpgood pgood 0 20f
 
 * 1 mA as a resistor
-Xdut2 vin 0 vout2 vdig 0 ldo
+Xdut2 vin 0 vout2 vdig en 0 0 0 0 vdig pgood2 ldo
+Cpgood2 pgood2 0 20f
 Rload2 vout2 0 1.8k
 
 .control

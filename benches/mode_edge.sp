@@ -10,12 +10,15 @@ Rin vin_src vin 50m
 Vdig vdig 0 dc {vdig}
 Vmode mode_src 0 PWL(0 0 1u 0 1.01u {vdig} 3u {vdig} 3.01u 0)
 Rmode mode_src mode 1k
+Ren vdig en 1k
 
-Xls vin vdig 0 mode fast fastb mode_ls
+Xls vin vdig 0 mode en fast fastb on off mode_ls
 
 * the EA's switch gates and their route
 XCfast fast 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
 XCfastb fastb 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
+XCon on 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
+XCoff off 0 sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
 
 .control
 set num_threads=1

@@ -7,6 +7,8 @@ jinsupply noise: output noise density, each mode at its two loads
 .include ../build/netlists/ea.spice
 .include ../build/netlists/divider.spice
 .include ../build/netlists/mode_ls.spice
+.include ../build/netlists/bgr_switch.spice
+.include ../build/netlists/pgood.spice
 .include ../spice/bgr.spice
 .include ../spice/ldo.spice
 .param vdd=3.3 vdig=1.8
@@ -15,6 +17,7 @@ jinsupply noise: output noise density, each mode at its two loads
 Vin vin_src 0 dc {vdd} ac 1
 Rin vin_src vin 50m
 Vdig vdig 0 dc {vdig}
+Ren vdig en 1k
 Bmode mode_src 0 V = {vdig} * v(fast_sel)
 Rmode mode_src mode 1k
 Vsel fast_sel 0 dc 0
@@ -23,7 +26,8 @@ Vsel fast_sel 0 dc 0
 Vprog prog 0 dc 0
 Bload vout 0 I = v(prog) * min(1, max(v(vout), 0) / 0.3)
 
-Xdut vin 0 vout vdig mode ldo
+Xdut vin 0 vout vdig en mode 0 0 0 vdig pgood ldo
+Cpgood pgood 0 20f
 
 .control
 set num_threads=1

@@ -7,32 +7,40 @@ jinsupply ooc: outside the stated conditions, printed and not gated
 .include ../build/netlists/ea.spice
 .include ../build/netlists/divider.spice
 .include ../build/netlists/mode_ls.spice
+.include ../build/netlists/bgr_switch.spice
+.include ../build/netlists/pgood.spice
 .include ../spice/bgr.spice
 .include ../spice/ldo.spice
 .param vdd=3.3 vdig=1.8
 
 Vdig vdig 0 dc {vdig}
+Ren vdig en 1k
+* the third case has no VDIG, so its EN is at 0
+Ren3 0 en3 1k
 
 * fast mode, load released from 1 mA to nothing
 Vin1 vin1_src 0 dc {vdd}
 Rin1 vin1_src vin1 50m
 Vmode1 mode1_src 0 dc {vdig}
 Rmode1 mode1_src mode1 1k
-X1 vin1 0 vout1 vdig mode1 ldo
+X1 vin1 0 vout1 vdig en mode1 0 0 0 vdig pgood1 ldo
+Cpgood1 pgood1 0 20f
 Vstep1 prog1 0 PWL(0 1m 20u 1m 21u 0)
 Bload1 vout1 0 I = v(prog1) * min(1, max(v(vout1), 0) / 0.3)
 
 * slow mode, 1 mA steps with 1 us edges
 Vin2 vin2_src 0 dc {vdd}
 Rin2 vin2_src vin2 50m
-X2 vin2 0 vout2 vdig 0 ldo
+X2 vin2 0 vout2 vdig en 0 0 0 0 vdig pgood2 ldo
+Cpgood2 pgood2 0 20f
 Vstep2 prog2 0 PWL(0 0 20u 0 21u 1m 200u 1m 201u 0)
 Bload2 vout2 0 I = v(prog2) * min(1, max(v(vout2), 0) / 0.3)
 
-* VDIG missing, MODE low, 1 mA
+* VDIG missing, so EN and MODE read low, 1 mA if the output were up
 Vin3 vin3_src 0 dc {vdd}
 Rin3 vin3_src vin3 50m
-X3 vin3 0 vout3 0 0 ldo
+X3 vin3 0 vout3 0 en3 0 0 0 0 0 pgood3 ldo
+Cpgood3 pgood3 0 20f
 Bload3 vout3 0 I = 1m * min(1, max(v(vout3), 0) / 0.3)
 
 .control
@@ -53,7 +61,9 @@ meas tran settled_low2 min v(vout2) from=320u to=400u
 meas tran settled_high2 max v(vout2) from=320u to=400u
 let slow_settle_pp_mv = 1000 * (settled_high2 - settled_low2)
 print slow_settle_pp_mv
-let err3 = 100 * abs(v(vout3) - 1.8) / 1.8
-meas tran novdig_err_pct max err3 from=100u to=400u
+meas tran novdig_vout_v max v(vout3) from=100u to=400u
+meas tran novdig_iin avg i(vin3) from=300u to=400u
+let novdig_iin_ua = -1e6 * novdig_iin
+print novdig_iin_ua
 .endc
 .end

@@ -7,6 +7,8 @@ jinsupply psrr: supply rejection at 10 mA in fast mode
 .include ../build/netlists/ea.spice
 .include ../build/netlists/divider.spice
 .include ../build/netlists/mode_ls.spice
+.include ../build/netlists/bgr_switch.spice
+.include ../build/netlists/pgood.spice
 .include ../spice/bgr.spice
 .include ../spice/ldo.spice
 .param vdd=3.3 vdig=1.8
@@ -15,13 +17,15 @@ jinsupply psrr: supply rejection at 10 mA in fast mode
 Vin vin_src 0 dc {vdd} ac 1
 Rin vin_src vin 50m
 Vdig vdig 0 dc {vdig}
+Ren vdig en 1k
 Vmode mode_src 0 dc {vdig}
 Rmode mode_src mode 1k
 
 * 10 mA load, falling to zero below 0.3 V
 Bload vout 0 I = 10m * min(1, max(v(vout), 0) / 0.3)
 
-Xdut vin 0 vout vdig mode ldo
+Xdut vin 0 vout vdig en mode 0 0 0 vdig pgood ldo
+Cpgood pgood 0 20f
 
 .control
 set num_threads=1

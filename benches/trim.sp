@@ -7,6 +7,8 @@ jinsupply trim: output at each of the 16 codes of the R3 trim, slow mode at 1 mA
 .include ../build/netlists/ea.spice
 .include ../build/netlists/divider.spice
 .include ../build/netlists/mode_ls.spice
+.include ../build/netlists/bgr_switch.spice
+.include ../build/netlists/pgood.spice
 .include ../spice/bgr.spice
 .include ../spice/ldo.spice
 .param vdd=3.3 vdig=1.8
@@ -15,6 +17,7 @@ jinsupply trim: output at each of the 16 codes of the R3 trim, slow mode at 1 mA
 Vin vin_src 0 dc {vdd}
 Rin vin_src vin 50m
 Vdig vdig 0 dc {vdig}
+Ren vdig en 1k
 
 * the trim word from VDIG levels
 Vbit0 bit0_src 0 dc {vdig * (code - 2 * floor(code / 2))}
@@ -26,7 +29,8 @@ Rbit1 bit1_src trim1 1k
 Rbit2 bit2_src trim2 1k
 Rbit3 bit3_src trim3 1k
 
-Xdut vin 0 vout vdig 0 fb fb trim0 trim1 trim2 trim3 ldo_core
+Xdut vin 0 vout vdig en 0 trim0 trim1 trim2 trim3 pgood ldo
+Cpgood pgood 0 20f
 Rload vout 0 1.8k
 
 .control

@@ -1,4 +1,4 @@
-.subckt ea VIN VSS VOUT REF FB IFLAT FAST FASTB
+.subckt ea VIN VSS VOUT REF FB IFLAT FAST FASTB ON OFF
 * bias from IFLAT
 MNB IFLAT IFLAT VSS VSS nfet_g5v0d10v5 W=2 L=2 ; 1 uA diode, unit for every leg
 * tail
@@ -35,6 +35,10 @@ MPH HOLD VBP VIN VIN pfet_g5v0d10v5 W=48 L=2 ; lifts HOLD once biased, 8 times t
 MNH HOLD VSS IFLAT VSS nfet_05v0_nvt W=10 L=1 ; leaks HOLD low while unbiased, cut off by the bias itself
 MPU PG HOLD VIN VIN pfet_g5v0d10v5 W=4 L=0.5 ; pulls the gate to VIN
 CH HOLD VSS cap_mim_m3_1 W=16 L=16 MF=1 ; keeps HOLD low while VIN returns after a brown-out
+* off
+MNOI IFLAT OFF VSS VSS nfet_g5v0d10v5 W=1 L=0.5 ; drops the bias at once rather than by leakage
+MNOH HOLD OFF VSS VSS nfet_g5v0d10v5 W=1 L=0.5 ; HOLD low, so the next enable starts as from cold
+MPOG PG ON VIN VIN pfet_g5v0d10v5 W=10 L=0.5 ; gate to VIN in under 1 us against Cc
 * boost on a large error
 MNLB VBL IFLAT VSS VSS nfet_g5v0d10v5 W=0.5 L=2 ; 0.25 uA for the lift limit
 MPLB VBL VBL VIN VIN pfet_g5v0d10v5 W=1 L=2 ; lift limit diode

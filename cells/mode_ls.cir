@@ -1,4 +1,4 @@
-.subckt mode_ls VIN VDIG VSS MODE FAST FASTB
+.subckt mode_ls VIN VDIG VSS MODE EN FAST FASTB ON OFF
 * mode buffer on VDIG
 MPI1 MODEB MODE VDIG VDIG pfet_g5v0d10v5 W=2 L=0.5 ; VDIG inverter
 MNI1 MODEB MODE VSS VSS nfet_g5v0d10v5 W=1 L=0.5 ; VDIG inverter
@@ -17,12 +17,31 @@ MNF FAST NA VSS VSS nfet_g5v0d10v5 W=2 L=0.5 ; 2 pF in tens of ns
 MPFB FASTB NB VIN VIN pfet_g5v0d10v5 W=4 L=0.5 ; 2 pF in tens of ns
 MNFB FASTB NB VSS VSS nfet_g5v0d10v5 W=2 L=0.5 ; 2 pF in tens of ns
 
-* slow mode without VDIG
+* enable buffer on VDIG
+MPE1 ENB EN VDIG VDIG pfet_g5v0d10v5 W=2 L=0.5 ; VDIG inverter
+MNE1 ENB EN VSS VSS nfet_g5v0d10v5 W=1 L=0.5 ; VDIG inverter
+MPE2 ENBUF ENB VDIG VDIG pfet_g5v0d10v5 W=2 L=0.5 ; VDIG inverter
+MNE2 ENBUF ENB VSS VSS nfet_g5v0d10v5 W=1 L=0.5 ; VDIG inverter
+
+* enable latch, as the mode latch
+MNEA EA ENBUF VSS VSS nfet_g5v0d10v5 W=4 L=0.5 ; beats MPEA at VDIG 1.62 V
+MNEB EB ENB VSS VSS nfet_g5v0d10v5 W=4 L=0.5 ; beats MPEB at VDIG 1.62 V
+MPEA EA EB VIN VIN pfet_g5v0d10v5 W=0.42 L=1 ; weak, loses to MNEA
+MPEB EB EA VIN VIN pfet_g5v0d10v5 W=0.42 L=1 ; weak, loses to MNEB
+
+* enable outputs
+MPON ON EA VIN VIN pfet_g5v0d10v5 W=4 L=0.5 ; the switches' gates in tens of ns
+MNON ON EA VSS VSS nfet_g5v0d10v5 W=2 L=0.5 ; the switches' gates in tens of ns
+MPOFF OFF EB VIN VIN pfet_g5v0d10v5 W=4 L=0.5 ; the switches' gates in tens of ns
+MNOFF OFF EB VSS VSS nfet_g5v0d10v5 W=2 L=0.5 ; the switches' gates in tens of ns
+
+* slow mode and off without VDIG
 * The stack is a weak pull-up gated by VDIG itself. With VDIG present MNSENSE holds ABSENT low
-* and the stack leaks a few nA, and with VDIG at 0 the stack raises ABSENT and MNFORCE pulls
-* NB low, so the latch falls to slow mode.
+* and the stack leaks a few nA, and with VDIG at 0 the stack raises ABSENT, and MNFORCE and
+* MNFORCEE pull NB and EB low, so both latches fall to slow mode and off.
 MNSENSE ABSENT VDIG VSS VSS nfet_g5v0d10v5 W=1 L=1 ; outruns the stack
 MNFORCE NB ABSENT VSS VSS nfet_g5v0d10v5 W=4 L=0.5 ; beats MPB
+MNFORCEE EB ABSENT VSS VSS nfet_g5v0d10v5 W=4 L=0.5 ; beats MPEB
 MPS1 S1 VDIG VIN VIN pfet_g5v0d10v5 W=0.42 L=20 ; weak pull-up, L = 480 in all
 MPS2 S2 VDIG S1 VIN pfet_g5v0d10v5 W=0.42 L=20 ; weak pull-up, L = 480 in all
 MPS3 S3 VDIG S2 VIN pfet_g5v0d10v5 W=0.42 L=20 ; weak pull-up, L = 480 in all

@@ -1,6 +1,6 @@
 * jinsupply bandgap: core, start-up, op-amp, R3 trim and the reference filter
 
-.subckt bgr VIN VSS REF IFLAT IBLEED VGO VG DONE VDIG TRIM0 TRIM1 TRIM2 TRIM3
+.subckt bgr VIN VSS REF VREF IFLAT IBLEED VGO VG DONE VDIG TRIM0 TRIM1 TRIM2 TRIM3
 Xcore VIN VSS VG VA VB VREF IFLAT IBLEED IBIAS VTAP R3B bgr_core
 Xstartup VIN VSS VG VA VTAP VREF IBIAS DONE bgr_startup
 Xtrim R3B VSS VDIG TRIM0 TRIM1 TRIM2 TRIM3 r3_trim

@@ -1,0 +1,28 @@
+.subckt pgood VIN VSS VDIG TAP VREF DONE IFLAT PGOOD
+* comparator, TAP against VREF
+MNT TAIL IFLAT VSS VSS nfet_g5v0d10v5 W=1 L=2 ; 0.5 uA from the EA's 1 uA diode
+MN1 D1 TAP TAIL VSS nfet_05v0_nvt W=10 L=1 ; low input common mode, 3 mV sigma against a 15 mV window
+MN2 CMP VREF TAIL VSS nfet_05v0_nvt W=10 L=1
+MP1 D1 D1 VIN VIN pfet_g5v0d10v5 W=2 L=4
+MP2 CMP D1 VIN VIN pfet_g5v0d10v5 W=2 L=4
+
+* second stage, trips where the pair balances
+MP3 LOW CMP VIN VIN pfet_g5v0d10v5 W=2 L=4 ; as MP1, so 0.25 uA at balance
+MNS LOW IFLAT VSS VSS nfet_g5v0d10v5 W=0.5 L=2 ; 0.25 uA, equal to MP3 at balance
+
+* not LOW and DONE, in the VIN domain
+MPDI NOTDONE DONE VIN VIN pfet_g5v0d10v5 W=1 L=0.5
+MNDI NOTDONE DONE VSS VSS nfet_g5v0d10v5 W=1 L=0.5
+MPR1 GR LOW VIN VIN pfet_g5v0d10v5 W=1 L=0.5
+MPR2 GOOD NOTDONE GR VIN pfet_g5v0d10v5 W=1 L=0.5
+MNR1 GOOD LOW VSS VSS nfet_g5v0d10v5 W=1 L=0.5
+MNR2 GOOD NOTDONE VSS VSS nfet_g5v0d10v5 W=1 L=0.5 ; GOOD low until the start-up releases
+
+* to VDIG
+* A plain VDIG inverter takes the VIN-level GOOD. GOOD rests at 0 while VIN is absent, so
+* PGOOD reads low then.
+MPD1 GOODB GOOD VDIG VDIG pfet_g5v0d10v5 W=1 L=0.5 ; off for any GOOD above VDIG
+MND1 GOODB GOOD VSS VSS nfet_g5v0d10v5 W=1 L=0.5
+MPD2 PGOOD GOODB VDIG VDIG pfet_g5v0d10v5 W=2 L=0.5 ; drives the pin
+MND2 PGOOD GOODB VSS VSS nfet_g5v0d10v5 W=1 L=0.5
+.ends

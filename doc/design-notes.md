@@ -18,8 +18,11 @@ the SPICE levels above them). Unless a line says otherwise they are at tt, 27 C 
 | VIN | 2.1 to 4.5 V | input and supply of every block |
 | VOUT | 1.8 V, 0 to 10 mA | output, with the on-chip 200 pF |
 | VSS | 0 V | ground and substrate |
-| VDIG | 1.62 to 1.98 V | the radio's always-on logic supply, for MODE only |
+| VDIG | 1.62 to 1.98 V | the radio's always-on logic supply, for the logic pins |
+| EN | VDIG logic | high turns the regulator on, low turns it off and discharges VOUT |
 | MODE | VDIG logic | high for the fast bias, low for the slow bias |
+| TRIM0 to TRIM3 | VDIG logic | the R3 trim word, TRIM3 the most significant bit |
+| PGOOD | VDIG logic, out | high once the start-up has released and VOUT is above 97.5 % of its set point |
 
 The load may step from 1 to 10 mA no sooner than 2 us after MODE rises. The loadstep and
 function benches apply the step exactly 2 us after the MODE edge.
@@ -31,14 +34,15 @@ function benches apply the step exactly 2 us after the MODE edge.
 | bgr_startup | xschem, drawn | VIN VSS VG VA VTAP VREF IBIAS DONE |
 | bgr_core | xschem, drawn | VIN VSS VG VA VB VREF IFLAT IBLEED IBIAS VTAP R3B |
 | bgr_opamp | xschem, drawn | VIN VSS INP INN OUT IBIAS |
+| bgr_switch | xschem | VIN VSS OFF VBGR DONE |
 | r3_trim | xschem | R3B VSS VDIG TRIM0 TRIM1 TRIM2 TRIM3 |
-| ea | xschem | VIN VSS VOUT REF FB IFLAT FAST FASTB |
-| divider | xschem | VOUT FB VSS IFLAT |
-| mode_ls | xschem | VIN VDIG VSS MODE FAST FASTB |
-| bgr | SPICE | VIN VSS REF IFLAT IBLEED VGO VG DONE VDIG TRIM0 TRIM1 TRIM2 TRIM3 |
-| ldo_core | SPICE | VIN VSS VOUT VDIG MODE FB_DIV FB_EA TRIM0 TRIM1 TRIM2 TRIM3 |
-| ldo_open | SPICE | VIN VSS VOUT VDIG MODE FB_DIV FB_EA (trim at code 8) |
-| ldo | SPICE | VIN VSS VOUT VDIG MODE |
+| ea | xschem | VIN VSS VOUT REF FB IFLAT FAST FASTB ON OFF |
+| divider | xschem | VOUT FB VSS IFLAT OFF TAP |
+| mode_ls | xschem | VIN VDIG VSS MODE EN FAST FASTB ON OFF |
+| pgood | xschem | VIN VSS VDIG TAP VREF DONE IFLAT PGOOD |
+| bgr | SPICE | VIN VSS REF VREF IFLAT IBLEED VGO VG DONE VDIG TRIM0 TRIM1 TRIM2 TRIM3 |
+| ldo_open | SPICE | VIN VSS VOUT VDIG EN MODE TRIM0 TRIM1 TRIM2 TRIM3 PGOOD FB_DIV FB_EA |
+| ldo | SPICE | VIN VSS VOUT VDIG EN MODE TRIM0 TRIM1 TRIM2 TRIM3 PGOOD |
 
 Three ports differ from the plan. The core brings out IBLEED, a second 1 uA leg for the
 bleeder, because the EA and the bleeder each sink their 1 uA into an NMOS diode of their own,
@@ -49,8 +53,8 @@ VREF. The divider's IFLAT port takes IBLEED at the top level.
 IFLAT is the bias current that the EA takes from the core. It is a copy of the core's leg
 current, which is nearly flat over temperature, and the name says so. R3B is the bottom of R3,
 where the trim cell continues it to VSS, and DONE is the start-up's release node, brought out
-for the power good that will read it. ldo_core has the trim word as pins for the trim bench,
-and ldo_open ties it to code 8 (TRIM3 to VDIG, the others to VSS) until the control logic
+for the power good, which reads it. The trim word is a set of pins of ldo, and every bench
+ties it to code 8 (TRIM3 to VDIG, the others to VSS) except the trim bench, until the control logic
 drives it.
 
 The leaf cells are written as netlists in `cells/*.cir`, with the reason for each size beside
@@ -484,6 +488,70 @@ passes its target. The brownout bench runs falls to 0, 0.5, 1.0 and 1.5 V for 10
 10 us edges in slow mode at 1 mA, and prints the highest output and the time back to within
 5 % of the level before the fall. The time back is set by the reference filter, which REF must
 recharge through after the core restarts (about 70 to 510 us).
+
+## Enable
+
+EN is a VDIG logic input. mode_ls gives it a second channel built as the MODE one: two VDIG
+inverters, a cross-coupled PMOS latch on VIN pulled by 4/0.5 NMOS, and two output inverters
+that give ON (VIN while enabled) and OFF (VIN while disabled). The missing-VDIG stack also
+pulls the EN latch to off (MNFORCEE), so the regulator is off without VDIG.
+
+OFF drives every switch that turns the regulator off:
+
+| cell | device | action while EN is low |
+|---|---|---|
+| bgr_switch | MPH, pfet 20/0.5 | the header from VIN to the bgr's supply opens (under 10 mV drop at 10 uA, ss, -40 C, 2.1 V) |
+| bgr_switch | MNS, nfet 2/0.5 | pulls the bgr's switched supply to VSS, so every core node starts near zero |
+| bgr_switch | MND, nfet 1/0.5 | pulls the start-up's DONE to VSS, so the start-up injects again at the next enable |
+| ea | MNOI, nfet 1/0.5 | pulls IFLAT to VSS at once, not by leakage |
+| ea | MNOH, nfet 1/0.5 | pulls HOLD low, so the next enable starts as from cold |
+| ea | MPOG, pfet 10/0.5 (gate on ON) | pulls the pass gate to VIN in under 1 us against Cc |
+| divider | MNOB, nfet 1/0.5 | pulls IBLEED to VSS, so the bleeder stops |
+| divider | MNOD, nfet 10/0.5, with 40 kOhm of res_high_po | discharges VOUT; the resistor sets the rate |
+
+None of them is on the drawn cells. With EN high they are off and draw leakage only.
+
+The enable bench (`signoff sim signoff/jinsupply.toml enable --corner C`, schematic with the
+extracted bandgap core) raises EN through 1 kOhm at 100 us with VIN up, in slow mode at
+0.1 mA, and lowers it at 1.5 ms, with a second regulator in fast mode at 10 mA at the fall.
+
+| corner | wake-up, EN to within 5 % | VOUT 50 us after EN falls | I(VIN) off | VOUT at PGOOD rise, VIN after EN |
+|---|---|---|---|---|
+| tt, 27 C | 210.9 us | 41 nV | 6.8 nA | 1.738 V |
+| tt, -40 C | 204.2 us | 21 nV | 5.5 nA | 1.732 V |
+| tt, 85 C | 218.6 us | 2.9 uV | 9.8 nA | 1.736 V |
+| slow (ss, -40 C, 2.1 V) | 262.4 us | 14 nV | 1.4 nA | 1.739 V |
+| slow at 85 C | 279.0 us | 0.70 uV | 3.3 nA | 1.738 V |
+| fast (ff, 85 C, 4.5 V) | 166.4 us | 15 uV | 45 nA | 1.733 V |
+| fast at -40 C | 155.8 us | 2.6 uV | 48 nA | 1.730 V |
+
+The wake-up row's limit, 400 us, is 1.43 times the slowest wake-up measured (279 us). The
+wake-up is set by the start-up's release and the reference filter, as the cold start is.
+The restart bench lowers EN for 1, 3 or 300 clocks of 32.768 kHz with the rail up at 0.1 mA
+and reads VOUT 1 ms after EN returns; at slow without mismatch it is back at 1.8022 V in all
+three cases, and the row runs twenty mismatch samples.
+
+WAKE_CYCLES of ldo_ctrl is 10 (305 us), above the slowest wake-up measured (279 us), so the
+count alone outlasts a wake-up even if the power good trips early; ready waits for both.
+
+## Power good
+
+pgood compares TAP, a tap on the divider's top string 2.5 % above FB, with VREF, the core's
+unfiltered reference. By the resistances it trips when FB reaches 97.6 % of VREF, with VOUT near 1.757 V; in the runs
+below PGOOD rose with VOUT 18 to 27 mV under that, at 1.730 to 1.739 V.
+The plan asked for 95 %, but a comparator at 95 % trips with VOUT at 1.71 V, the very edge of
+the output band, and its offset (about 3 mV sigma at the pair, 9 mV at VOUT) would let PGOOD
+rise below it. At 97.6 % the row on VOUT at the PGOOD rise (at least 1.71 V) holds with 20 mV to spare. The last
+unit of Rtop is split (190.4 um and 9.6 um) for the tap, so the divider's total is unchanged.
+
+The pair is native (nfet_05v0_nvt, 10/1) for the 0.6 V common mode, with a 0.5 uA tail from
+IFLAT and PMOS mirror loads; a second stage at 0.25 uA gives a rail-to-rail decision. Its
+output is ANDed in the VIN domain with DONE, so PGOOD stays low until the start-up has
+released, and a VDIG inverter pair takes the VIN-level result to the pin (GOOD at 0 while VIN
+is absent reads as PGOOD low). With EN low IFLAT and DONE are at VSS, so PGOOD is low.
+
+In the VIN-after-EN case of the enable bench (VDIG and EN up, VIN ramped from 100 us to
+200 us) PGOOD rises at 322 to 474 us, after VOUT is up, at every corner above.
 
 ## Drawn bandgap core
 
