@@ -64,7 +64,7 @@ picture: layout
 	$(PYTHON_EXE) tools/layout_png.py doc/bgr_layout.png $(LAYOUTS)
 
 # the datasheet's curves at the three corners, drawn into doc/curves/
-CURVE_BENCHES := vout_temp loadstep_wave psrr_curve loop_curve startup_curve
+CURVE_BENCHES := vout_temp loadstep_wave psrr_curve loop_curve startup_curve wake_curve
 curves: netlists layout
 	signoff sim curves/curves.toml $(CURVE_BENCHES) --samples 0 -j $(JOBS) --out build/signoff/curves
 	python3 tools/curves.py build/signoff/curves/spec doc/curves

@@ -25,6 +25,7 @@ DECK = """jinsupply trim search
 Vin vin_src 0 dc {{vdd}}
 Rin vin_src vin 50m
 Vdig vdig 0 dc {{vdig}}
+Ren vdig en 1k
 
 * the trim word from VDIG levels
 Vbit0 bit0_src 0 dc {{vdig * (code - 2 * floor(code / 2))}}
@@ -37,6 +38,7 @@ Rbit2 bit2_src trim2 1k
 Rbit3 bit3_src trim3 1k
 
 {instance}
+Cpgood pgood 0 20f
 Rload vout 0 1.8k
 
 .control
@@ -54,8 +56,8 @@ end
 .end
 """
 
-# the regulator with its trim pins, slow mode
-INSTANCE = "Xdut vin 0 vout vdig 0 fb fb trim0 trim1 trim2 trim3 ldo_core"
+# the regulator enabled, in slow mode, with its trim pins
+INSTANCE = "Xdut vin 0 vout vdig en 0 trim0 trim1 trim2 trim3 pgood ldo"
 
 LINE = re.compile(r"^vout_code (\d+) = (\S+)\s*$")
 

@@ -7,6 +7,8 @@ jinsupply curve: 1 to 10 to 1 mA load step with 1 us edges, fast mode
 .include ../build/netlists/ea.spice
 .include ../build/netlists/divider.spice
 .include ../build/netlists/mode_ls.spice
+.include ../build/netlists/bgr_switch.spice
+.include ../build/netlists/pgood.spice
 .include ../spice/bgr.spice
 .include ../spice/ldo.spice
 .param vdd=3.3 vdig=1.8
@@ -14,9 +16,11 @@ jinsupply curve: 1 to 10 to 1 mA load step with 1 us edges, fast mode
 Vin vin_src 0 dc {vdd}
 Rin vin_src vin 50m
 Vdig vdig 0 dc {vdig}
+Ren vdig en 1k
 Vmode mode_src 0 dc {vdig}
 Rmode mode_src mode 1k
-X1 vin 0 vout vdig mode ldo
+X1 vin 0 vout vdig en mode 0 0 0 vdig pgood_x1 ldo
+Cpgood_x1 pgood_x1 0 20f
 Vstep prog 0 PWL(0 1m 30u 1m 31u 10m 60u 10m 61u 1m)
 Bload vout 0 I = v(prog) * min(1, max(v(vout), 0) / 0.3)
 

@@ -7,6 +7,8 @@ jinsupply curve: regulation loop gain, fast mode at 10 mA and slow mode at 0.1 m
 .include ../build/netlists/ea.spice
 .include ../build/netlists/divider.spice
 .include ../build/netlists/mode_ls.spice
+.include ../build/netlists/bgr_switch.spice
+.include ../build/netlists/pgood.spice
 .include ../spice/bgr.spice
 .include ../spice/ldo.spice
 .param vdd=3.3 vdig=1.8
@@ -14,11 +16,13 @@ jinsupply curve: regulation loop gain, fast mode at 10 mA and slow mode at 0.1 m
 Vin vin_src 0 dc {vdd}
 Rin vin_src vin 50m
 Vdig vdig 0 dc {vdig}
+Ren vdig en 1k
 Vmode mode_src 0 dc {vdig}
 Rmode mode_src mode 1k
 Vprog prog 0 dc 10m
 Bload vout 0 I = v(prog) * min(1, max(v(vout), 0) / 0.3)
-Xdut vin 0 vout vdig mode fb_div fb_ea ldo_open
+Xdut vin 0 vout vdig en mode 0 0 0 vdig pgood fb_div fb_ea ldo_open
+Cpgood pgood 0 20f
 
 * Tian probe, as in the loop bench
 Vprobe fb_ea fb_div dc 0 ac 1

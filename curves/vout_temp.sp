@@ -7,6 +7,8 @@ jinsupply curve: output over temperature, slow mode at 1 mA and fast mode at 10 
 .include ../build/netlists/ea.spice
 .include ../build/netlists/divider.spice
 .include ../build/netlists/mode_ls.spice
+.include ../build/netlists/bgr_switch.spice
+.include ../build/netlists/pgood.spice
 .include ../spice/bgr.spice
 .include ../spice/ldo.spice
 .param vdd=3.3 vdig=1.8
@@ -14,14 +16,17 @@ jinsupply curve: output over temperature, slow mode at 1 mA and fast mode at 10 
 Vin vin_src 0 dc {vdd}
 Rin vin_src vin 50m
 Vdig vdig 0 dc {vdig}
+Ren vdig en 1k
 Vslow slow_src 0 dc 0
 Rslow slow_src mode_slow 1k
 Vfast fast_src 0 dc {vdig}
 Rfast fast_src mode_fast 1k
 
-X1 vin 0 vout_slow vdig mode_slow ldo
+X1 vin 0 vout_slow vdig en mode_slow 0 0 0 vdig pgood_x1 ldo
+Cpgood_x1 pgood_x1 0 20f
 Bload1 vout_slow 0 I = 1m * min(1, max(v(vout_slow), 0) / 0.3)
-X2 vin 0 vout_fast vdig mode_fast ldo
+X2 vin 0 vout_fast vdig en mode_fast 0 0 0 vdig pgood_x2 ldo
+Cpgood_x2 pgood_x2 0 20f
 Bload2 vout_fast 0 I = 10m * min(1, max(v(vout_fast), 0) / 0.3)
 
 .control

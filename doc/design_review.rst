@@ -116,24 +116,32 @@ design does about it and the sign-off row or run that covers it. Rows are the na
        because DONE keeps its charge and the switched supply stops about 1.1 V above ground, and
        EN low does not turn VOUT off at −40 °C.
      - serious
-     - The enable pulls the switched supply, IFLAT and IBLEED low and the gate to VIN. DONE is
-       a port of the drawn start-up now, so the enable and power good need no change inside
-       the core.
-     - Not built yet (the enable is on the open list); the restart and turn-off rows come with it.
+     - While EN is low, bgr_switch opens the bgr's header and pulls its switched supply and
+       DONE to VSS; EN-driven devices in the ea and the divider pull IFLAT and IBLEED low, HOLD
+       low and the gate to VIN, and an NMOS with 40 kOhm of res_high_po discharges VOUT. DONE
+       is a port of the drawn start-up, so nothing inside the drawn cells changed.
+     - ``restart`` (EN low for 1, 3 and 300 clocks of 32.768 kHz, slow corner, 20 mismatch
+       samples), ``turn_off`` (VOUT 50 us after EN falls, 0.1 and 10 mA, −40 and 85 °C,
+       every corner), ``off_current`` and ``wake`` of the enable bench.
    * - 15
      - READY is a timer that cannot see VIN or the reference, so with VIN late it rises over a
        dead rail.
      - serious
-     - A power good (FB against 95 % of REF, and DONE) gates READY. DONE is brought out of the
-       drawn start-up for it.
-     - Not built yet (power good and logic are on the open list).
+     - A power good (a tap 2.5 % above FB against VREF, so FB at 97.6 % of the reference, and
+       DONE) reaches ldo_ctrl through two flops and gates READY, whose count restarts when it
+       drops. The plan's 95 % would trip at 1.71 V, the band's edge, so the tap sits higher
+       (design notes, "Power good").
+     - ``pgood_vout`` (VOUT at the PGOOD rise with VIN arriving 100 us after EN, every corner);
+       the function bench measures its error from the rise of READY; ``logic_bench`` has a
+       VIN-after-EN case on the regulator model.
    * - 16
      - The model takes VEB at a fixed current, while the core's pnp current is PTAT, so it
        errs by +7.4 and −5.1 mV at VOUT at the temperature ends.
      - serious
-     - VEB(I, T) from IS and the ideality at two currents, measured offset gain and switch
-       resistance, and a term-by-term budget of the 3 mV.
-     - Not built yet (``model_match`` is on the open list).
+     - VEB(I, T) from IS and the ideality at two currents, with IQ solved first, measured
+       offset gain, mirror output conductance and switch resistance, and a term-by-term budget
+       of the 3 mV in the model's notes.
+     - ``model_match`` (``model.vout_err_mv``, five temperatures, both modes, every corner).
    * - 17
      - Equal resistor strips cannot be drawn from the schematic's sizes without moving VOUT
        by +29 mV and the R1/RPTAT ratio.
@@ -153,15 +161,16 @@ design does about it and the sign-off row or run that covers it. Rows are the na
    * - 19
      - With the enable, the VDIG-missing row loses its meaning.
      - minor
-     - Re-aimed at VOUT under 0.1 V and I(VIN) under 1 uA once the enable exists. Today
-       ``novdig`` prints the output error with VDIG missing (3.5 %, since the trim word then
-       reads as code 15).
-     - Not built yet (the enable is on the open list).
+     - With VDIG missing the EN latch is forced off, as the mode latch is forced to slow
+       mode, so the regulator is off.
+     - ``novdig_vout`` (under 0.1 V) and ``novdig_current`` (under 1 uA) of the ooc bench,
+       every corner.
    * - 20
      - The logic testbench took figures that the model does not have.
      - minor
-     - The wake-up time and trim step are typed in from the wake-up row and the trim bench.
-     - Not built yet (the logic is on the open list).
+     - The wake-up time (279 us, the slowest of the ``wake`` row) and the trim step (0.48 to
+       0.53 %, from the trim bench) are typed into the testbench with their source.
+     - ``logic_bench``; the function bench runs the RTL itself with the transistors.
    * - 21
      - The bandgap core does not fit 200 × 200 um.
      - minor

@@ -5,7 +5,7 @@ sign-off's header less its temperature) and cells.spice (the sign-off's netlist 
 TEMPERATURES = [-40.0, -8.75, 22.5, 53.75, 85.0]
 MIDDLE = 2
 PNP_CURRENTS = (0.3e-6, 0.7e-6)
-STRIPS = {"r114": 114, "r118": 118, "r26p5": 26.5, "r5": 5, "r200": 200}
+STRIPS = {"r114": 114, "r118": 118, "r26p5": 26.5, "r5": 5, "r200": 200, "r190p4": 190.4, "r9p6": 9.6}
 LOAD = 1e-3
 MODES = ("slow", "fast")
 LINE_STEP = 0.2
@@ -13,7 +13,7 @@ MIRROR_DRAINS = (0.5, 0.8)
 GDS_STEP = 0.02
 
 # The regulator, the one line that follows its top-level ports
-REGULATOR = "Xdut vin 0 vout vdig mode ldo"
+REGULATOR = "Xdut vin 0 vout vdig en mode 0 0 0 vdig pgood ldo"
 
 PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 STRIP = "sky130_fd_pr__res_high_po_0p69"
@@ -151,8 +151,8 @@ def error_amplifier(mode, bias):
              f"Vfastb fastb 0 dc {0 if fast else '{vdd}'}",
              "Iflat vin iflat dc 1u", "Ibleed vin ibleed dc 1u",
              "Vref ref 0 dc 0.6",
-             "Xea vin 0 vout ref fb iflat fast fastb ea",
-             "Xdiv vout fbdiv 0 ibleed divider",
+             "Xea vin 0 vout ref fb iflat fast fastb vin 0 ea",
+             "Xdiv vout fbdiv 0 ibleed 0 tap divider",
              "Iload vout 0 dc 0",
              "Vtarget target 0 dc 1.8",
              "Bservo fb 0 V = v(ref) + v(vout) - v(target)"]
@@ -193,7 +193,8 @@ def error_amplifier_names():
 def regulator(mode, root):
     """The whole regulator at 1 mA at each temperature, at the corner's process and input."""
     deck = start(f"model against the transistors: the regulator at 1 mA, {mode} mode", root)
-    deck += ["Vin vin_src 0 dc {vdd}", "Rin vin_src vin 50m", "Vdig vdig 0 dc {vdig}",
+    deck += ["Vin vin_src 0 dc {vdd}", "Rin vin_src vin 50m", "Vdig vdig 0 dc {vdig}", "Ren vdig en 1k",
+             "Cpgood pgood 0 20f",
              f"Vmode mode_src 0 dc {'{vdig}' if mode == 'fast' else 0}", "Rmode mode_src mode 1k",
              "* the load falls to zero below 0.3 V, so the output is never pulled negative",
              f"Bload vout 0 I = {LOAD} * min(1, max(v(vout), 0) / 0.3)",

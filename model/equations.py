@@ -16,7 +16,8 @@ R1_UNITS = 22
 RPTAT_UNITS = 2
 R3_UNITS = 10
 TRIM_GROUPS = (1, 2, 4, 8)
-TOP_UNITS = 4
+# Rtop: three 200 um units and the last unit split at the power good's tap; Rbot: two units
+TOP_STRIPS = {"r200": 3, "r190p4": 1, "r9p6": 1}
 BOTTOM_UNITS = 2
 
 
@@ -94,7 +95,8 @@ def core_resistors(strips, trim_code=8):
         "r3": R3_UNITS * strips["r114"] + strips["r26p5"],
         "rtrim": trim_resistance(trim_code, strips["r5"], switch),
         "switch": switch,
-        "ratio": TOP_UNITS / BOTTOM_UNITS,
+        "ratio": sum(count * strips[name] for name, count in TOP_STRIPS.items())
+                 / (BOTTOM_UNITS * strips["r200"]),
     }
 
 

@@ -9,7 +9,7 @@ from model import decks
 from model.spice import SimulationError, run
 
 STRINGS = {"r1a": [114] * 22, "r1b": [114] * 22, "rptat": [118] * 2, "r3": [114] * 10 + [26.5],
-           "trim8": [5] * 8, "top": [200] * 4, "bottom": [200] * 2}
+           "trim8": [5] * 8, "top": [200] * 3 + [190.4, 9.6], "bottom": [200] * 2}
 PNP_CURRENT = 0.45e-6
 
 
@@ -26,8 +26,8 @@ def deck():
     for mode in decks.MODES:
         fast, fastb = ("vin", "0") if mode == "fast" else ("0", "vin")
         lines += [f"Iflat_{mode} vin iflat_{mode} dc 1u", f"Ibleed_{mode} vin ibleed_{mode} dc 1u",
-                  f"Xea_{mode} vin 0 vout_{mode} ref fb_{mode} iflat_{mode} {fast} {fastb} ea",
-                  f"Xdiv_{mode} vout_{mode} fbdiv_{mode} 0 ibleed_{mode} divider",
+                  f"Xea_{mode} vin 0 vout_{mode} ref fb_{mode} iflat_{mode} {fast} {fastb} vin 0 ea",
+                  f"Xdiv_{mode} vout_{mode} fbdiv_{mode} 0 ibleed_{mode} 0 tap_{mode} divider",
                   f"Iload_{mode} vout_{mode} 0 dc {decks.LOAD}",
                   f"Bservo_{mode} fb_{mode} 0 V = v(ref) + v(vout_{mode}) - 1.8"]
     lines += ["Vref ref 0 dc 0.6", ""]

@@ -6,7 +6,9 @@
 // the edge where either of them is seen low, and the count starts again. mode is mode_req gated
 // by ready, and the trim word holds 8 from reset until the first write, which is the only one kept.
 module ldo_ctrl #(
-    parameter int WAKE_CYCLES = 8
+    // 10 clocks (305 us) outlast the slowest wake-up of the enable bench (279 us, slow corner at
+    // 85 C, schematic with the extracted bandgap core), so the count alone covers a wake-up
+    parameter int WAKE_CYCLES = 10
 ) (
     input  logic       clk,
     input  logic       rst_n,

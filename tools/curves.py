@@ -110,12 +110,28 @@ def startup(runs, out):
     save(figure, out, "startup.png", "the startup_curve runs")
 
 
+def wake(runs, out):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        data = read(runs, "wake_curve", corner, "wake_curve.txt")
+        since_en = 1e6 * (data["time"] - 200e-6)
+        line, = axis.plot(since_en, data["v(vout)"], label=f"VOUT, {LABELS[corner]}")
+        axis.plot(since_en, data["v(pgood)"], linestyle=":", color=line.get_color(),
+                  label=f"PGOOD, {LABELS[corner]}")
+    axis.set_xlim(-50, 600)
+    axis.set_xlabel("time from EN rising (us)")
+    axis.set_ylabel("V")
+    axis.legend(fontsize=6)
+    axis.grid(True, alpha=0.3)
+    save(figure, out, "wake.png", "the wake_curve runs")
+
+
 def main():
     if len(sys.argv) != 3:
         sys.exit("usage: curves.py RUNS_FOLDER OUT_FOLDER")
     runs, out = Path(sys.argv[1]), Path(sys.argv[2])
     out.mkdir(parents=True, exist_ok=True)
-    for draw in (vout_temp, loadstep, psrr, loop_gain, startup):
+    for draw in (vout_temp, loadstep, psrr, loop_gain, startup, wake):
         draw(runs, out)
 
 

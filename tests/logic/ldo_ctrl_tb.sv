@@ -3,11 +3,13 @@
 // Self-checking testbench of ldo_ctrl around the regulator model
 module ldo_ctrl_tb;
 
-  localparam int      WAKE_CYCLES = 8;
+  localparam int      WAKE_CYCLES = 10;
   localparam realtime CLOCK_PERIOD = 30517.578ns;
 
-  // wake-up time of the regulator, EN rising to VOUT within 5 % at 0.1 mA (wake-up row)
-  localparam realtime WAKE_TIME = 300us;
+  // wake-up time of the regulator, EN rising to VOUT within 5 % at 0.1 mA: the slowest of the
+  // wake-up row in the enable bench, 279 us at the slow corner at 85 C (schematic with the
+  // extracted bandgap core)
+  localparam realtime WAKE_TIME = 279us;
 
   // one trim step, 0.48 to 0.53 % of VOUT over the codes, from the trim bench of the sign-off
   // run (extracted bandgap core, schematic rest); the model runs at both ends

@@ -5,18 +5,26 @@ low-power radio chip on SKY130. It runs from a 2.1 to 4.5 V input with only its 
 on-chip output capacitor, and it carries its own bandgap reference, start-up and loop. One
 pin, MODE, selects a fast bias for 1 to 10 mA bursts or a slow bias for 0 to 1 mA sleep. The
 headline figure is a dip of at most 60 mV on a 1 to 10 mA load step with 1 us edges in fast
-mode.
+mode. EN turns it on and off, a 4-bit word trims the reference once at test, PGOOD reports the
+output up, and `ldo_ctrl`, a small synthesisable controller on the radio's 32.768 kHz clock,
+drives EN, MODE and the trim word from the radio's requests. The datasheet is
+[doc/datasheet.md](doc/datasheet.md).
 
 ```
-VIN ──┬───────────────┬──────────────────────────────┬──────────────┐
-      │               │                              │              │
- bgr_startup ──▶ bgr_core ──VREF──RC──REF──▶ ea (folded cascode, ──gate──▶ pass PMOS
-                  ▲ VG │ R3B    IFLAT ────▶   native NMOS pair)             │
-              bgr_opamp┘        IBLEED ──┐    tail × FAST    Cc ◀────────── VOUT ──┬── 200 pF
-VDIG, MODE ──▶ mode_ls ──▶ FAST, FASTB   │    FB ◀── divider, Cff ◀──────────────┤
-VDIG, TRIM ──▶ r3_trim (R3B to VSS)      │                                        │
-                                         └──────▶ 10 uA bleeder ◀──────────────┘
-VSS ─────────────────────────────────────────────────────────────────────────────
+VIN ─┬── bgr_switch (header, off: supply and DONE to VSS) ──┐
+     │                                                      ▼
+     │   bgr_startup ──DONE──▶ bgr_core ──VREF──RC──REF──▶ ea (folded cascode, ──gate──▶ pass PMOS
+     │                          ▲ VG │ R3B   IFLAT ────▶   native NMOS pair)             │
+     │                      bgr_opamp┘        IBLEED ──┐   tail × FAST    Cc ◀────────── VOUT ──┬── 200 pF
+     │   VDIG, TRIM ──▶ r3_trim (R3B to VSS)           │   FB ◀── divider, Cff ◀──────────────┤
+     │   VDIG, EN, MODE ──▶ mode_ls ──▶ ON, OFF, FAST, FASTB    │ TAP                           │
+     │                                                 │   pgood (TAP against VREF, and DONE) ──▶ PGOOD
+     │                                                 └──▶ 10 uA bleeder, off: VOUT discharge ◀┘
+VSS ──────────────────────────────────────────────────────────────────────────────────────────
+
+radio ──clk, rst_n, en_req, mode_req, trim_we, trim_d──▶ ldo_ctrl ──EN, MODE, TRIM[3:0]──▶ regulator
+                                                 ▲                                         │
+                                                 └────────────── PGOOD ◀───────────────────┘
 ```
 
 ## Results
@@ -107,11 +115,12 @@ make logic       # the control logic's testbench and reset test in Icarus
 make flow        # the control logic through the OpenROAD flow, with its slack and violations
 make cosim       # the control logic compiled for ngspice's d_cosim
 make ctrl_cosim  # the control logic alone in ngspice through d_cosim
+make curves      # the datasheet's curves at three corners into doc/curves/, with matplotlib (outside CI)
 ```
 
 The project needs `signoff`, the sign-off command of this design environment, together with
-xschem, ngspice 45, Magic, the sky130A PDK under `$PDK_ROOT`, and numpy and scipy for the
-model. The control logic needs Icarus Verilog, Yosys, OpenROAD and its flow under
+xschem, ngspice 45, Magic, the sky130A PDK under `$PDK_ROOT`, numpy and scipy for the
+model, and matplotlib for `make curves`. The control logic needs Icarus Verilog, Yosys, OpenROAD and its flow under
 `/opt/orfs/flow` (or `$FLOW_HOME`). The last line that
 `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every failing item is on the open list in `signoff/pending`, which `make test` prints
@@ -125,7 +134,7 @@ core with its DRC, LVS and bandgap loop row.
 | `cells/` | leaf cells: netlist sources (`.cir`) and the xschem schematics made from them (`.sch`) |
 | `rtl/` | the control logic ldo_ctrl in SystemVerilog |
 | `flow/` | the OpenROAD flow's configuration, constraints and script for ldo_ctrl |
-| `spice/` | hand-written SPICE levels above the leaves: `bgr`, `ldo_core`, `ldo_open`, `ldo` |
+| `spice/` | hand-written SPICE levels above the leaves: `bgr`, `ldo_open`, `ldo` |
 | `layout/` | one Magic Tcl script for each drawn cell |
 | `benches/` | plain ngspice testbenches, one per bench of the sign-off |
 | `signoff/` | the sign-off configurations, the locked limits and the open list |
@@ -135,5 +144,6 @@ core with its DRC, LVS and bandgap loop row.
 | `tests/` | tests of the model's measurements |
 | `tests/logic/` | the logic's testbench with its regulator model, its reset test and their script |
 | `tests/faults/` | planted faults that the sign-off applies to a copy |
-| `tools/` | the schematic generator and the layout picture script |
-| `doc/` | design notes, design review, design failures, layout picture |
+| `curves/` | the runs behind the datasheet's curves (`make curves`) |
+| `tools/` | the schematic generator, the layout picture script and the curve script |
+| `doc/` | datasheet, design notes, design review, design failures, layout picture and curves |

@@ -117,3 +117,53 @@ sat at 0.91 V instead of 1.73 V, F1 about 1.15 V under VIN, and the lift held th
 against the whole EA. The same sample with the old 4 uA lift ended at 1.65 V. Fix: MPA1 is twice
 the diode (W = 12 um) and runs at half its own current. All 60 runs of the startup bench at tt
 with 20 samples then end between 1.771 and 1.827 V.
+
+## Model low at the slow corner and -40 C
+
+The first model agreed with the transistors within 0.1 mV at tt and at the fast corner but
+was 4.8 mV low at the slow corner at -40 C. The reference leg's drain sits at VREF while the VA
+leg's sits at VEB, and at 2.1 V and -40 C the cascoded mirror's output conductance gives the
+reference leg 0.27 % more current. Fix: the offset-gain bench holds two bias legs at two drain
+voltages, the model takes the mirror's relative output conductance from them, and VREF carries
+the term (model notes, "Equations"). The slow corner then agrees within 0.77 mV.
+
+## Model bench failed on a word in the simulator's log
+
+The model bench's first check of a finished run searched its log for "error" and failed on a
+line of the kit's models that holds the word without any fault. Fix: a run counts as failed
+only on ngspice's exit code or on a figure that the deck must print and did not.
+
+## Model figure read as lacking its unit's prefix
+
+At tt the model meets the transistors to 0.076 mV, and the sign-off took so small a figure in
+millivolts for one printed in the wrong unit. Fix: the bench's `as_printed` lists
+`vout_err_mv`, which is printed in millivolts at every corner.
+
+## Logic testbench checked the power good without its synchroniser
+
+The testbench's monitor first flagged ready as high over a low power good, because it compared
+ready with pgood itself, while ldo_ctrl sees pgood only through two flops. Fix: the monitor
+counts the clock edges for which pgood has been low and flags ready only from the second one
+(`pgood_low_edges` in the testbench); in the RTL, ready is also gated by the synchronised power
+good so that it falls on the edge where the flops see it low.
+
+## Trim write in the testbench inside the reset release
+
+A testbench write placed just after rst_n rose fell inside the two edges of the reset
+synchroniser, which holds every register in reset until then. The RTL is right to ignore it; the
+testbench now checks that a write while reset is held is ignored and makes its first write
+after the release, as the function bench does.
+
+## The restart row could not set its off time
+
+The restart bench first computed the end of EN's low time as `{tfall + offclocks / 32768}`.
+The sign-off refused to set `offclocks` for the row's three cases because the deck never used
+`{offclocks}` as an expression of its own. Fix: `.param offtime={offclocks / 32768}`.
+
+## Power good at 95 % of the reference
+
+The plan puts the power good's threshold at 95 % of REF, which is VOUT at 1.71 V, the lower
+edge of the output band. With the comparator's offset (about 3 mV sigma at the pair, 9 mV at
+VOUT) PGOOD could rise with VOUT below the band, and the VIN-after-EN row would sit on its
+limit. Fix: the comparator reads a tap 2.5 % above FB, so it trips with FB at 97.6 % of VREF;
+PGOOD rose with VOUT at 1.730 to 1.739 V at tt, slow and fast.
