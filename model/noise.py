@@ -44,6 +44,7 @@ def deck(root):
              ".include header.spice", ".include cells.spice",
              f".include {root}/spice/bgr.spice", f".include {root}/spice/ldo.spice", "",
              "Vin vin_src 0 dc {vdd} ac 1", "Rin vin_src vin 50m", "Vdig vdig 0 dc {vdig}",
+             "Ren vdig en 1k", "Cpgood pgood 0 20f",
              "Vmode mode_src 0 dc 0", "Rmode mode_src mode 1k",
              "* a noiseless load sink",
              "Vprog prog 0 dc 0",
