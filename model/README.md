@@ -30,7 +30,8 @@ at code 8 is eight 5 um strips in series with the other three groups, each short
 Rtrim(8) = 8u + (u || Ron) + (2u || Ron) + (4u || Ron)
 ```
 
-Rtop and Rbot are four and two strips of 200 um. The strips are measured one length at a time,
+Rtop is three strips of 200 um and a fourth unit split at the power good's tap into strips
+of 190.4 and 9.6 um, and Rbot two strips of 200 um. The strips are measured one length at a time,
 because the kit's head resistance has no temperature coefficient and so the short strips have a
 different one from the long ones.
 
@@ -43,7 +44,7 @@ of the cells, so the drawn core is simulated as extracted. Five temperatures are
 | parameter | bench |
 |---|---|
 | n and IS of one pnp unit and of eight | the kit's pnp at 0.3 and 0.7 uA, swept over temperature |
-| strips of 114, 118, 26.5, 5 and 200 um, fitted as R27 (1 + tc1 ΔT + tc2 ΔT²) | 1 uA into one strip of each length |
+| strips of 114, 118, 26.5, 5, 200, 190.4 and 9.6 um, fitted as R27 (1 + tc1 ΔT + tc2 ΔT²) | 1 uA into one strip of each length |
 | trim switch on-resistance Ron | the r3_trim cell at code 0 with 1 uA, solved for Ron |
 | offset gain k and mirror conductance lambda | the bandgap (core, start-up, trim at code 8, op-amp) with ±1 mV in series with the op-amp's INP, and two bias legs held at 0.5 and 0.8 V |
 | op-amp systematic offset Vos (INN - INP at balance) | bgr_opamp at the model's VA and leg current, its output held 1.2 V under VIN by a servo on INP |
