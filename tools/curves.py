@@ -32,6 +32,16 @@ def read(runs, bench, corner, name):
     return {column: data[:, index] for index, column in enumerate(names)}
 
 
+def dress(axis, xlabel, ylabel, legend=7, which="major"):
+    """Axis labels, a legend (font size, or None for none) and the grid."""
+    if xlabel:
+        axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    if legend:
+        axis.legend(fontsize=legend)
+    axis.grid(True, which=which, alpha=0.3)
+
+
 def save(figure, out, name, source):
     figure.tight_layout()
     figure.savefig(out / name, dpi=100,
@@ -46,10 +56,7 @@ def vout_temp(runs, out):
         temp = data["temp-sweep"]
         axis.plot(temp, data["v(vout_slow)"], label=f"{SUPPLIES[corner]}, slow 1 mA")
         axis.plot(temp, data["v(vout_fast)"], "--", label=f"{SUPPLIES[corner]}, fast 10 mA")
-    axis.set_xlabel("temperature (C)")
-    axis.set_ylabel("VOUT (V)")
-    axis.legend(fontsize=6)
-    axis.grid(True, alpha=0.3)
+    dress(axis, "temperature (C)", "VOUT (V)", 6)
     save(figure, out, "vout_temp.png", "the vout_temp runs")
 
 
@@ -60,12 +67,8 @@ def loadstep(runs, out):
         time_us = 1e6 * data["time"]
         top.plot(time_us, data["v(vout)"], label=LABELS[corner])
     bottom.plot(time_us, data["iload_ma"], color="black")
-    top.set_ylabel("VOUT (V)")
-    top.legend(fontsize=7)
-    top.grid(True, alpha=0.3)
-    bottom.set_ylabel("load (mA)")
-    bottom.set_xlabel("time (us)")
-    bottom.grid(True, alpha=0.3)
+    dress(top, None, "VOUT (V)")
+    dress(bottom, "time (us)", "load (mA)", legend=None)
     save(figure, out, "loadstep.png", "the loadstep_wave runs")
 
 
@@ -74,10 +77,7 @@ def psrr(runs, out):
     for corner in CORNERS:
         data = read(runs, "psrr_curve", corner, "psrr_curve.txt")
         axis.semilogx(data["frequency"], data["rejection_db"], label=LABELS[corner])
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("supply rejection (dB)")
-    axis.legend(fontsize=7)
-    axis.grid(True, which="both", alpha=0.3)
+    dress(axis, "frequency (Hz)", "supply rejection (dB)", 7, which="both")
     save(figure, out, "psrr.png", "the psrr_curve runs")
 
 
@@ -89,12 +89,8 @@ def loop_gain(runs, out):
         gain.semilogx(data["frequency"], data["gain_db"], style, label=label)
         phase.semilogx(data["frequency"], data["phase_deg"], style, label=label)
     gain.axhline(0, color="black", linewidth=0.5)
-    gain.set_ylabel("loop gain (dB)")
-    gain.legend(fontsize=7)
-    gain.grid(True, which="both", alpha=0.3)
-    phase.set_ylabel("phase (deg)")
-    phase.set_xlabel("frequency (Hz), tt")
-    phase.grid(True, which="both", alpha=0.3)
+    dress(gain, None, "loop gain (dB)", which="both")
+    dress(phase, "frequency (Hz), tt", "phase (deg)", legend=None, which="both")
     save(figure, out, "loop_gain.png", "the loop_curve run at tt")
 
 
@@ -103,10 +99,7 @@ def startup(runs, out):
     for corner in CORNERS:
         data = read(runs, "startup_curve", corner, "startup_curve.txt")
         axis.plot(1e6 * data["time"], data["v(vout)"], label=f"VOUT, {LABELS[corner]}")
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("VOUT (V)")
-    axis.legend(fontsize=7)
-    axis.grid(True, alpha=0.3)
+    dress(axis, "time (us)", "VOUT (V)", 7)
     save(figure, out, "startup.png", "the startup_curve runs")
 
 
@@ -119,10 +112,7 @@ def wake(runs, out):
         axis.plot(since_en, data["v(pgood)"], linestyle=":", color=line.get_color(),
                   label=f"PGOOD, {LABELS[corner]}")
     axis.set_xlim(-50, 600)
-    axis.set_xlabel("time from EN rising (us)")
-    axis.set_ylabel("V")
-    axis.legend(fontsize=6)
-    axis.grid(True, alpha=0.3)
+    dress(axis, "time from EN rising (us)", "V", 6)
     save(figure, out, "wake.png", "the wake_curve runs")
 
 
