@@ -79,10 +79,10 @@ print off_vout_v
 * off-state input current, before the first enable and after the turn-off
 meas tran iin_before avg i(vin1) from=60u to=95u
 meas tran iin_after avg i(vin1) from=1.65m to=1.7m
-let off_iin_ua = -1e6 * iin_before
-print off_iin_ua
-let off_iin_ua = -1e6 * iin_after
-print off_iin_ua
+let off_iin_na = -1e9 * iin_before
+print off_iin_na
+let off_iin_na = -1e9 * iin_after
+print off_iin_na
 
 * power good: high while on, and VOUT where it rises when VIN comes after EN
 meas tran pgood_on_v find v(pgood1) at=1.45m

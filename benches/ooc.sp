@@ -15,8 +15,6 @@ jinsupply ooc: outside the stated conditions, printed and not gated
 
 Vdig vdig 0 dc {vdig}
 Ren vdig en 1k
-* the third case has no VDIG, so its EN is at 0
-Ren3 0 en3 1k
 
 * fast mode, load released from 1 mA to nothing
 Vin1 vin1_src 0 dc {vdd}
@@ -36,13 +34,6 @@ Cpgood2 pgood2 0 20f
 Vstep2 prog2 0 PWL(0 0 20u 0 21u 1m 200u 1m 201u 0)
 Bload2 vout2 0 I = v(prog2) * min(1, max(v(vout2), 0) / 0.3)
 
-* VDIG missing, so EN and MODE read low, 1 mA if the output were up
-Vin3 vin3_src 0 dc {vdd}
-Rin3 vin3_src vin3 50m
-X3 vin3 0 vout3 0 en3 0 0 0 0 0 pgood3 ldo
-Cpgood3 pgood3 0 20f
-Bload3 vout3 0 I = 1m * min(1, max(v(vout3), 0) / 0.3)
-
 .control
 set num_threads=1
 tran 20n 400u
@@ -61,9 +52,5 @@ meas tran settled_low2 min v(vout2) from=320u to=400u
 meas tran settled_high2 max v(vout2) from=320u to=400u
 let slow_settle_pp_mv = 1000 * (settled_high2 - settled_low2)
 print slow_settle_pp_mv
-meas tran novdig_vout_v max v(vout3) from=100u to=400u
-meas tran novdig_iin avg i(vin3) from=300u to=400u
-let novdig_iin_ua = -1e6 * novdig_iin
-print novdig_iin_ua
 .endc
 .end

@@ -14,7 +14,7 @@ MN2 F2 REF TAIL VSS nfet_05v0_nvt W=100 L=1 nf=10 ; weak inversion for gm1, offs
 * folding source bias
 MNBF VBP IFLAT SBF VSS nfet_g5v0d10v5 W=4 L=2 nf=2 ; 2 uA fast
 MNSBF SBF FAST VSS VSS nfet_g5v0d10v5 W=1 L=0.5 ; source switch
-MNBS VBP IFLAT VSS VSS nfet_g5v0d10v5 W=0.9 L=20 ; 45 nA always, folding 1.2 times the half tail in slow mode
+MNBS VBP IFLAT VSS VSS nfet_g5v0d10v5 W=1.0 L=20 ; the two slow folds carry 1.15 (ff, -40 C) to 1.44 times the tail, so a large error cannot collapse both F1 and F2; wider lifts the brown-out peak
 MPB VBP VBP VIN VIN pfet_g5v0d10v5 W=6 L=2 ; source replica, 1/14
 * cascode bias
 MNAF VBPC IFLAT SAF VSS nfet_g5v0d10v5 W=4 L=2 nf=2 ; 2 uA fast

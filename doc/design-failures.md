@@ -167,3 +167,27 @@ edge of the output band. With the comparator's offset (about 3 mV sigma at the p
 VOUT) PGOOD could rise with VOUT below the band, and the VIN-after-EN row would sit on its
 limit. Fix: the comparator reads a tap 2.5 % above FB, so it trips with FB at 97.6 % of VREF;
 PGOOD rose with VOUT at 1.730 to 1.739 V at tt, slow and fast.
+
+## Both folding nodes collapsed in slow mode (fast corner, -40 C)
+
+The first whole CI run after the enable failed the locked vout_low row: mismatch sample 17 of
+the dc bench at ff, -40 C stayed at 0.887 V at 2.1 V in slow mode, and a transient start-up of
+the same sample from 0 V ended there too, so it is a second stable state, not a false
+operating point. FB sat 0.3 V under REF, yet both folding nodes F1 and F2 had collapsed to the
+tail node. In slow mode the tail (MNTS, 0.89 uA at ff and -40 C) was as large as the two
+folding currents together (0.47 uA each), so when MN2 took the whole tail its side could give
+only its fold, and the rest of the tail came through MN1 from F1. F1 collapsing is the sign of
+an output too high, so the up-boost held the gate at 1.28 V against the down-boost, and the
+output stayed low. Without mismatch the two folds carried only 1.07 times the tail at that
+corner; a new mismatch draw (the enable's devices renumbered the samples) took it under 1.
+Putting the up-boost in series with a switch that the down-boost's detector opens moved the
+lock to the other side (2.1 V out), since with the folds under the tail both nodes collapse
+for a large error of either sign. MNBS, which sets the slow folding bias, was then widened.
+At 1.2 um the folds carry 1.35 times the tail at ff and -40 C and sample 17 regulates at
+1.79 V, but the slow corner's brown-out after a dip to 1.5 V for 10 us then peaked at 1.914 V
+(1.915 V at 1.1 um), against 1.80 V at 1.0 um; a narrower HOLD lift (MPH 36 um) did not change
+that. Fix: MNBS is 1.0 um wide instead of 0.9 um, so the two folds carry 1.15 times the tail at
+ff and -40 C (1.38 at tt). With it sample 17 stays above 1.773 V, the 30 samples at ff and
+-40 C give 1.758 V at mean - 3 sigma, and the brown-out row peaks at 1.827 V (slow), 1.843 V
+(tt) and 1.801 V (fast). The margin between 1.0 um and the brown-out step at 1.1 um is small,
+and why the peak jumps there was not found; the brownout row runs no mismatch samples.

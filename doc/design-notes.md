@@ -300,12 +300,15 @@ current is a copy of the 1 uA from IFLAT. Measured at no load:
 | current | fast | slow |
 |---|---|---|
 | tail | 41.9 + 0.75 uA | 0.75 uA |
-| each folding source | 26.3 uA | 0.46 uA |
-| output leg (cascode, mirror) | 5.0 uA | 87 nA |
+| each folding source | 26.3 uA | 0.51 uA |
+| output leg (cascode, mirror) | 5.0 uA | 0.14 uA |
 
-In slow mode the folding sources carry 1.23 times the half tail. With less margin a folding node
+In slow mode the two folding sources together carry 1.38 times the tail at tt, and 1.15 times
+at ff and -40 C, where the long-channel bias MNBS gives least. With less margin a folding node
 collapses on a few millivolts of error, and the large-error boosts below take part in ordinary
-regulation (see the design failures).
+regulation; with none, a large error collapses both folding nodes at once and the output locks
+low (see the design failures). The slow column was measured again with the wider MNBS, from an
+operating point at tt, 27 C and 3.3 V.
 
 The fast tail and the fast folding bias have NMOS switches in their sources, driven from FAST,
 so they get the full input voltage as gate drive even at 2.1 V. The tail's switch is not driven
@@ -321,8 +324,8 @@ input when the EA is biased (0.7 V/us in slow mode) and lags far behind one when
 weak or gone, which holds the gate at VIN as the input returns after a brown-out. When a
 folding node collapses, a boost acts on the gate. F1 collapsing (VOUT high) lifts PG through a
 PMOS limited to 16 uA, and F2 collapsing (VOUT low) trips a weak PMOS against a 0.25 uA sink,
-which turns on a 2 uA pull-down. The lift is eight times the pull-down, so if both ever fire the
-output goes low and recovers rather than latching high. In regulation both are off.
+which turns on a 2 uA pull-down. The lift is eight times the pull-down. In regulation both are off, and
+because the folds together exceed the tail, at most one folding node can collapse at a time.
 
 The cascode bias replica (MPA1 into the diode MPA2) must keep MPA1 in triode. MPA1 was first
 4/3 of the folding bias diode at 75 % of its current, and in slow mode at 45 nA a mismatch
@@ -620,14 +623,15 @@ by the radio's 32.768 kHz always-on clock (30.5 us a period).
 In normal operation the radio releases reset, writes the trim word once and raises en_req. en
 follows two edges later. When the regulator's pgood has been seen high through its two flops,
 a count of WAKE_CYCLES clocks starts, and ready rises at its end, so ready comes WAKE_CYCLES + 2
-edges after pgood rises (10 edges, 305 us, with the default of 8). ready falls on the edge
+edges after pgood rises (12 edges, 366 us, with WAKE_CYCLES = 10). ready falls on the edge
 where en or the synchronised pgood is seen low, without waiting for the count, and the count
 starts again from zero when both are back. mode is then gated by ready, so a burst can never
 be asked for over a rail that is not up.
 
-WAKE_CYCLES is a parameter of the module (default 8, set in `rtl/ldo_ctrl.sv`). It will be
-chosen against the measured wake-up time. Because ready also waits for pgood, a VIN that
-arrives after EN keeps ready low until the output is up.
+WAKE_CYCLES is a parameter of the module, 10 in `rtl/ldo_ctrl.sv`: 305 us, more than the
+slowest wake-up of the enable bench (279 us, slow corner at 85 C), so the count alone outlasts a
+wake-up even if the power good trips early. Because ready also waits for pgood, a VIN that
+arrives after EN keeps ready low until the output is up (design notes, "Power good").
 
 The trim word holds 8 from reset. The first write after reset is kept and every later one is
 ignored until the next reset. A write while rst_n is low, or in the two edges after it rises,
@@ -640,7 +644,8 @@ recovery window.
 `tests/logic/ldo_ctrl_tb.sv` drives ldo_ctrl around a behavioural model of the regulator
 (`tests/logic/regulator_model.sv`): pgood and VOUT come up a wake-up time after both EN and VIN
 are present, and the trim moves VOUT by (code − 8) times a step. The model's wake-up time is
-300 us. The trim step is taken at both ends of the range that the trim bench of the sign-off
+279 us, the slowest of the wake-up row (enable bench, slow corner at 85 C, schematic with the
+extracted bandgap core). The trim step is taken at both ends of the range that the trim bench of the sign-off
 run measured, 0.48 and 0.53 % of VOUT (extracted bandgap core, schematic rest), with two model
 instances. The testbench checks, edge by edge:
 
@@ -701,13 +706,27 @@ second write of 2, en_req at 350 us and a stand-in pgood (en through 4.3 MΩ and
 crosses VDIG/2 about 300 us after en). Note that ngspice waits for ever when the .vvp file is
 missing, so the target builds it first.
 
+### The whole regulator with the logic
+
+The function bench (`benches/function.sp`) runs the same compiled RTL through d_cosim with the
+whole regulator. VIN and VDIG ramp from 0 in 100 us; reset is released at 150 us; the trim word
+8 (the trim search's code at the nominal sample) is written around the edges at 260 and 290 us,
+and a second word, 2, around 412 us, which must be ignored (taken, it would pull VOUT 3 % low);
+en_req rises at 500 us. ldo_ctrl's outputs reach EN, MODE and TRIM through 1 kΩ, which stands
+for a sky130hd buffer, and PGOOD comes back through an adc_bridge. The load sleeps at 0.1 mA,
+rises to 1 mA over 500 us, bursts to 10 mA 2 us after mode_req rises at 1.85 ms, and falls back
+to 0.1 mA. The row's error is measured from the rise of ready to the end, since ready is what
+tells the radio the rail is up. In a design run at tt (`signoff sim signoff/jinsupply.toml
+function --corner tt`), en rose at 534 us, ready at 1114 us with VOUT at 1.8029 V, the trim
+code stayed 8, and the worst error was 1.23 %.
+
 ### Figures and commands
 
 | command | figures |
 |---|---|
 | `signoff sim signoff/jinsupply.toml logic` | failures = 0, unknown_outputs = 0 |
 | `signoff sim signoff/jinsupply.toml flow` | slack_slow_ns = 0.5777, slack_fast_ns = 0.1054, violations = 0 |
-| `make ctrl_cosim` | trim_code_first = 11, trim_code = 11, en_rise_us = 381.486, ready_rise_us = 961.319 |
+| `make ctrl_cosim` | trim_code_first = 11, trim_code = 11, en_rise_us = 381.486, ready_rise_us = 1022.35 |
 
 The planted fault `trim_rewrite` lets every trim write through. Applied to a copy, it makes
 the logic bench print failures = 6.
