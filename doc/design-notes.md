@@ -673,7 +673,8 @@ output bits are unknown.
 ### Flow
 
 `flow/run.sh` takes ldo_ctrl through the stock OpenROAD flow on sky130hd (`flow/config.mk`,
-`flow/ldo_ctrl.sdc`), in `build/flow`. The flow repairs and times two corners,
+`flow/ldo_ctrl.sdc`), in `build/flow`. The figures below are from the flow bench of the CI sign-off
+run at commit cf97409 (WAKE_CYCLES = 10). The flow repairs and times two corners,
 ss_100C_1v60 and ff_n40C_1v95, which bracket VDIG's 1.62 to 1.98 V and −40 to 85 C, with a
 hold margin of 0.1 ns. The SDC sets 5 % early and late derates, 0.5 ns of setup and 0.1 ns of
 hold uncertainty, and budgets of 20 % of the period on the ports, with a minimum of 0 so that
@@ -686,13 +687,13 @@ detailed router's metrics.
 | figure | value |
 |---|---|
 | worst setup slack, slow / fast | 18,309.0 / 18,309.7 ns |
-| worst hold slack, slow / fast | 0.578 / 0.105 ns |
+| worst hold slack, slow / fast | 0.576 / 0.105 ns |
 | routing and antenna violations | 0 |
-| cells | 67 logic cells (15 flops, 19 gates, 4 clock tree cells, 29 port and hold buffers) and 30 taps |
-| cell area | 880 um² without fill, in a 60 × 60 um die |
+| cells | 73 cells (flops, gates, clock tree cells, port and hold buffers) and 30 taps |
+| cell area | 920 um² without fill, in a 60 × 60 um die |
 
 The flow puts a buffer on each of the 16 ports other than clk. Hold repair turns them into
-delay cells and adds 13 more, because the input budgets have a minimum of 0 against a clock
+delay cells and adds more, because the input budgets have a minimum of 0 against a clock
 tree of about 0.4 ns. The core is sized for the power grid's met4 and met5 straps, not for the
 cells.
 
@@ -725,7 +726,7 @@ code stayed 8, and the worst error was 1.23 %.
 | command | figures |
 |---|---|
 | `signoff sim signoff/jinsupply.toml logic` | failures = 0, unknown_outputs = 0 |
-| `signoff sim signoff/jinsupply.toml flow` | slack_slow_ns = 0.5777, slack_fast_ns = 0.1054, violations = 0 |
+| `signoff sim signoff/jinsupply.toml flow` | slack_slow_ns = 0.5759, slack_fast_ns = 0.1050, violations = 0 |
 | `make ctrl_cosim` | trim_code_first = 11, trim_code = 11, en_rise_us = 381.486, ready_rise_us = 1022.35 |
 
 The planted fault `trim_rewrite` lets every trim write through. Applied to a copy, it makes
