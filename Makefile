@@ -81,7 +81,7 @@ crossings: netlists layout
 	tail -n 16 records/crossings.txt
 
 # the whole regulator at typical, with its figures
-typical: netlists layout
+typical: netlists layout cosim
 	signoff sim signoff/jinsupply.toml $(TRANSISTOR_BENCHES) --corner tt --samples 0 -j $(JOBS)
 
 # tests of the project's own measurements

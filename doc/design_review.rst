@@ -89,7 +89,7 @@ design does about it and the sign-off row or run that covers it. Rows are the na
        temperature.
      - minor
      - The model bench sweeps −40 to 85 °C itself at each corner.
-     - ``model_match`` (not built yet; on the pending list).
+     - ``model_match`` (five temperatures from −40 to 85 °C, both modes, every corner).
    * - 12
      - In slow mode at no load, a 1 V input step in 20 us needs Cc·dV/dt = 1 uA at the gate,
        twice the slow tail, so VOUT could follow VIN out of its ±5 % window. No bench moved

@@ -29,53 +29,65 @@ radio ──clk, rst_n, en_req, mode_req, trim_we, trim_d──▶ ldo_ctrl ─�
 
 ## Results
 
-The table comes from the sign-off run of `.ci/run` (`build/signoff/jinsupply/spec/table.md`,
-with the From column added). In every regulator bench the three bandgap cells are simulated
-from their extracted layouts (capacitance only) and the other blocks from their schematic
-netlists, and the offset row simulates the extracted op-amp alone. Each figure is the worst
-over the corners and conditions that its row names, and says where it was found. Stretch rows
-gate nothing. Rows that are not met or not built yet are on the open list, `signoff/pending`.
-The bgr configuration holds the drawn core to DRC (no errors in either deck), LVS (match) and
-the bandgap loop's phase margin (74.0 degrees at worst, fast corner at 2.1 V and 85 C).
+The table comes from the sign-off run of `.ci/run` on a clean clone at commit cf97409
+(`build/signoff/jinsupply/spec/table.md`, with the From column added). In every regulator bench
+the three bandgap cells are simulated from their extracted layouts (capacitance only) and the
+other blocks from their schematic netlists; the offset row simulates the extracted op-amp
+alone, the model row compares the Python model with those transistors, and the logic rows come
+from the RTL in Icarus and from the routed logic. Each figure is the worst over the corners and
+conditions that its row names, and says where it was found. Stretch rows gate nothing. The run
+ended in SIGNOFF OPEN for jinsupply, with only the slow-mode line step missed, which is on the
+open list (`signoff/pending`), and all three planted faults caught; the bgr configuration ended
+in SIGNOFF PASS: DRC with no errors in either deck, LVS match, the bandgap loop's phase margin
+(74.0 degrees at worst) and its layout fault caught. The run took 3509 s on 8 cores. The
+[datasheet](doc/datasheet.md) has the per-corner figures, the curves and what was not measured.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | From | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Output voltage, lowest over 2.1-4.5 V input, 0-1 mA slow and 1-10 mA fast, mean - 3 sigma | at least 1.71 | 1.7548 | V | fast temp=-40, 3sigma of 30 samples | 1.7548 | 1.838 | extracted core, schematic rest | met |
-| Output voltage, highest over 2.1-4.5 V input, 0-1 mA slow and 1-10 mA fast, mean + 3 sigma | at most 1.89 | 1.8477 | V | slow temp=-40, 3sigma of 30 samples | 1.7586 | 1.8477 | extracted core, schematic rest | met |
-| Dropout at 10 mA in fast mode (output 2 % below its value at 2.5 V input) | at most 300 | 162.43 | mV | slow temp=-40 | 39.499 | 162.43 | extracted core, schematic rest | met |
-| Dip on a 1 to 10 mA load step with 1 us edges, fast mode | at most 60 | 27.329 | mV | slow temp=85 vdd=2.1 | 10.953 | 27.329 | extracted core, schematic rest | met |
-| Supply rejection at 100 kHz, 10 mA, fast mode | at least 26 | 27.538 | dB | slow temp=85 vdd=2.1 | 27.538 | 34.764 | extracted core, schematic rest | met |
-| Supply rejection at 1 MHz, 10 mA, fast mode | at least 16 | 8.7655 | dB | slow temp=85 vdd=2.1 | 8.7655 | 16.598 | extracted core, schematic rest | missed (stretch) |
-| Regulation loop phase margin, fast mode, worst over 1 to 10 mA | at least 45 | 61.998 | deg | fast temp=-40 vdd=4.5 | 61.998 | 69.354 | extracted core, schematic rest | met |
-| Regulation loop phase margin, slow mode, worst over 0 to 1 mA | at least 45 | 92.347 | deg | tt temp=-40 vdd=4.5 | 92.347 | 102.47 | extracted core, schematic rest | met |
+| Output voltage, lowest over 2.1-4.5 V input, 0-1 mA slow and 1-10 mA fast, mean - 3 sigma | at least 1.71 | 1.7577 | V | fast temp=-40, 3sigma of 30 samples | 1.7577 | 1.8365 | extracted core, schematic rest | met |
+| Output voltage, highest over 2.1-4.5 V input, 0-1 mA slow and 1-10 mA fast, mean + 3 sigma | at most 1.89 | 1.8466 | V | slow temp=-40, 3sigma of 30 samples | 1.7674 | 1.8466 | extracted core, schematic rest | met |
+| Dropout at 10 mA in fast mode (output 2 % below its value at 2.5 V input) | at most 300 | 165.7 | mV | slow temp=-40 | 39.489 | 165.7 | extracted core, schematic rest | met |
+| Dip on a 1 to 10 mA load step with 1 us edges, fast mode | at most 60 | 27.334 | mV | slow temp=85 vdd=2.1 | 10.965 | 27.334 | extracted core, schematic rest | met |
+| Supply rejection at 100 kHz, 10 mA, fast mode | at least 26 | 27.535 | dB | slow temp=85 vdd=2.1 | 27.535 | 34.799 | extracted core, schematic rest | met |
+| Supply rejection at 1 MHz, 10 mA, fast mode | at least 16 | 8.752 | dB | slow temp=85 vdd=2.1 | 8.752 | 16.591 | extracted core, schematic rest | missed (stretch) |
+| Regulation loop phase margin, fast mode, worst over 1 to 10 mA | at least 45 | 62.038 | deg | fast temp=-40 vdd=4.5 | 62.038 | 69.391 | extracted core, schematic rest | met |
+| Regulation loop phase margin, slow mode, worst over 0 to 1 mA | at least 45 | 91.74 | deg | fast temp=-40 vdd=4.5 | 91.74 | 103.25 | extracted core, schematic rest | met |
 | Bandgap loop phase margin (its op-amp closing the reference loop) | at least 45 | 74.043 | deg | fast temp=85 vdd=2.1 | 74.043 | 88.895 | extracted core, schematic rest | met |
 | Bandgap op-amp input offset, sigma of mismatch | at most 0.5 | 0.24138 | mV | tt, sigma of 30 samples | 0.24138 | 0.24138 | extracted op-amp | met |
-| Quiescent current in fast mode, worst of 1 and 10 mA loads | at most 160 | 82.736 | uA | tt temp=-40 vdd=4.5 | 74.825 | 82.736 | extracted core, schematic rest | met |
-| Quiescent current in slow mode, worst of 0 and 1 mA loads | at most 40 | 24.559 | uA | tt temp=-40 vdd=4.5 | 23.281 | 24.559 | extracted core, schematic rest | met |
-| Output noise density at 100 kHz, from .noise, worst of the modes and their loads | at most 500 | 82.654 | nV/rtHz | fast | 51.234 | 82.654 | extracted core, schematic rest | met (stretch) |
-| Output at the end of the start-up window, after an input ramp from 0 V with every node at 0 | at least 1.71, at most 1.89 | 1.798 | V | fast | 1.798 | 1.8017 | extracted core, schematic rest | met |
-| Output at the end of the start-up window, every mismatch sample at the slow corner | at least 1.71, at most 1.89 | 1.7728 | V | slow sample 8 | 1.7728 | 1.8237 | extracted core, schematic rest | met |
-| Whole regulator through sleep, wake, burst and sleep: worst output error after start-up | at most 5 | 1.1084 | % | tt | 1.1084 | 1.1084 | extracted core, schematic rest | met |
-| Whole regulator through sleep, wake, burst and sleep: worst output error after start-up | at most 5 | 1.2902 | % | fast | 0.92572 | 1.2902 | extracted core, schematic rest | met |
-| Python model against the transistors: output at 1 mA over -40 to 85 C, worst difference | at most 3 |  | mV |  |  |  | not built yet | not measured |
-| Self-checking bench of the control logic around its model: failed checks | at most 0 |  |  |  |  |  | not built yet | not measured |
-| Reset test in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not built yet | not measured |
-| Worst setup or hold slack of the routed logic at the slow corner, 5 % derate | at least 0 |  | ns |  |  |  | not built yet | not measured |
-| Worst setup or hold slack of the routed logic at the fast corner, 5 % derate | at least 0 |  | ns |  |  |  | not built yet | not measured |
-| Routing and antenna violations of the routed logic | at most 0 |  |  |  |  |  | not built yet | not measured |
-| Highest output during start-up, every case of the startup bench, with 100 us and 10 ms input ramps | at most 1.89 | 1.8673 | V | fast ramp=10m | 1.798 | 1.8673 | extracted core, schematic rest | met |
-| Dip on a 1 to 10 mA step with 1 us edge, 2 us after MODE rises from slow mode at 1 mA | at most 60 | 21.465 | mV | fast | 15.152 | 21.465 | extracted core, schematic rest | met |
-| Output excursion in slow mode at no load and at 1 mA when the input moves by 1 V in 20 us and back | at most 90 | 188.18 | mV | fast | 145.97 | 188.18 | extracted core, schematic rest | missed |
-| Highest output after the input falls to 0, 0.5, 1.0 or 1.5 V for 10 or 100 us with 10 us edges, slow mode at 1 mA | at most 1.89 | 1.831 | V | slow hold=10u vlow=1.0 | 1.798 | 1.831 | extracted core, schematic rest | met |
-| R3 trim: smallest step between neighbouring codes, in % of the output at code 8 (every step upward) | at least 0.4 | 0.4777 | % | fast | 0.4777 | 0.48043 | extracted core, schematic rest | met |
-| R3 trim: largest step between neighbouring codes, in % of the output at code 8 | at most 0.6 | 0.53303 | % | fast | 0.52787 | 0.53303 | extracted core, schematic rest | met |
-| R3 trim: output at code 0 against code 8 | at most -3.5 | -3.9516 | % | fast | -3.9635 | -3.9516 | extracted core, schematic rest | met |
-| R3 trim: output at code 15 against code 8 | at least 3 | 3.4178 | % | fast | 3.4178 | 3.431 | extracted core, schematic rest | met |
-| Output ripple 120 to 200 us after the out-of-contract 1 mA release in slow mode (no limit cycle) | at most 5 | 0.082 | mV | tt | 0.028 | 0.082 | extracted core, schematic rest | met |
-| Outside the stated conditions: fast mode with the load released from 1 mA to none | at most 90 | 79.974 | mV | tt | 48.569 | 79.974 | extracted core, schematic rest | met (stretch) |
-| Outside the stated conditions: slow mode, 0 to 1 mA in 1 us, dip | at most 90 | 277.79 | mV | fast | 194.47 | 277.79 | extracted core, schematic rest | missed (stretch) |
-| Outside the stated conditions: slow mode, 1 mA to 0 in 1 us, overshoot | at most 90 | 233.8 | mV | fast | 177.14 | 233.8 | extracted core, schematic rest | missed (stretch) |
-| Outside the stated conditions: VDIG missing with the input up, 1 mA, output error | at most 5 | 3.5127 | % | tt | 3.304 | 3.5127 | extracted core, schematic rest | met (stretch) |
+| Quiescent current in fast mode, worst of 1 and 10 mA loads | at most 160 | 83.272 | uA | tt temp=-40 vdd=4.5 | 75.394 | 83.272 | extracted core, schematic rest | met |
+| Quiescent current in slow mode, worst of 0 and 1 mA loads | at most 40 | 25.083 | uA | tt temp=-40 vdd=4.5 | 23.841 | 25.083 | extracted core, schematic rest | met |
+| Output noise density at 100 kHz, from .noise, worst of the modes and their loads | at most 500 | 84.445 | nV/rtHz | fast | 51.257 | 84.445 | extracted core, schematic rest | met (stretch) |
+| Output at the end of the start-up window, after an input ramp from 0 V with every node at 0 | at least 1.71, at most 1.89 | 1.804 | V | tt | 1.8008 | 1.804 | extracted core, schematic rest | met |
+| Output at the end of the start-up window, every mismatch sample at the slow corner | at least 1.71, at most 1.89 | 1.7661 | V | slow sample 17 | 1.7661 | 1.8287 | extracted core, schematic rest | met |
+| Whole regulator through sleep, wake, burst and sleep: worst output error after start-up | at most 5 | 1.2265 | % | tt | 1.2265 | 1.2265 | extracted core, schematic rest | met |
+| Whole regulator through sleep, wake, burst and sleep: worst output error after start-up | at most 5 | 1.2265 | % | tt | 1.0259 | 1.2265 | extracted core, schematic rest | met |
+| Python model against the transistors: output at 1 mA over -40 to 85 C, worst difference | at most 3 | 0.8205 | mV | slow | 0.0749 | 0.8205 | model against the extracted core and schematic rest | met |
+| Self-checking bench of the control logic around its model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | RTL in Icarus | met |
+| Reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | RTL in Icarus | met |
+| Worst setup or hold slack of the routed logic at the slow corner, 5 % derate | at least 0 | 0.5759 | ns | tt | 0.5759 | 0.5759 | routed logic (OpenROAD) | met |
+| Worst setup or hold slack of the routed logic at the fast corner, 5 % derate | at least 0 | 0.105 | ns | tt | 0.105 | 0.105 | routed logic (OpenROAD) | met |
+| Routing and antenna violations of the routed logic | at most 0 | 0 |  | tt | 0 | 0 | routed logic (OpenROAD) | met |
+| Highest output during start-up, every case of the startup bench, with 100 us and 10 ms input ramps | at most 1.89 | 1.8642 | V | fast ramp=10m | 1.8008 | 1.8642 | extracted core, schematic rest | met |
+| Dip on a 1 to 10 mA step with 1 us edge, 2 us after MODE rises from slow mode at 1 mA | at most 60 | 22.062 | mV | fast | 15.168 | 22.062 | extracted core, schematic rest | met |
+| Output excursion in slow mode at no load and at 1 mA when the input moves by 1 V in 20 us and back | at most 90 | 236.93 | mV | fast | 164.15 | 236.93 | extracted core, schematic rest | missed |
+| Highest output after the input falls to 0, 0.5, 1.0 or 1.5 V for 10 or 100 us with 10 us edges, slow mode at 1 mA | at most 1.89 | 1.8435 | V | tt hold=10u vlow=1.5 | 1.8008 | 1.8435 | extracted core, schematic rest | met |
+| R3 trim: smallest step between neighbouring codes, in % of the output at code 8 (every step upward) | at least 0.4 | 0.47735 | % | fast | 0.47735 | 0.48026 | extracted core, schematic rest | met |
+| R3 trim: largest step between neighbouring codes, in % of the output at code 8 | at most 0.6 | 0.53264 | % | fast | 0.52787 | 0.53264 | extracted core, schematic rest | met |
+| R3 trim: output at code 0 against code 8 | at most -3.5 | -3.9487 | % | fast | -3.962 | -3.9487 | extracted core, schematic rest | met |
+| R3 trim: output at code 15 against code 8 | at least 3 | 3.4152 | % | fast | 3.4152 | 3.4298 | extracted core, schematic rest | met |
+| Output error after the one-time trim at 27 C, slow mode at 1 mA, every mismatch sample | at most 0.3 | 0.2256 | % | tt sample 4 | 0.0144 | 0.2256 | extracted core, schematic rest | met |
+| Output ripple 120 to 200 us after the out-of-contract 1 mA release in slow mode (no limit cycle) | at most 5 | 0.039 | mV | slow | 0.025 | 0.039 | extracted core, schematic rest | met |
+| Outside the stated conditions: fast mode with the load released from 1 mA to none | at most 90 | 78.169 | mV | tt | 46.988 | 78.169 | extracted core, schematic rest | met (stretch) |
+| Outside the stated conditions: slow mode, 0 to 1 mA in 1 us, dip | at most 90 | 276.19 | mV | fast | 194.35 | 276.19 | extracted core, schematic rest | missed (stretch) |
+| Outside the stated conditions: slow mode, 1 mA to 0 in 1 us, overshoot | at most 90 | 245.6 | mV | fast | 177.12 | 245.6 | extracted core, schematic rest | missed (stretch) |
+| VDIG missing with the input up: the regulator is off, highest output | at most 0.1 | 1.7851e-06 | V | fast | 3.1061e-09 | 1.7851e-06 | extracted core, schematic rest | met |
+| VDIG missing with the input up: the regulator is off, input current | at most 1000 | 9.0595 | nA | fast | 0.11447 | 9.0595 | extracted core, schematic rest | met |
+| Wake-up from EN rising to the output within 5 % of its final level, slow mode at 0.1 mA | at most 400 | 262.43 | us | slow | 166.61 | 262.43 | extracted core, schematic rest | met |
+| Output 50 us after EN falls, at 0.1 mA in slow mode and at 10 mA in fast mode | at most 0.1 | 1.5433e-05 | V | fast temp=85 | 1.4594e-09 | 1.5433e-05 | extracted core, schematic rest | met |
+| Input current with EN low, before the first enable and after a turn-off | at most 1000 | 6.8084 | nA | tt | 4.5914 | 6.8084 | extracted core, schematic rest | met |
+| Output when PGOOD rises, with the input arriving 100 us after EN | at least 1.71 | 1.7326 | V | fast | 1.7326 | 1.7387 | extracted core, schematic rest | met |
+| Output 1 ms after EN returns from 1, 3 or 300 periods of 32.768 kHz low, every mismatch sample at the slow corner | at least 1.71, at most 1.89 | 1.7659 | V | slow offclocks=300 sample 17 | 1.7659 | 1.8229 | extracted core, schematic rest | met |
+
 
 ## Conditions of use
 

@@ -528,7 +528,10 @@ extracted bandgap core) raises EN through 1 kOhm at 100 us with VIN up, in slow 
 | fast (ff, 85 C, 4.5 V) | 166.4 us | 15 uV | 45 nA | 1.733 V |
 | fast at -40 C | 155.8 us | 2.6 uV | 48 nA | 1.730 V |
 
-The wake-up row's limit, 400 us, is 1.43 times the slowest wake-up measured (279 us). The
+These design runs came before the error amplifier's slow folding bias was widened; in the CI
+sign-off run at commit cf97409 (at each corner's own temperature) the wake-up took 210.9 us
+(tt), 262.4 us (slow) and 166.6 us (fast), and PGOOD rose with VOUT at 1.738, 1.739 and
+1.733 V. The wake-up row's limit, 400 us, is 1.43 times the slowest wake-up measured (279 us). The
 wake-up is set by the start-up's release and the reference filter, as the cold start is.
 The restart bench lowers EN for 1, 3 or 300 clocks of 32.768 kHz with the rail up at 0.1 mA
 and reads VOUT 1 ms after EN returns; at slow without mismatch it is back at 1.8022 V in all

@@ -62,12 +62,14 @@ mode Vos_EA, the EA gain, gm, gds, and the line and load regulation that the mod
 
 | corner | vout_err_mv | worst point |
 |---|---|---|
-| tt (3.3 V) | 0.076 | 22.5 C |
-| slow (2.1 V) | 0.77 | -40 C |
-| fast (4.5 V) | 0.077 | -40 C |
+| tt (3.3 V) | 0.0759 | 22.5 C, fast mode |
+| slow (2.1 V) | 0.8205 | -40 C, slow mode |
+| fast (4.5 V) | 0.0749 | -40 C, slow mode |
 
-These are `signoff sim signoff/jinsupply.toml model --corner CORNER` runs on the extracted core
-with the other blocks from their schematics. A corner takes 20 to 30 s with two ngspice runs at
+These come from the model bench of the CI sign-off run at commit cf97409, on the extracted core
+with the other blocks from their schematics. The table below is from the earlier
+`signoff sim signoff/jinsupply.toml model --corner CORNER` runs made before the enable and the
+wider slow folding bias of the error amplifier were added. A corner takes 20 to 30 s with two ngspice runs at
 a time. The other figures of the same runs:
 
 | figure | tt | slow | fast |
@@ -96,7 +98,7 @@ diagnostic run of the bandgap at the slow corner.
 | trim switches at code 8, Ron from code 0 | 0.2 | Ron is 80 to 123 Ω |
 | op-amp offset bench against the core (output level, bias) | 0.3 | 0.1948 mV in the bench, 0.1954 mV in the core (slow, -40 C), 0.01 mV at VOUT |
 | offset gain k | 0.1 | k = -6.10 to -6.14, against -5.6 from the resistor ratios alone |
-| mirror legs, lambda taken as a straight line between 0.5 and 0.8 V | 1.2 | 0.77 at slow, -40 C |
+| mirror legs, lambda taken as a straight line between 0.5 and 0.8 V | 1.2 | 0.82 at slow, -40 C (whole model) |
 | EA offset, gain and pass device from the servo bench | 0.5 | |
 | divider ratio from the strips | 0.1 | |
 | print resolution and solvers | 0.05 | |

@@ -1,0 +1,259 @@
+# jinsupply datasheet
+
+1.8 V low-dropout regulator with its own reference, for the synthesizer and baseband rail of a
+low-power radio on SKY130 (sky130A).
+
+Every figure in this datasheet comes from simulation; no silicon has been measured. The
+electrical table is the sign-off run of `.ci/run` at commit cf97409 (`signoff run
+signoff/jinsupply.toml`, its `spec/table.md` and `spec/values.csv`), and each row says what it
+was simulated from: the bandgap core (start-up, core and op-amp) as its extracted layout
+(capacitance only), the other analog blocks as schematics with estimated wire loads, the Python
+model, the control logic's RTL, or its routed netlist.
+
+## Features
+
+- 2.1 to 4.5 V input, 1.8 V output, 0 to 10 mA, with only a 200 pF on-chip output capacitor
+  (no external capacitor, no pin for one).
+- Two bias modes on one pin: fast (about 80 uA of ground current) for 1 to 10 mA bursts, slow
+  (about 25 uA) for 0 to 1 mA sleep.
+- Dip of at most 60 mV on a 1 to 10 mA step with 1 us edges in fast mode.
+- Own current-mode bandgap reference with start-up, and a one-time 4-bit trim of the reference
+  in steps of 0.5 % of VOUT (−4 % to +3.5 %).
+- Enable with a wake-up time of 167 to 262 us over the corners, a discharged output and 7 nA
+  of input current while off (tt); off by itself when the logic supply is missing.
+- Power-good output, and `ldo_ctrl`, a synthesisable controller on the radio's 32.768 kHz
+  clock that sequences EN, MODE and the trim word.
+- A Python model that matches the transistors within 3 mV at each corner, with its mismatch
+  yield and integrated-noise records.
+
+## Pins
+
+| pin | type | function |
+|---|---|---|
+| VIN | supply | input, 2.1 to 4.5 V; supplies every analog block |
+| VSS | ground | ground and substrate |
+| VOUT | output | 1.8 V, 0 to 10 mA, with the on-chip 200 pF |
+| VDIG | supply | the radio's always-on logic supply, 1.62 to 1.98 V, for the logic pins |
+| EN | VDIG logic in | high turns the regulator on; low turns it off and discharges VOUT |
+| MODE | VDIG logic in | high selects the fast bias, low the slow bias |
+| TRIM0 to TRIM3 | VDIG logic in | the reference trim code, TRIM3 the most significant bit; code 8 is untrimmed |
+| PGOOD | VDIG logic out | high once the start-up has released and VOUT is above about 97.6 % of its set point |
+
+With VDIG absent, EN and MODE read low (off, slow mode) whatever their pins do.
+
+`ldo_ctrl` (rtl/ldo_ctrl.sv, on VDIG, sky130hd cells) has these ports:
+
+| port | direction | function |
+|---|---|---|
+| clk, rst_n | in | the radio's always-on 32.768 kHz clock, and an asynchronous active-low reset released through two flops |
+| en_req | in | the radio asks for the rail; two flops give EN |
+| mode_req | in | the radio asks for the fast bias; MODE = mode_req AND ready, through one gate and no flop |
+| trim_we, trim_d[3:0] | in | the trim word; the first write after reset is kept, later ones are ignored |
+| pgood | in | from PGOOD, through two flops |
+| en, mode, trim[3:0] | out | to EN, MODE and TRIM3..TRIM0 |
+| ready | out | high once pgood has held for WAKE_CYCLES = 10 clocks (305 us) with en high; low at once while en or pgood is low, and the count starts again |
+
+## Conditions of use
+
+| condition | value |
+|---|---|
+| input VIN | 2.1 to 4.5 V |
+| logic supply VDIG | 1.62 to 1.98 V |
+| junction temperature | −40 to 85 °C |
+| load, fast mode | 1 to 10 mA, edges of 1 us or longer |
+| load, slow mode | 0 to 1 mA, changing no faster than (I + 10 uA)/50 us |
+| MODE | raised only while the load draws at least 1 mA; the load may step to 10 mA no sooner than 2 us after MODE rises |
+| output capacitance | the on-chip 200 pF only; the loop was checked with no capacitance added by the load |
+| trim | written once at test, the code nearest 1.8 V (trim search bench); code 8 before that |
+
+The out-of-contract rows of the table show what happens outside these conditions.
+
+## Electrical characteristics
+
+The corners of the run are tt (tt process, VIN 3.3 V, 27 °C, VDIG 1.8 V), slow (ss, high
+resistors and capacitors, VIN 2.1 V, −40 °C, VDIG 1.62 V) and fast (ff, low resistors and
+capacitors, VIN 4.5 V, 85 °C, VDIG 1.98 V). Many rows add both temperature ends and both input
+ends at each corner (`temp=`, `vdd=` in the Where column). Typical is the figure at the tt
+corner, or its range over the ends that the row adds there; rows drawn with mismatch give the
+statistic named. Worst is the worst over every corner and case that the row ran. "Extracted
+core, schematic rest" means the three bandgap cells simulated from their extracted layouts
+(capacitance only) and every other block from its schematic netlist. The upper rows are the
+specification's limits, the lower ones the project's own; stretch rows gate nothing.
+
+| Parameter and conditions | Limit | Typical (tt) | Worst | Where worst | Unit | From | Status |
+|---|---|---|---|---|---|---|---|
+| Output voltage, lowest over 2.1-4.5 V input, 0-1 mA slow and 1-10 mA fast, mean - 3 sigma | at least 1.71 | 1.761 to 1.828 (3sigma of 30 samples) | 1.7577 | fast temp=-40, 3sigma of 30 samples | V | extracted core, schematic rest | met |
+| Output voltage, highest over 2.1-4.5 V input, 0-1 mA slow and 1-10 mA fast, mean + 3 sigma | at most 1.89 | 1.768 to 1.835 (3sigma of 30 samples) | 1.8466 | slow temp=-40, 3sigma of 30 samples | V | extracted core, schematic rest | met |
+| Dropout at 10 mA in fast mode (output 2 % below its value at 2.5 V input) | at most 300 | not run at tt | 165.7 | slow temp=-40 | mV | extracted core, schematic rest | met |
+| Dip on a 1 to 10 mA load step with 1 us edges, fast mode | at most 60 | 12.41 to 24.34 | 27.334 | slow temp=85 vdd=2.1 | mV | extracted core, schematic rest | met |
+| Supply rejection at 100 kHz, 10 mA, fast mode | at least 26 | 28.73 to 33.66 | 27.535 | slow temp=85 vdd=2.1 | dB | extracted core, schematic rest | met |
+| Supply rejection at 1 MHz, 10 mA, fast mode | at least 16 | 10.18 to 14.93 | 8.752 | slow temp=85 vdd=2.1 | dB | extracted core, schematic rest | missed (stretch) |
+| Regulation loop phase margin, fast mode, worst over 1 to 10 mA | at least 45 | 63.96 to 68.02 | 62.038 | fast temp=-40 vdd=4.5 | deg | extracted core, schematic rest | met |
+| Regulation loop phase margin, slow mode, worst over 0 to 1 mA | at least 45 | 93.14 to 102.1 | 91.74 | fast temp=-40 vdd=4.5 | deg | extracted core, schematic rest | met |
+| Bandgap loop phase margin (its op-amp closing the reference loop) | at least 45 | 76.81 to 84.99 | 74.043 | fast temp=85 vdd=2.1 | deg | extracted core, schematic rest | met |
+| Bandgap op-amp input offset, sigma of mismatch | at most 0.5 | 0.2414 (sigma of 30 samples) | 0.24138 | tt, sigma of 30 samples | mV | extracted op-amp | met |
+| Quiescent current in fast mode, worst of 1 and 10 mA loads | at most 160 | 75.39 to 83.27 | 83.272 | tt temp=-40 vdd=4.5 | uA | extracted core, schematic rest | met |
+| Quiescent current in slow mode, worst of 0 and 1 mA loads | at most 40 | 23.84 to 25.08 | 25.083 | tt temp=-40 vdd=4.5 | uA | extracted core, schematic rest | met |
+| Output noise density at 100 kHz, from .noise, worst of the modes and their loads | at most 500 | 68.37 | 84.445 | fast | nV/rtHz | extracted core, schematic rest | met (stretch) |
+| Output at the end of the start-up window, after an input ramp from 0 V with every node at 0 | at least 1.71, at most 1.89 | 1.804 to 1.804 | 1.804 | tt | V | extracted core, schematic rest | met |
+| Output at the end of the start-up window, every mismatch sample at the slow corner | at least 1.71, at most 1.89 | not run at tt | 1.7661 | slow sample 17 | V | extracted core, schematic rest | met |
+| Whole regulator through sleep, wake, burst and sleep: worst output error after start-up | at most 5 | 1.226 | 1.2265 | tt | % | extracted core, schematic rest | met |
+| Whole regulator through sleep, wake, burst and sleep: worst output error after start-up | at most 5 | 1.226 | 1.2265 | tt | % | extracted core, schematic rest | met |
+| Python model against the transistors: output at 1 mA over -40 to 85 C, worst difference | at most 3 | 0.0759 | 0.8205 | slow | mV | model against the transistors | met |
+| Self-checking bench of the control logic around its model: failed checks | at most 0 | 0 | 0 | tt |  | RTL in Icarus | met |
+| Reset test in Icarus: outputs unknown after reset | at most 0 | 0 | 0 | tt |  | RTL in Icarus | met |
+| Worst setup or hold slack of the routed logic at the slow corner, 5 % derate | at least 0 | 0.5759 | 0.5759 | tt | ns | routed logic (OpenROAD) | met |
+| Worst setup or hold slack of the routed logic at the fast corner, 5 % derate | at least 0 | 0.105 | 0.105 | tt | ns | routed logic (OpenROAD) | met |
+| Routing and antenna violations of the routed logic | at most 0 | 0 | 0 | tt |  | routed logic (OpenROAD) | met |
+| Highest output during start-up, every case of the startup bench, with 100 us and 10 ms input ramps | at most 1.89 | 1.804 to 1.806 | 1.8642 | fast ramp=10m | V | extracted core, schematic rest | met |
+| Dip on a 1 to 10 mA step with 1 us edge, 2 us after MODE rises from slow mode at 1 mA | at most 60 | 18.84 | 22.062 | fast | mV | extracted core, schematic rest | met |
+| Output excursion in slow mode at no load and at 1 mA when the input moves by 1 V in 20 us and back | at most 90 | 203.6 to 219.8 | 236.93 | fast | mV | extracted core, schematic rest | missed |
+| Highest output after the input falls to 0, 0.5, 1.0 or 1.5 V for 10 or 100 us with 10 us edges, slow mode at 1 mA | at most 1.89 | 1.804 to 1.843 | 1.8435 | tt hold=10u vlow=1.5 | V | extracted core, schematic rest | met |
+| R3 trim: smallest step between neighbouring codes, in % of the output at code 8 (every step upward) | at least 0.4 | 0.4803 | 0.47735 | fast | % | extracted core, schematic rest | met |
+| R3 trim: largest step between neighbouring codes, in % of the output at code 8 | at most 0.6 | 0.5311 | 0.53264 | fast | % | extracted core, schematic rest | met |
+| R3 trim: output at code 0 against code 8 | at most -3.5 | -3.962 | -3.9487 | fast | % | extracted core, schematic rest | met |
+| R3 trim: output at code 15 against code 8 | at least 3 | 3.43 | 3.4152 | fast | % | extracted core, schematic rest | met |
+| Output error after the one-time trim at 27 C, slow mode at 1 mA, every mismatch sample | at most 0.3 | 0.0144 to 0.2256 | 0.2256 | tt sample 4 | % | extracted core, schematic rest | met |
+| Output ripple 120 to 200 us after the out-of-contract 1 mA release in slow mode (no limit cycle) | at most 5 | 0.031 | 0.039 | slow | mV | extracted core, schematic rest | met |
+| Outside the stated conditions: fast mode with the load released from 1 mA to none | at most 90 | 78.17 | 78.169 | tt | mV | extracted core, schematic rest | met (stretch) |
+| Outside the stated conditions: slow mode, 0 to 1 mA in 1 us, dip | at most 90 | 239.9 | 276.19 | fast | mV | extracted core, schematic rest | missed (stretch) |
+| Outside the stated conditions: slow mode, 1 mA to 0 in 1 us, overshoot | at most 90 | 217.1 | 245.6 | fast | mV | extracted core, schematic rest | missed (stretch) |
+| VDIG missing with the input up: the regulator is off, highest output | at most 0.1 | 7.087e-09 | 1.7851e-06 | fast | V | extracted core, schematic rest | met |
+| VDIG missing with the input up: the regulator is off, input current | at most 1000 | 0.3086 | 9.0595 | fast | nA | extracted core, schematic rest | met |
+| Wake-up from EN rising to the output within 5 % of its final level, slow mode at 0.1 mA | at most 400 | 210.9 | 262.43 | slow | us | extracted core, schematic rest | met |
+| Output 50 us after EN falls, at 0.1 mA in slow mode and at 10 mA in fast mode | at most 0.1 | 8.038e-09 to 2.853e-06 | 1.5433e-05 | fast temp=85 | V | extracted core, schematic rest | met |
+| Input current with EN low, before the first enable and after a turn-off | at most 1000 | 4.591 to 6.808 | 6.8084 | tt | nA | extracted core, schematic rest | met |
+| Output when PGOOD rises, with the input arriving 100 us after EN | at least 1.71 | 1.738 | 1.7326 | fast | V | extracted core, schematic rest | met |
+| Output 1 ms after EN returns from 1, 3 or 300 periods of 32.768 kHz low, every mismatch sample at the slow corner | at least 1.71, at most 1.89 | not run at tt | 1.7659 | slow offclocks=300 sample 17 | V | extracted core, schematic rest | met |
+
+
+Open rows of this run (the sign-off's verdict is SIGNOFF OPEN with only the first on the open
+list):
+
+- The slow-mode line step (our row, limit 90 mV) is missed at every corner, 164 to 237 mV: the
+  slow error amplifier cannot supply Cc·dVIN/dt to the gate in time. Three attempts are recorded
+  in the design failures. In use, keep input steps in slow mode slower than 1 V in 20 us, or
+  switch to fast mode first.
+- Stretch rows missed: supply rejection at 1 MHz (8.8 dB worst, at the slow corner, 85 °C and
+  2.1 V, against 16 dB) and the out-of-contract 1 us load steps in slow mode (dip up to 276 mV,
+  overshoot up to 246 mV).
+
+## Enable, power good and restart
+
+From the enable and restart benches of the same run (extracted core, schematic rest):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| wake-up, EN rising to VOUT within 5 %, slow mode at 0.1 mA | 210.9 us | 262.4 us | 166.6 us |
+| VOUT 50 us after EN falls, worst of 0.1 and 10 mA, −40 and 85 °C | 2.9 uV | 0.70 uV | 15.4 uV |
+| VOUT when PGOOD rises, VIN arriving 100 us after EN | 1.738 V | 1.739 V | 1.733 V |
+| VOUT with VDIG missing and VIN up | 7 nV | 3 nV | 1.8 uV |
+| I(VIN) with VDIG missing | 0.31 nA | 0.11 nA | 9.1 nA |
+
+The off-state input current with EN low is 4.6 to 6.8 nA at tt (row at tt only). After EN low
+for 1, 3 or 300 clocks of 32.768 kHz, VOUT 1 ms after EN returns lies between 1.766 and 1.823 V
+over 20 mismatch samples at the slow corner (60 runs). In a design run of the enable bench at
+the slow corner at 85 °C the wake-up took 279 us, the slowest seen; ldo_ctrl's WAKE_CYCLES = 10
+(305 us) covers it by itself, and ready also waits for PGOOD.
+
+In the function bench, ldo_ctrl's RTL (through ngspice's d_cosim and Icarus) drives the whole
+regulator from reset through a trim write, an ignored second write, EN, wake-up, sleep, MODE,
+a 10 mA burst and sleep again. Measured from the rise of ready to the end, the output stays
+within 1.23 % (tt), 1.03 % (slow) and 1.18 % (fast) of 1.8 V.
+
+## Trim
+
+One step moves VOUT by 0.477 to 0.533 % over the codes and corners; code 0 gives −3.95 to
+−3.96 % and code 15 +3.42 to +3.43 % against code 8 (trim bench). The trim search bench runs
+30 fixed-seed mismatch samples at tt and 27 °C, slow mode at 1 mA: untrimmed, VOUT lies
+−0.93 to +1.38 % from 1.8 V; the nearest codes are 5 to 10, and the trimmed error is at most
+0.226 % (row limit 0.3 %).
+
+## Model
+
+The Python model (model/, its notes in model/README.md) takes its parameters from block
+benches at the corner given and agrees with the transistor regulator at 1 mA over −40 to 85 °C
+within 0.076 mV (tt), 0.82 mV (slow) and 0.075 mV (fast), against 3 mV (model bench of the
+same run). Its records (`make records`, records/, at commit 434dcd2):
+
+- Mismatch yield: 100,000 draws at each corner with sigmas from 30 fixed-seed block mismatch
+  runs; every draw stays within 1.71 to 1.89 V at all five temperatures in both modes (100 %
+  at tt, slow and fast). The largest sigma of VOUT is 15.2 to 17.3 mV, and the draws span
+  1.727 to 1.878 V.
+- Integrated output noise, 10 Hz to 1 MHz, from `.noise`: 276 to 290 uV rms over the corners,
+  modes and loads (280 to 282 uV rms at tt).
+
+## Control logic
+
+`ldo_ctrl` passes its self-checking testbench around a behavioural regulator model (0
+failures) and the reset test (0 outputs unknown after reset), both in Icarus. Through the stock
+OpenROAD flow on sky130hd with a 5 % derate it routes with no routing or antenna violation,
+and its worst slack is +0.576 ns at the slow corner and +0.105 ns at the fast corner (both hold;
+setup slack is about 18.3 us against the 30.5 us clock). It is 103 cells (30 of them taps) in
+920 um² of cells on a 60 × 60 um die.
+
+## Curves
+
+Drawn by `tools/curves.py` from the runs of `curves/curves.toml` (`make curves`), at tt (3.3 V,
+27 °C), slow (ss, 2.1 V, −40 °C, high passives) and fast (ff, 4.5 V, 85 °C, low passives),
+with the bandgap core extracted and the rest schematic. These runs are outside CI and gate
+nothing; the table above is what is signed off.
+
+Output over temperature, slow mode at 1 mA and fast mode at 10 mA, trim code 8:
+
+![output over temperature](curves/vout_temp.png)
+
+Load step from 1 to 10 mA and back with 1 us edges, fast mode:
+
+![load step](curves/loadstep.png)
+
+Supply rejection at 10 mA in fast mode:
+
+![supply rejection](curves/psrr.png)
+
+Loop gain and phase, fast mode at 10 mA and slow mode at 0.1 mA (tt):
+
+![loop gain](curves/loop_gain.png)
+
+Start-up from an input ramp of 100 us with every node at 0, slow mode at 1 mA:
+
+![start-up](curves/startup.png)
+
+Wake-up from EN rising with VIN up, slow mode at 0.1 mA, with PGOOD:
+
+![wake-up](curves/wake.png)
+
+## Layout
+
+The bandgap core is drawn in Magic, one Tcl script a cell (layout/), and passes DRC (Magic's
+and KLayout's decks, no errors) and LVS (match) in the bgr configuration of the same CI run.
+From left to right: bgr_core (173.8 × 136.0 um, with the common-centroid pnp array and the
+interleaved resistor strips with dummies), bgr_opamp (106.0 × 85.9 um) and bgr_startup
+(83.7 × 70.3 um).
+
+![drawn bandgap core](bgr_layout.png)
+
+ldo_ctrl's routed layout stays in the flow's build folder (build/flow) and is not drawn here.
+
+## What was not measured
+
+- No silicon. Every figure is a simulation.
+- Only the bandgap core is drawn. The error amplifier with its pass device, the divider, the
+  level shifters, the power good, the bgr header, the trim cell and the 200 pF capacitor are
+  schematics with estimated wire loads (0.1 fF/um of route plus 1 fF a pin, 25 mΩ/square on
+  the supply and output routes). There is no top-level layout, so no top-level DRC, LVS or
+  extraction, and no IR drop or electromigration check.
+- The extracted core carries capacitance only, not resistance.
+- ldo_ctrl is routed but not placed with the regulator. In the function bench it runs as RTL in
+  Icarus behind ideal bridges with 1 kΩ outputs, not as gates with their delays.
+- Noise is from `.noise` only; ngspice has no transient noise of devices here.
+- Mismatch is sampled only where a row asks for it (output voltage 30 samples, op-amp offset 30,
+  start-up and restart 20 at the slow corner, trim search 30 at tt). The power-good threshold,
+  the wake-up time and the load step were run without mismatch. The yield record draws the
+  model, not the transistors.
+- Off-state current is gated at tt only; the enable bench printed 0.1 to 48 nA at the slow and
+  fast corners in design runs.
+- The corner crossings (slow and cold at both input ends, fast and hot at the low end, the
+  passives against the transistors) were run once outside CI before the enable was added
+  (records/crossings.md); one brown-out case there misses, see the open rows.
+- Temperatures outside −40 to 85 °C, ESD, latch-up, ageing and packaging were not simulated.
