@@ -22,7 +22,7 @@ the SPICE levels above them). Unless a line says otherwise they are at tt, 27 C 
 | EN | VDIG logic | high turns the regulator on, low turns it off and discharges VOUT |
 | MODE | VDIG logic | high for the fast bias, low for the slow bias |
 | TRIM0 to TRIM3 | VDIG logic | the R3 trim word, TRIM3 the most significant bit |
-| PGOOD | VDIG logic, out | high once the start-up has released and VOUT is above 97.5 % of its set point |
+| PGOOD | VDIG logic, out | high once the start-up has released and VOUT is above about 97.6 % of its set point |
 
 The load may step from 1 to 10 mA no sooner than 2 us after MODE rises. The loadstep and
 function benches apply the step exactly 2 us after the MODE edge.
