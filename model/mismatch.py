@@ -6,10 +6,13 @@ import os
 import sys
 
 from model import decks
+from model import equations as eq
 from model.spice import SimulationError, run
 
+# Rtop and Rbot as the model builds its divider ratio
+TOP = [decks.STRIPS[name] for name, count in eq.TOP_STRIPS.items() for _ in range(count)]
 STRINGS = {"r1a": [114] * 22, "r1b": [114] * 22, "rptat": [118] * 2, "r3": [114] * 10 + [26.5],
-           "trim8": [5] * 8, "top": [200] * 3 + [190.4, 9.6], "bottom": [200] * 2}
+           "trim8": [5] * 8, "top": TOP, "bottom": [decks.STRIPS["r200"]] * eq.BOTTOM_UNITS}
 PNP_CURRENT = 0.45e-6
 
 

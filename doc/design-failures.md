@@ -191,3 +191,18 @@ ff and -40 C (1.38 at tt). With it sample 17 stays above 1.773 V, the 30 samples
 -40 C give 1.758 V at mean - 3 sigma, and the brown-out row peaks at 1.827 V (slow), 1.843 V
 (tt) and 1.801 V (fast). The margin between 1.0 um and the brown-out step at 1.1 um is small,
 and why the peak jumps there was not found; the brownout row runs no mismatch samples.
+
+## Off-state currents read as lacking their prefix
+
+The VDIG-missing bench first printed its input current in microamps, 0.0003 uA at tt, and the
+sign-off refused the figure as one that seems to lack its unit's prefix. Fix: both off-state
+currents (VDIG missing, and EN low in the enable bench) are printed in nanoamps, against
+1000 nA, which is the same 1 uA limit.
+
+## Out-of-conditions bench grown to 21 minutes a corner
+
+With the enable, the ooc bench's third regulator (VDIG missing) made its 20 ns-step transient
+take 21 minutes a corner in CI, against 7.5 minutes before. Fix: that case is a bench of its
+own (novdig), which starts from its operating point with a 0.5 us step and takes under 20 s;
+the restart bench also steps at 1 us instead of 0.2 us (the same figures at the slow corner for
+1 and 300 clocks, 1.8022 V, in a quarter of the time).
