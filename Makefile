@@ -11,8 +11,17 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TRANSISTOR_BENCHES := function dc dropout loadstep psrr loop bgr_loop iq noise startup
 JOBS ?= 8
 
-.PHONY: netlists schematics layout picture curves typical unit test records crossings cosim ctrl_cosim logic flow clean
-netlists: $(NETLISTS)
+.PHONY: netlists schematics layout picture curves typical unit test records crossings cosim ctrl_cosim logic flow pdk clean
+netlists: $(NETLISTS) pdk
+
+# The kit's ngspice models linked under build/, so that a plain ngspice run of a bench finds
+# them wherever PDK_ROOT is. Only the 3 MB model folder is linked, because the sign-off copies
+# build/ with its links for each planted fault.
+pdk:
+	@test -f "$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice" || \
+		{ echo "make: no sky130A models under PDK_ROOT ($(PDK_ROOT))" >&2; exit 1; }
+	@mkdir -p build/pdk/sky130A/libs.tech
+	ln -sfn "$(PDK_ROOT)/sky130A/libs.tech/combined" build/pdk/sky130A/libs.tech/combined
 
 layout: $(LAYOUTS)
 

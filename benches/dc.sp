@@ -1,5 +1,5 @@
 jinsupply dc: output over the input range, slow mode at 0 and 1 mA, fast mode at 1 and 10 mA
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib ../build/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlists/bgr_startup.spice
 .include ../build/netlists/bgr_core.spice
 .include ../build/netlists/bgr_opamp.spice

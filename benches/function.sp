@@ -1,5 +1,5 @@
 jinsupply function: ldo_ctrl and the regulator from reset through trim, wake-up, sleep, burst and sleep
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib ../build/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlists/bgr_startup.spice
 .include ../build/netlists/bgr_core.spice
 .include ../build/netlists/bgr_opamp.spice

@@ -1,5 +1,5 @@
 jinsupply loadstep: 1 to 10 to 1 mA with 1 us edges in fast mode, settled and just after wake-up
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib ../build/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlists/bgr_startup.spice
 .include ../build/netlists/bgr_core.spice
 .include ../build/netlists/bgr_opamp.spice

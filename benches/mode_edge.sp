@@ -1,5 +1,5 @@
 jinsupply mode_edge: the MODE level shifter alone, a MODE pulse from VDIG levels
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib ../build/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlists/mode_ls.spice
 .param vdd=3.3 vdig=1.8
 .csparam mode_half={vdig / 2}

@@ -1,5 +1,5 @@
 bgr_opamp offset as a follower at the core's common mode
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib ../build/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlists/bgr_opamp.spice
 .param vdd=3.3 vdig=1.8
 

@@ -1,5 +1,5 @@
 pnp_05v5_W3p40L3p40: VEB at the core's unit current, and dVBE of 1 against 8 units
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib ../build/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param iunit=0.5u
 
 * one unit

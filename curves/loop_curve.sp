@@ -1,5 +1,5 @@
 jinsupply curve: regulation loop gain, fast mode at 10 mA and slow mode at 0.1 mA
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib ../build/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlists/bgr_startup.spice
 .include ../build/netlists/bgr_core.spice
 .include ../build/netlists/bgr_opamp.spice

@@ -1,5 +1,5 @@
 jinsupply curve: supply rejection over frequency at 10 mA, fast mode
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib ../build/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlists/bgr_startup.spice
 .include ../build/netlists/bgr_core.spice
 .include ../build/netlists/bgr_opamp.spice

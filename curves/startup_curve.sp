@@ -1,5 +1,5 @@
 jinsupply curve: start-up from every node at 0, input ramped in 100 us, slow mode at 1 mA
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib ../build/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlists/bgr_startup.spice
 .include ../build/netlists/bgr_core.spice
 .include ../build/netlists/bgr_opamp.spice
