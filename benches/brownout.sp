@@ -29,7 +29,7 @@ Vtback tback 0 {tback}
 .control
 set num_threads=1
 save v(vout) v(tback)
-tran 0.1u 800u
+tran 0.1u 800u 0 2u
 meas tran before avg v(vout) from=30u to=50u
 meas tran vout_peak_v max v(vout) from=50u to=800u
 

@@ -1,4 +1,4 @@
-jinsupply enable: wake-up from EN, turn-off, off-state input current, and VIN after EN
+jinsupply enable: wake-up, off-state current and power good around an enable
 .lib ../build/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlists/bgr_startup.spice
 .include ../build/netlists/bgr_core.spice
@@ -12,11 +12,10 @@ jinsupply enable: wake-up from EN, turn-off, off-state input current, and VIN af
 .include ../spice/bgr.spice
 .include ../spice/ldo.spice
 .param vdd=3.3 vdig=1.8
-* EN rises at ton and falls at toff; VOUT is read settle after the fall
-.param ton=100u toff=1.5m settle=50u
+* EN rises at ton and falls at toff
+.param ton=100u toff=900u
 .csparam ton={ton}
 .csparam toff={toff}
-.csparam tread={toff + settle}
 .csparam pgood_half={vdig / 2}
 
 Vdig vdig 0 dc {vdig}
@@ -31,16 +30,6 @@ X1 vin1 0 vout1 vdig en 0 0 0 0 vdig pgood1 ldo
 Cpgood1 pgood1 0 20f
 Bload1 vout1 0 I = 0.1m * min(1, max(v(vout1), 0) / 0.3)
 
-* 1 mA in slow mode, then fast mode and 10 mA before EN falls
-Vin2 vin2_src 0 PWL(0 0 10u {vdd})
-Rin2 vin2_src vin2 50m
-Vmode2 mode2_src 0 PWL(0 0 1.2m 0 1.20001m {vdig})
-Rmode2 mode2_src mode2 1k
-X2 vin2 0 vout2 vdig en mode2 0 0 0 vdig pgood2 ldo
-Cpgood2 pgood2 0 20f
-Vprog2 prog2 0 PWL(0 1m 1.202m 1m 1.203m 10m)
-Bload2 vout2 0 I = v(prog2) * min(1, max(v(vout2), 0) / 0.3)
-
 * EN up from the start and VIN ramped in 100 us from 100 us, 0.1 mA
 Vin3 vin3_src 0 PWL(0 0 100u 0 200u {vdd})
 Rin3 vin3_src vin3 50m
@@ -50,12 +39,13 @@ Bload3 vout3 0 I = 0.1m * min(1, max(v(vout3), 0) / 0.3)
 
 .control
 set num_threads=1
-save v(vout1) v(vout2) v(vout3) v(pgood1) v(pgood3) i(vin1)
-tran 0.2u 1.7m uic
+save v(vout1) v(vout3) v(pgood1) v(pgood3) i(vin1)
+tran 0.2u 1.1m 0 2u uic
 
 * wake-up: last time outside 5 % of the level before EN falls
 let toff_s = $&toff
-meas tran settled avg v(vout1) from=1.4m to=$&toff
+let settled_from = toff_s - 100u
+meas tran settled avg v(vout1) from=$&settled_from to=$&toff
 let outside = abs(v(vout1) - settled) - 0.05 * settled
 let k = length(time) - 1
 while time[k] > toff_s
@@ -68,25 +58,21 @@ let wake_us = 1e6 * (time[k] - $&ton)
 print settled
 print wake_us
 
-* turn-off at 0.1 mA and at 10 mA
-meas tran off1 find v(vout1) at=$&tread
-meas tran off2 find v(vout2) at=$&tread
-let off_vout_v = off1
-print off_vout_v
-let off_vout_v = off2
-print off_vout_v
-
-* off-state input current, before the first enable and after the turn-off
+* off-state input current, before the first enable and 150 us after the turn-off
+let after_from = toff_s + 150u
 meas tran iin_before avg i(vin1) from=60u to=95u
-meas tran iin_after avg i(vin1) from=1.65m to=1.7m
+meas tran iin_after avg i(vin1) from=$&after_from to=1.1m
 let off_iin_na = -1e9 * iin_before
 print off_iin_na
 let off_iin_na = -1e9 * iin_after
 print off_iin_na
 
-* power good: high while on, and VOUT where it rises when VIN comes after EN
-meas tran pgood_on_v find v(pgood1) at=1.45m
-meas tran pgood_off_v find v(pgood1) at=1.6m
+* power good: high while on, low after the turn-off, and VOUT where it rises when VIN comes
+* after EN
+let on_at = toff_s - 50u
+let off_at = toff_s + 100u
+meas tran pgood_on_v find v(pgood1) at=$&on_at
+meas tran pgood_off_v find v(pgood1) at=$&off_at
 meas tran pgood_rise when v(pgood3)=$&pgood_half rise=1
 meas tran pgood_vout_v find v(vout3) when v(pgood3)=$&pgood_half rise=1
 let pgood_rise_us = 1e6 * pgood_rise

@@ -78,7 +78,7 @@ Xdut vin 0 vout vdig en mode trim0 trim1 trim2 trim3 pgood ldo
 .control
 set num_threads=1
 save v(vout) v(en) v(mode) v(ready) v(pgood) v(trim3) v(trim2) v(trim1) v(trim0) v(prog)
-tran 0.1u 2.6m uic
+tran 0.1u 2.6m 0 2u uic
 * the regulator's promise starts where ldo_ctrl raises ready
 meas tran ready_at when v(ready)=$&half rise=1
 let error_pct = 100 * abs(v(vout) - 1.8) / 1.8

@@ -54,7 +54,8 @@ Bload4 load4 0 I = 10m * min(1, max(v(load4), 0) / 0.3)
 
 .control
 set num_threads=1
-tran 0.2u 400u
+save i(vin1) i(vin2) i(vin3) i(vin4) i(vsense1) i(vsense2) i(vsense3) i(vsense4) v(vout1) v(vout4)
+tran 0.2u 400u 0 5u
 let iq1 = -i(vin1) - i(vsense1)
 let iq2 = -i(vin2) - i(vsense2)
 let iq3 = -i(vin3) - i(vsense3)

@@ -40,7 +40,8 @@ Bload2 vout2 0 I = v(prog2) * min(1, max(v(vout2), 0) / 0.3)
 
 .control
 set num_threads=1
-tran 10n 90u
+save v(vout1) v(vout2)
+tran 10n 90u 0 50n
 meas tran before1 avg v(vout1) from=25u to=30u
 meas tran low1 min v(vout1) from=30u to=60u
 meas tran high1 max v(vout1) from=61u to=90u

@@ -34,7 +34,7 @@ Bload vout 0 I = 0.1m * min(1, max(v(vout), 0) / 0.3)
 .control
 set num_threads=1
 save v(vout)
-tran 1u $&tend uic
+tran 1u $&tend 0 10u uic
 meas tran vout_before_v find v(vout) at=$&tfall
 meas tran vout_off_v min v(vout) from=$&tfall to=$&trise
 meas tran vout_peak_v max v(vout) from=$&trise to=$&tend

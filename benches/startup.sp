@@ -46,7 +46,8 @@ Rload3 vout3 0 1.8k
 
 .control
 set num_threads=1
-tran 0.2u $&tstop uic
+save v(vout1) v(vout2) v(vout3)
+tran 1u $&tstop 0 10u uic
 meas tran end1 find v(vout1) at=$&tend
 meas tran end2 find v(vout2) at=$&tend
 meas tran end3 find v(vout3) at=$&tend
