@@ -1,5 +1,5 @@
 # jinsupply build: leaf schematics to SPICE, and the runs of the README
-CELLS := bgr_startup bgr_core bgr_opamp bgr_switch r3_trim ea divider mode_ls pgood
+CELLS := bgr_startup bgr_core bgr_opamp bgr_switch r3_trim ea divider mode_ls pgood lockout
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
@@ -79,7 +79,7 @@ curves: netlists layout
 	python3 tools/curves.py build/signoff/curves/spec doc/curves
 
 # each block's shortest bench at the corner crossings, kept under records/ with its command
-CROSSING_BENCHES := bgr_loop offset loop dc mode_edge startup brownout
+CROSSING_BENCHES := bgr_loop offset loop dc mode_edge startup brownout lockout
 crossings: netlists layout
 	@mkdir -p records
 	{ echo "# command: signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --samples 0 -j $(JOBS)"; \

@@ -184,10 +184,12 @@ design does about it and the sign-off row or run that covers it. Rows are the na
      - serious
      - A MIM capacitor holds HOLD low while VIN returns with the bias gone, HOLD is lifted by
        eight times the folding bias, and the gate lift is 16 uA through a stronger switch
-       (design failures, "Output overshoot after a brown-out"). Two crossings outside CI still
-       overshoot after a dip to 1.0 V at 2.1 V and 85 °C, and that case is on the open list.
-     - ``brownout_peak`` (falls to 0, 0.5, 1.0 and 1.5 V for 10 and 100 us, every corner);
-       the bench prints the time back to within 5 %.
+       (design failures, "Output overshoot after a brown-out"). A brown-out lockout now holds
+       the regulator off below about 1.8 V, so every deeper dip returns as a cold start. A dip
+       to 1.86 V, above the trip, still overshoots at tt and fast, and the lockout's thresholds
+       miss at two passive crossings; both are open.
+     - ``brownout_peak`` (falls to 0, 0.5, 1.0, 1.5 and 1.86 V for 10 and 100 us, every
+       corner); ``lockout_release`` and ``lockout_margin`` (every corner, -40 and 85 °C).
    * - 23
      - The slow-mode line step misses at 1 mA as well (about 145 to 181 mV).
      - serious

@@ -8,9 +8,10 @@
 Xmode vin_core VDIG VSS MODE EN FAST FASTB ON OFF mode_ls
 Xswitch vin_core VSS OFF VBGR DONE bgr_switch
 Xbgr VBGR VSS REF VREF IFLAT IBLEED VGO VGO DONE VDIG TRIM0 TRIM1 TRIM2 TRIM3 bgr
-Xea vin_core VSS vout_pass REF FB_EA IFLAT FAST FASTB ON OFF ea
-Xdiv VOUT FB_DIV VSS IBLEED OFF TAP divider
-Xpgood vin_core VSS VDIG TAP VREF DONE IFLAT PGOOD pgood
+Xlock vin_core VSS OFF ON DONE OFFA ONA DONEA lockout
+Xea vin_core VSS vout_pass REF FB_EA IFLAT FAST FASTB ONA OFFA ea
+Xdiv VOUT FB_DIV VSS IBLEED OFFA TAP divider
+Xpgood vin_core VSS VDIG TAP VREF DONEA IFLAT PGOOD pgood
 
 * output capacitor, 200 pF as stacked MIM (cap_mim_m3_1 under cap_mim_m3_2, 1.8 pF each per 30 x 30 um)
 XCout1 VOUT VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=55 m=55
@@ -33,6 +34,9 @@ Cw_fastb FASTB VSS 30f
 Cw_on ON VSS 30f
 Cw_off OFF VSS 40f
 Cw_done DONE VSS 10f
+Cw_offa OFFA VSS 40f
+Cw_ona ONA VSS 30f
+Cw_donea DONEA VSS 10f
 Cw_vgo VGO VSS 10f
 .ends ldo_open
 

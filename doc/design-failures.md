@@ -206,3 +206,55 @@ take 21 minutes a corner in CI, against 7.5 minutes before. Fix: that case is a 
 own (novdig), which starts from its operating point with a 0.5 us step and takes under 20 s;
 the restart bench also steps at 1 us instead of 0.2 us (the same figures at the slow corner for
 1 and 300 clocks, 1.8022 V, in a quarter of the time).
+
+## Brown-out lockout on the sum of two thresholds
+
+The first lockout we sized on paper sensed VIN against the sum of a PMOS and an NMOS
+threshold (two diode-connected devices in series at about 50 nA). Scratch runs of single
+devices put that sum at 1.96 to 2.11 V at -40 C and 1.60 to 1.75 V at 85 C, a slope of about
+-2.9 mV/K, while the core's current halves at 1.67 to 1.69 V at -40 C and 1.46 to 1.49 V at
+85 C (-1.7 mV/K). No bias current fits both ends: a trip 50 mV above the core at 85 C puts the
+release above 1.95 V at the slow corner and -40 C. A PMOS with its VSG taken from VIN, into a
+3 MOhm res_high_po string, sits near its zero-TC current at the threshold, and its threshold
+moved by under 30 mV over temperature in the same scratch runs, so the lockout is built on it.
+
+## Lockout hysteresis too wide
+
+The first cut of the lockout switched a whole 500 um strip (0.5 MOhm) into the sense string
+once running. The hysteresis was 90 to 115 mV, and in a scratch run of the cell alone the trip
+at the fast corner and -40 C fell to 1.724 V, 53 mV above the input where the core's current
+halves (1.671 V), with nothing to spare against our 50 mV. Fix: the switched strip is 250 um,
+which gives 50 to 60 mV of hysteresis, and the trip there is 1.765 V (lockout bench, 92 mV of
+margin).
+
+## Lockout bench gave no release for a lockout that stays off
+
+The lockout bench first ramped back only to 2.2 V and read the release on the first rise of
+ONA. With the planted fault applied, the slow corner at 85 C never released below 2.2 V, so
+the bench printed no figure, and at -40 C the release it printed was the one on the way up
+from the corner's 2.1 V at the start. Fix: the input now rises to 2.6 V, and the trip and the
+release are read only in their own halves of the ramp.
+
+## Output overshoot after a dip that does not trip the lockout
+
+With the lockout in, every dip to 0, 0.5, 1.0 and 1.5 V leaves VOUT at its level before the
+fall at tt, slow and fast. A dip to 1.86 V, just above the highest trip (1.840 V, slow corner
+at 85 C), does not trip it, and VOUT peaks at 1.964 V (tt, 10 us), 2.049 V (tt, 100 us),
+1.944 V (fast, 10 us) and 2.135 V (fast, 100 us) as VIN comes back, against our 1.89 V; the
+slow corner, which returns only to 2.1 V, peaks at 1.860 V. At 1.86 V the regulator still
+regulates (VOUT 1.797 V at tt, the gate at 0.86 V), so the return is a line step of 1.44 V
+(tt) or 2.64 V (fast) in 10 us in slow mode, the case of the open linestep row, and the
+circuit before the lockout peaks the same way (2.006 V at tt, 100 us, with and without the
+lockout, in scratch runs). The lockout cannot act here without a release above 2.1 V. The slope
+feed-forward is the fix we expect; the row stays missed at tt and fast for this case.
+
+## Lockout thresholds at the corner crossings
+
+The lockout's threshold is the VSG at which MPS carries the current that the res_high_po
+string asks for at the inverter's threshold. At the sign-off corners the string's corner runs
+against the transistors' (ss with high resistors, ff with low), and the thresholds stay within
+1.76 to 1.90 V. At the crossings the two move together: with ss and low passives the release
+is 2.064 V at -40 C and 2.152 V at 85 C, above the 2.1 V input minimum, and with ff and high
+passives at -40 C the trip (1.622 V) is 12 mV under the input where the core's current halves
+(lockout bench at the crossings). Not fixed yet; the lockout rows of the crossings are on the
+open list.

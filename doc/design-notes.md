@@ -40,6 +40,7 @@ function benches apply the step exactly 2 us after the MODE edge.
 | divider | xschem | VOUT FB VSS IFLAT OFF TAP |
 | mode_ls | xschem | VIN VDIG VSS MODE EN FAST FASTB ON OFF |
 | pgood | xschem | VIN VSS VDIG TAP VREF DONE IFLAT PGOOD |
+| lockout | xschem | VIN VSS OFF ON DONE OFFA ONA DONEA |
 | bgr | SPICE | VIN VSS REF VREF IFLAT IBLEED VGO VG DONE VDIG TRIM0 TRIM1 TRIM2 TRIM3 |
 | ldo_open | SPICE | VIN VSS VOUT VDIG EN MODE TRIM0 TRIM1 TRIM2 TRIM3 PGOOD FB_DIV FB_EA |
 | ldo | SPICE | VIN VSS VOUT VDIG EN MODE TRIM0 TRIM1 TRIM2 TRIM3 PGOOD |
@@ -483,14 +484,17 @@ code 15 (+3.4 %).
 ## Brown-out
 
 A brown-out (VIN falling below the operating range and coming back within 10 to 100 us) is
-the hardest large signal for the slow loop. Two things hold VOUT under 1.89 V as VIN returns.
+the hardest large signal for the slow loop. A dip below about 1.8 V trips the brown-out
+lockout (see "Brown-out lockout" below), and the regulator then comes back as from a cold
+start. Before the lockout, two things held VOUT under 1.89 V as VIN returned.
 When the bias dies, HOLD sits on a 0.5 pF MIM capacitor and lags the returning VIN, so MPU
 pulls the gate to VIN until the EA is biased again. When the bias survives, the EA has pulled
 the gate down in dropout, and the F1-collapse lift raises it with up to 16 uA as soon as VOUT
-passes its target. The brownout bench runs falls to 0, 0.5, 1.0 and 1.5 V for 10 and 100 us with
-10 us edges in slow mode at 1 mA, and prints the highest output and the time back to within
-5 % of the level before the fall. The time back is set by the reference filter, which REF must
-recharge through after the core restarts (about 70 to 510 us).
+passes its target. Both still act on the way up to the lockout's release. The brownout bench
+runs falls to 0, 0.5, 1.0, 1.5 and 1.86 V for 10 and 100 us with 10 us edges in slow mode at
+1 mA, and prints the highest output and the time back to within 5 % of the level before the
+fall. After a dip that trips the lockout the time back is a cold start, set by the reference
+filter, which REF must recharge through after the core restarts (about 40 to 520 us).
 
 ## Enable
 
@@ -499,7 +503,8 @@ inverters, a cross-coupled PMOS latch on VIN pulled by 4/0.5 NMOS, and two outpu
 that give ON (VIN while enabled) and OFF (VIN while disabled). The missing-VDIG stack also
 pulls the EN latch to off (MNFORCEE), so the regulator is off without VDIG.
 
-OFF drives every switch that turns the regulator off:
+OFF drives every switch that turns the regulator off (the EA's and the divider's reach them
+through the brown-out lockout, as OFFA and ONA):
 
 | cell | device | action while EN is low |
 |---|---|---|
@@ -559,6 +564,127 @@ is absent reads as PGOOD low). With EN low IFLAT and DONE are at VSS, so PGOOD i
 In the VIN-after-EN case of the enable bench (VDIG and EN up, VIN ramped from 100 us to
 200 us) PGOOD rises at 322 to 474 us, after VOUT is up, at every corner above.
 
+## Brown-out lockout
+
+The lockout keeps the regulator off while VIN is too low for the bandgap core, so that every
+return of VIN is a cold start with the pass gate held at VIN. While it is locked out it acts
+exactly as EN low on the EA's bias and HOLD, on the pass gate, on the bleeder's bias and on the
+output discharge, and it holds the power good's DONE input low. The bandgap's header
+(bgr_switch) and mode_ls keep OFF and ON, so the core keeps its supply and restarts by itself
+as VIN comes back.
+
+| port | function |
+|---|---|
+| VIN, VSS | supply |
+| OFF, ON | from the EN channel of mode_ls |
+| DONE | the start-up's release |
+| OFFA | OFF or locked out, to the EA (MNOI, MNOH) and the divider (MNOB, MNOD) |
+| ONA | ON and not locked out, to the EA's gate pull-up MPOG |
+| DONEA | DONE and not locked out, to pgood |
+
+### Sensing
+
+The thresholds must hold with the core dead, so they rest on one device threshold and the
+cell's own current. MPS (pfet_g5v0d10v5, W = 0.42 um, L = 20 um) has its gate on OFF, so it
+sees VSG = VIN while EN is high and is off while EN is low. It feeds SENSE into a string of
+res_high_po_0p35 strips, six of 500 um and one of 250 um (3.25 MΩ). SENSE crosses the first
+inverter's threshold, about 0.85 V, once MPS carries about 260 to 280 nA. At that current density
+the long, narrow PMOS sits near its zero-temperature-coefficient point (about 1.7 V of VSG),
+so the release moves by at most 15 mV from -40 to 85 C. The string's process corner also
+runs against the transistor's: at the slow corner MPS needs more VSG for a given current, but
+the high resistors ask for less current, and at the fast corner the reverse. The thresholds
+span 1.76 to 1.90 V over the three corners and both temperature ends.
+
+While locked out, MNH (gate on LOCK) shorts the 250 um strip, so the string is 3.0 MΩ and
+asks for 8 % more current than it does once running. That gives 50 to 60 mV of hysteresis.
+
+The logic is static CMOS on VIN: LOCK and RUN from two inverters on SENSE, OFFA =
+NAND(ON, RUN), ONA its inverse, and DONEA = AND(DONE, RUN). OFFA and ONA drive their switches
+through 4/0.5 um devices, as mode_ls drives OFF and ON.
+
+### Thresholds
+
+The lockout bench (`benches/lockout.sp`) starts the regulator at the corner's input in slow
+mode at 0.1 mA with EN high, takes VIN to 2.3 V and then ramps it at 1 V/ms down to 1.2 V and
+up to 2.6 V. It reads the trip and the release where ONA crosses 0.9 V, and reads the
+core's current as VREF across R3. The core limit in the table is the input at which VREF falls
+to half its value at 2.1 V on the way down. Figures are from `signoff sim
+signoff/jinsupply.toml lockout --corner tt,slow,fast --at temp=-40,85` (schematic, with the
+extracted bandgap core).
+
+| corner | temperature | release | trip | core at half current | trip margin |
+|---|---|---|---|---|---|
+| tt | -40 C | 1.841 V | 1.788 V | 1.681 V | 107 mV |
+| tt | 85 C | 1.849 V | 1.790 V | 1.474 V | 316 mV |
+| slow (ss, 2.1 V, resistors high) | -40 C | 1.885 V | 1.829 V | 1.690 V | 139 mV |
+| slow | 85 C | 1.900 V | 1.840 V | 1.488 V | 351 mV |
+| fast (ff, 4.5 V, resistors low) | -40 C | 1.815 V | 1.765 V | 1.673 V | 92 mV |
+| fast | 85 C | 1.824 V | 1.765 V | 1.463 V | 303 mV |
+
+Our rows hold the release at 1.95 V at most (lockout_release), so that 2.1 V always runs, and
+the trip at least 50 mV above the core's limit (lockout_margin), each at every corner and at
+-40 and 85 C. The binding ends are the release at the slow corner (50 mV to spare) and the
+margin at the fast corner and -40 C (42 mV to spare). Note that the core's limit falls with
+temperature (about -1.7 mV/K) while the trip does not, so the margin is smallest when cold.
+
+### Current
+
+With EN low, MPS is off, SENSE sits at VSS and every gate is static, so the cell draws
+leakage only (0.025 nA at 3.3 V, tt, 27 C, the cell alone in a scratch deck). The enable
+bench's off-state input current of the whole regulator is as before: 4.6 and 6.8 nA at tt,
+0.13 and 1.5 nA at the slow corner. Enabled, the sense branch carries SENSE/3.25 MΩ, with SENSE
+a few hundred millivolts under VIN, so the cell takes 0.41, 0.83 and 1.20 uA at 2.1, 3.3 and
+4.5 V (the same scratch deck). Our budget was about 1 uA. The iq bench at tt gives 24.2 to
+26.4 uA in slow mode over 2.1 and 4.5 V and -40 and 85 C, against the row's 40 uA.
+
+### Brown-out and start-up with the lockout
+
+The brownout bench (slow mode at 1 mA, 10 us edges) was run at tt, slow and fast. Every dip
+to 0, 0.5, 1.0 or 1.5 V, for 10 or 100 us, trips the lockout, and VOUT does not rise above its
+level before the fall (1.8036, 1.8021 and 1.8008 V). The time back within 5 % is 74 to 192 us
+at tt, 173 to 519 us at slow and 41 to 153 us at fast. At the two crossings where a dip to
+1.0 V had overshot (fast process at 2.1 V and 85 C, and ss with low passives at 2.1 V and
+85 C) it now stays at the level before the fall, but see "Crossings" below for the second.
+
+The dip to 1.86 V, just above the highest trip, does not trip the lockout. It peaks at
+1.964 V (tt, 10 us), 2.049 V (tt, 100 us), 1.944 V (fast, 10 us) and 2.135 V (fast, 100 us),
+and at 1.860 V at the slow corner, so brownout_peak is missed at tt and fast in this case. At
+1.86 V the regulator still regulates, and the return is a slow-mode line step of 1.4 to 2.6 V
+in 10 us, the open linestep case; the circuit before the lockout peaks the same (design
+failures, "Output overshoot after a dip that does not trip the lockout").
+
+The lockout does not delay a normal start. With the startup bench (100 us and 10 ms input
+ramps) every case ends at 1.8021 to 1.8024 V and peaks at 1.8035 V at most at the slow
+corner and 1.8059 V at tt. With the enable bench the wake-up takes 210.9 us at tt and 262.5 us
+(-40 C) and 279.0 us (85 C) at the slow corner, as before the lockout, and PGOOD rises with
+VOUT at 1.738 and 1.739 V. The restart bench at the slow corner without mismatch (EN low for
+1, 3 and 300 clocks) ends at 1.8023 V in all three cases; its twenty mismatch samples were not
+run with the lockout.
+
+### Crossings
+
+The lockout bench was also run at the corner crossings (`signoff sim crossings/crossings.toml
+lockout`), and there the lockout does not hold. The string's resistor corner moves the trip
+current by about ±25 %, and near its zero-TC point MPS's VSG moves by about 170 mV for that,
+so the compensation that works at the sign-off corners (ss with high resistors, ff with low)
+turns into an error when the passives run against the transistors.
+
+| crossing | release | trip | core at half current | trip margin |
+|---|---|---|---|---|
+| ss, typical passives, 2.1 V, -40 C | 1.960 V | 1.904 V | 1.709 V | 196 mV |
+| ss, passives low, 2.1 V, -40 C | 2.064 V | 2.006 V | 1.730 V | 276 mV |
+| ss, passives low, 2.1 V, 85 C | 2.152 V | 2.080 V | 1.518 V | 561 mV |
+| ff, typical passives, 2.1 V, 85 C | 1.708 V | 1.655 V | 1.446 V | 209 mV |
+| ff, passives high, 4.5 V, -40 C | 1.673 V | 1.622 V | 1.634 V | -12 mV |
+| ff, passives high, 4.5 V, 85 C | 1.625 V | 1.575 V | 1.433 V | 142 mV |
+
+With ss and low passives the release is above 2.1 V, so at a 2.1 V input the regulator runs
+only if it found the running state at power-up, and after a dip it stays off (the brownout
+bench at that crossing never came back within 5 %). With ff and high passives at -40 C the
+trip is under the core's limit. Both are on the open list. A sense current set by a
+transistor rather than by the string, or MPS nearer weak inversion with a term that cancels
+its temperature slope, is where we would look next.
+
 ## Drawn bandgap core
 
 The three cells of the bandgap core are drawn by one Magic Tcl script each in `layout/`, and
@@ -603,6 +729,8 @@ with both.
 corners (slow and cold at both input ends, fast and hot at 2.1 V, and the passives against the
 transistors), and `records/crossings.md` keeps the result. Every block works and meets its rows
 there except the brownout row after a dip to 1.0 V at 2.1 V and 85 C, which is on the open list.
+That record predates the brown-out lockout. The crossing runs of the lockout bench, and of the
+brownout bench at the two crossings that had missed, are in "Brown-out lockout" above.
 
 ## Control logic
 
