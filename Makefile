@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TRANSISTOR_BENCHES := function dc dropout loadstep psrr loop bgr_loop iq noise startup
 JOBS ?= 8
 
-.PHONY: netlists schematics layout picture curves typical unit test records crossings cosim ctrl_cosim logic flow pdk clean
+.PHONY: netlists schematics layout picture curves typical unit test records crossings cosim ctrl_cosim logic flow pdk coretime clean
 netlists: $(NETLISTS) pdk
 
 # The kit's ngspice models linked under build/, so that a plain ngspice run of a bench finds
@@ -109,6 +109,10 @@ test: unit netlists layout cosim
 		echo "== signoff run $$config"; \
 		signoff run $$config -j $(JOBS) || exit 1; \
 	done
+
+# core-minutes of the last sign-off run of the regulator, bench by bench, from its run folders
+coretime:
+	python3 tools/coretime.py build/signoff/jinsupply
 
 clean:
 	rm -rf build

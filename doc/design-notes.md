@@ -522,6 +522,11 @@ None of them is on the drawn cells. With EN high they are off and draw leakage o
 The enable bench (`signoff sim signoff/jinsupply.toml enable --corner C`, schematic with the
 extracted bandgap core) raises EN through 1 kOhm at 100 us with VIN up, in slow mode at
 0.1 mA, and lowers it at 1.5 ms, with a second regulator in fast mode at 10 mA at the fall.
+The table below comes from that form of the bench. To save CI time it now lowers EN at
+900 us and reads the off-state current 150 us later, and the turn-off moved to a bench of its
+own (`turnoff`), in which both regulators start from their operating point, on and settled,
+and EN falls at 10 us. The turn-off bench prints no figure if either output was under 1.71 V
+before the fall, so that a regulator that never came up cannot pass the row.
 
 | corner | wake-up, EN to within 5 % | VOUT 50 us after EN falls | I(VIN) off | VOUT at PGOOD rise, VIN after EN |
 |---|---|---|---|---|
