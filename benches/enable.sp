@@ -9,6 +9,7 @@ jinsupply enable: wake-up from EN, turn-off, off-state input current, and VIN af
 .include ../build/netlists/mode_ls.spice
 .include ../build/netlists/bgr_switch.spice
 .include ../build/netlists/pgood.spice
+.include ../build/netlists/slope.spice
 .include ../spice/bgr.spice
 .include ../spice/ldo.spice
 .param vdd=3.3 vdig=1.8

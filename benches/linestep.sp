@@ -9,6 +9,7 @@ jinsupply linestep: slow mode at no load and at 1 mA, input moved by 1 V in 20 u
 .include ../build/netlists/mode_ls.spice
 .include ../build/netlists/bgr_switch.spice
 .include ../build/netlists/pgood.spice
+.include ../build/netlists/slope.spice
 .include ../spice/bgr.spice
 .include ../spice/ldo.spice
 .param vdd=3.3 vdig=1.8

@@ -1,4 +1,4 @@
-.subckt ea VIN VSS VOUT REF FB IFLAT FAST FASTB ON OFF
+.subckt ea VIN VSS VOUT REF FB IFLAT FAST FASTB ON OFF PG
 * bias from IFLAT
 MNB IFLAT IFLAT VSS VSS nfet_g5v0d10v5 W=2 L=2 ; 1 uA diode, unit for every leg
 * tail

@@ -8,7 +8,8 @@
 Xmode vin_core VDIG VSS MODE EN FAST FASTB ON OFF mode_ls
 Xswitch vin_core VSS OFF VBGR DONE bgr_switch
 Xbgr VBGR VSS REF VREF IFLAT IBLEED VGO VGO DONE VDIG TRIM0 TRIM1 TRIM2 TRIM3 bgr
-Xea vin_core VSS vout_pass REF FB_EA IFLAT FAST FASTB ON OFF ea
+Xea vin_core VSS vout_pass REF FB_EA IFLAT FAST FASTB ON OFF PG ea
+Xslope vin_core VSS PG IFLAT FAST OFF slope
 Xdiv VOUT FB_DIV VSS IBLEED OFF TAP divider
 Xpgood vin_core VSS VDIG TAP VREF DONE IFLAT PGOOD pgood
 
@@ -25,6 +26,7 @@ Cw_ref REF VSS 20f
 Cw_vref VREF VSS 15f
 Cw_fb_div FB_DIV VSS 15f
 Cw_fb_ea FB_EA VSS 10f
+Cw_pg PG VSS 10f
 Cw_tap TAP VSS 15f
 Cw_iflat IFLAT VSS 40f
 Cw_ibleed IBLEED VSS 30f

@@ -206,3 +206,61 @@ take 21 minutes a corner in CI, against 7.5 minutes before. Fix: that case is a 
 own (novdig), which starts from its operating point with a 0.5 us step and takes under 20 s;
 the restart bench also steps at 1 us instead of 0.2 us (the same figures at the slow corner for
 1 and 300 clocks, 1.8022 V, in a quarter of the time).
+
+## Slope feed-forward: the class-AB chain starved at 2.1 V
+
+The first detector held one sense node between a PMOS diode from VIN (the rising path) and a
+PMOS common-gate device into an NMOS diode (the falling path), with 4/4 devices, gain 10 and
+1.8 pF, and a replica of the two PMOS in series setting their common idle of 14 nA. At tt the
+line step fell from 220 to 69 mV, but at ss, -40 C and 2.1 V the replica's two VSG, raised by
+the common-gate device's body effect, did not fit under the input, and the chain idled at
+0.09 nA. The standing current at the gate was 8.8 nA sigma at tt (30 samples), because each
+output idled at 138 nA. Fix: the common-gate device and its replica sit in wells of their own,
+the PMOS are 48/1, and the idle was lowered (see the next entries for how far).
+
+## Slope feed-forward: two class-B nodes lost the falling step at the slow corner
+
+Next, each direction had its own capacitor and node, the rising one fed by an idle sink and
+the falling one by an idle source, so that no node needed two VSG of headroom. At tt the line
+step was 83 mV with gain 5. At the slow corner the falling path was still off when the input
+fell, 380 us after the rise: during the rise its node lags a volt behind VIN and then catches
+up only at its idle current (about 2 mV/us on 3.6 pF), and the output fell 167 mV. Fix: back to
+one node shared by both directions, where one of the two devices always conducts.
+
+## Slope feed-forward: the sense node's lag against its idle current
+
+Before the full current flows, the sense node must move by n·VT·ln(I_peak/I_idle), and with
+n about 2.2 for these devices that is 0.14 V for a ratio of 18. The gate misses N·Cs times that
+charge, as if the feed-forward came 3 us late. With gain 5, 3.6 pF and 50 nA idle at each
+output the line step was 98 mV at tt and 103 mV at the slow corner. Twice the idle gave 70 mV at
+tt, but the standing current rose to 9.0 nA sigma at the fast corner; four times the mirror area
+brought that only to 7.3 nA, and the larger NMOS gates slowed the sink mirror so much that the
+slow corner's falling step reached 114 mV. A larger capacitor (4.1 pF with gain 5) gave 97 mV.
+Fix: gain 3 with one 6.0 pF capacitor. For the same current at the gate, the diodes then carry
+more current and the mirrors have fewer gates to charge, so the sink mirror's pole moves up
+about 2.5 times. The bias copy sets 22 nA of idle at tt and 14 nA at the slow corner, where
+2.1 V starves the replica a little.
+
+## Slope feed-forward: brown-out overshoot after a dip to 1.5 V
+
+With the detector in place the brownout bench at tt peaks at 2.157 V after a dip to 1.5 V for
+10 us (our limit 1.89 V; 1.843 V without the detector in the same deck). Every other case at tt
+and the slow corner stays at the level before the dip, except 1.879 V after a 10 us dip to
+1.0 V at tt and 1.811 V after a 10 us dip to 1.5 V at the slow corner. The fall (180 mV/us) asks
+the sink side for 3.2 uA, on top of the EA's own pull-down once VOUT droops, and the sink's tail
+keeps pulling during the hold, so the gate ends at 0.2 V instead of 0.55 V. VOUT then sits at
+1.49 V (VIN is 1.5 V) instead of 1.27 V, and when VIN returns the source side only keeps the
+gate a constant 1.3 V under VIN, so VOUT follows VIN up until the EA's lift catches it. Two
+fixes were tried in a scratch copy of the bench and neither was enough:
+
+1. A dropout guard, a 1/5000 replica of the pass device on PG whose copy pulls the sink's
+   cascode gate down once the pass device runs well beyond 1 mA. It acts only at the bottom
+   of the dip, after the gate has already been pulled down (2.182 V), and at 1/20 it moved
+   VOUT at 1 mA by 20 mV.
+2. A limit of 0.45 uA on the sink's diode (1.35 uA at the gate) with a small PMOS that takes
+   the refused current from Y. The peak fell to 1.992 V, but the limited diode's node swung
+   to 2 V and its tail still pulled the gate down during the hold.
+
+The row is on the open list. What should help is a sink that stays off while VOUT is out of
+regulation, which needs the EA's F2-collapse sense or VOUT at the detector. The brown-out
+lockout will hold the gate only for dips below its trip, which may lie under 1.5 V.

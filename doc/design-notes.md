@@ -36,7 +36,8 @@ function benches apply the step exactly 2 us after the MODE edge.
 | bgr_opamp | xschem, drawn | VIN VSS INP INN OUT IBIAS |
 | bgr_switch | xschem | VIN VSS OFF VBGR DONE |
 | r3_trim | xschem | R3B VSS VDIG TRIM0 TRIM1 TRIM2 TRIM3 |
-| ea | xschem | VIN VSS VOUT REF FB IFLAT FAST FASTB ON OFF |
+| ea | xschem | VIN VSS VOUT REF FB IFLAT FAST FASTB ON OFF PG |
+| slope | xschem | VIN VSS PG IFLAT FAST OFF |
 | divider | xschem | VOUT FB VSS IFLAT OFF TAP |
 | mode_ls | xschem | VIN VDIG VSS MODE EN FAST FASTB ON OFF |
 | pgood | xschem | VIN VSS VDIG TAP VREF DONE IFLAT PGOOD |
@@ -379,11 +380,136 @@ follow VIN, and the charge for Cc alone is Cc·dV/dt = 16.4 pF × 50 mV/us = 0.8
 whole slow tail. The pass gate picks up only about 60 % of the input step through C1, so in the
 first microsecond VSG grows by about 19 mV and VOUT rises at 30 mV/us. The slow loop, crossing
 at about 70 kHz, cannot follow that, and only the collapse boosts act on this time scale. The
-linestep bench measures 179 mV at tt, 172 mV at the slow corner and 189 mV at the fast corner in
-the sign-off run of the first circuit, against our limit of 90 mV, and the row stays open. The
-bench now has a 1 mA case as well.
-An ideal current of Cc·dVIN/dt injected into the gate brings the deviation to 13 mV in
-simulation, so a feed-forward from the input slope into the gate is the fix we expect to work.
+linestep bench measured 179 mV at tt, 172 mV at the slow corner and 189 mV at the fast corner in
+the sign-off run of the first circuit, against our limit of 90 mV (the bench now has a 1 mA case
+as well). An ideal current of Cc·dVIN/dt injected into the gate brings the deviation to 13 mV in
+simulation. The slope feed-forward below does this with transistors.
+
+## Slope feed-forward
+
+In slow mode the EA cannot move the pass gate as fast as a 1 V input step in 20 us asks, so the
+slope cell does it open loop. A capacitor sees the input's slope, and mirrors copy its current
+into PG with a gain of 3: they source while VIN rises, so PG follows VIN up, and sink while it
+falls. Because it senses dVIN/dt and not the output error, it adds nothing to the loop gain.
+It runs in slow mode only, and it is built so that its standing current at PG stays in the
+tens of nanoamps with mismatch.
+
+| port | use |
+|---|---|
+| VIN, VSS | supply |
+| PG | the pass gate, where the EA's output and Cc meet (the EA's new last port) |
+| IFLAT | the EA's bias diode, for a 22 nA copy |
+| FAST | high opens the output source switch and drops the sink's cascode gate |
+| OFF | high drops the sink's cascode gate; IFLAT is already at VSS then |
+
+### Circuit
+
+The sense node Y carries CY (55 × 55 um cap_mim_m3_1, about 6 pF by area) to VSS. Y sits one VSG
+under VIN, so a rising input must charge CY through MPD, a PMOS diode from VIN, and a falling
+input discharges it through MPCG, a PMOS common-gate device into the NMOS diode MND. MPO copies
+MPD three times into PG, and MNO copies MND three times out of PG through the cascode MNCS.
+Three times CY is about Cc (16.4 pF) plus the pass device's Cgd (an estimated 1.5 pF), so the
+copied current is what the gate needs to follow VIN. We hang the capacitor from a node that follows
+VIN rather than from VIN itself into a node held to VSS: that way each direction needs one
+mirror with the right sign, not two.
+
+MPD and MPCG form a class-AB pair. MPCG's gate VB sits two VSG under VIN, set by the replica
+MPR1 and MPR2 and a 22 nA copy of IFLAT (MNB), so the same idle current flows through MPD and
+MND, and the two outputs cancel at PG except for the mirrors' mismatch. Y is always held by
+one of the two devices, so the node recovers from a step in either direction at once. MPCG and
+MPR2 sit in wells of their own, because their body effect would not let two VSG fit under
+2.1 V at ss and -40 C. The sink's cascode takes its gate from a copy of the bias current in a
+native and a long NMOS diode in series (VC, 1.1 to 1.4 V), because PG moves from about 1.0 V to
+4.0 V over the input range and would otherwise move the sink's current. The source side has no
+cascode: its VSD is the pass device's VSG, 0.48 to 1.14 V over the corners and loads in slow
+mode, which does not follow VIN, and at the fast corner at no load there is no room for one.
+
+At the operating point, in a scratch testbench of the cell alone with PG 0.8 V under VIN:
+
+| quantity | tt, 3.3 V, 27 C | slow (ss, 2.1 V, -40 C) | fast (ff, 4.5 V, 85 C) |
+|---|---|---|---|
+| idle through MPD and MND | 22 nA | 14 nA | 28 nA |
+| idle of each output (3 times) | 66 nA | 42 nA | 85 nA |
+| VB | 1.75 V | 0.13 V | 3.33 V |
+| VC | 1.24 V | 1.40 V | 1.09 V |
+
+The slow corner's replica is a little starved at 2.1 V (VB at 0.13 V leaves the bias device
+short of headroom), which lowers its idle. The cell draws the bias copy, the cascode copy and
+the idle chain, and each output's idle flows from VIN to VSS through PG, about 0.14 uA in all
+at tt, which is what the slow-mode quiescent current grew by.
+
+### Where the time goes
+
+Y must move by n·VT·ln(I_peak/I_idle) before the full current flows, with n about 2.2 for
+these devices. In the line step at tt, where MPD goes from 22 nA to about 300 nA, Y moves
+0.12 V on the rise and on the fall. The gate misses 3·CY times that charge, which is as if the
+feed-forward came 2.4 us late, and it gets the charge back as a tail after the ramp. That lag,
+not the gain, sets the line step that is left. More idle would shorten it, but the standing
+current at PG grows with it (see the design failures), so the idle is a compromise between the
+two rows.
+
+### Off and fast mode
+
+In fast mode MPSW, a source switch in series with MPO, opens and MNSF pulls VC to VSS, so
+neither output reaches PG. The sense node keeps its idle, so that a MODE fall finds Y already
+at its level and nothing is dumped into the gate. With EN low, OFF pulls VC to VSS and IFLAT is
+already at VSS through the EA's MNOI, so the cell draws only leakage, and PG is at VIN
+through MPOG. On a rising input at start-up the source side lifts PG toward VIN, the same way
+as HOLD, and the sink side stays off.
+
+### Results
+
+The figures below are from `signoff sim signoff/jinsupply.toml BENCH --corner C` on the
+schematic of the slope cell and the EA (extracted bandgap core), at the commit that adds the
+cell. The line step is the linestep bench (slow mode, VIN up by 1 V in 20 us and back, or down
+first where 1 V up would leave the range), before the cell at tt: 219.8 mV at no load and
+203.6 mV at 1 mA.
+
+| corner | line step, no load | line step, 1 mA | standing current at PG (mean + 3 sigma, 30 samples) |
+|---|---|---|---|
+| tt, 3.3 V, 27 C | 81.6 mV | 72.1 mV | 8.5 nA |
+| slow (ss, 2.1 V, -40 C) | 85.0 mV | 78.5 mV | 7.4 nA |
+| fast (ff, 4.5 V, 85 C) | 75.1 mV | 64.8 mV | 10.6 nA |
+
+The line step meets our 90 mV at every corner, with little margin at the slow corner and far
+from the 30 mV goal. The standing current comes from the slope_idle bench: the cell alone, PG
+held 0.8 V under VIN by a source, IFLAT from 1 uA into the EA's diode, and the current into PG
+printed as a magnitude. At 27 mV of VOUT per 0.1 uA at PG in slow mode, 10.6 nA is a term of
+about 3 mV in the output-error budget.
+
+The dc rows' mismatch samples carry the real term, over the whole input range and both
+temperatures. With 30 samples, vout_low is 1.7428 V at the fast corner and 1.7656 V at the
+slow corner, and vout_high 1.8412 V and 1.8529 V, all at -40 C (the last CI run had 1.7577 V
+and 1.8466 V at worst). The samples are new draws, since the cell's devices renumber them, so
+we ran the fast corner at -40 C once more with the cell's output moved to a dummy node held
+0.8 V under VIN, which keeps the draws: vout_low was then 1.7549 V with a sigma of 12.2 mV,
+against 15.4 mV with the cell on PG. At the fast corner and -40 C the detector's term is
+therefore about 12 mV at 3 sigma, four times what the idle bench at the corner's own 85 C
+suggests.
+
+Other rows with the cell in place:
+
+| row | corners | result | before the cell |
+|---|---|---|---|
+| iq_slow | tt, 2.1 and 4.5 V, -40 and 85 C | 23.98 to 25.22 uA | 23.84 to 25.08 uA |
+| iq_fast | same | 75.47 to 83.34 uA | 75.39 to 83.27 uA |
+| psrr_100k (fast mode) | tt and slow, 2.1 and 4.5 V, -40 and 85 C | 27.50 dB worst (slow, 85 C, 2.1 V) | 27.54 dB |
+| psrr_1meg (fast mode, stretch) | same | 8.72 dB worst (same case) | 8.75 dB |
+| startup, startup_peak | tt and slow, 100 us and 10 ms ramps | end 1.8018 to 1.8043 V, peak 1.8044 V | met |
+| brownout_peak | tt and slow | 2.157 V at tt, 1.5 V for 10 us (missed) | 1.843 V |
+| off_current | tt | 8.8 nA (6.7 to 12.1 nA at -40 and 85 C) | 6.8 nA |
+| wake | tt | 211.0 us | 210.9 us |
+| vout_low, vout_high | fast and slow, 30 samples, -40 and 85 C | 1.7428 V, 1.8529 V (see above) | 1.7577 V, 1.8466 V |
+
+The "before" column is the last CI run of the project, except the brown-out, which is the same
+scratch deck without the cell. In fast mode the cell is off, and the supply rejection rows lose
+0.03 dB at both frequencies to the capacitance its switched-off outputs put on PG. What it does to slow-mode
+rejection at 1 MHz was not measured. By estimate the sink mirror's pole sits near 0.2 MHz at
+the idle current, so above that only the source side follows the ripple.
+
+The brown-out after a 10 us dip to 1.5 V at tt is missed and open; the design failures have
+the mechanism and two fixes that were tried. Start-up and the slow corner's brown-outs are
+unchanged.
 
 ## Divider and bleeder
 
@@ -509,6 +635,7 @@ OFF drives every switch that turns the regulator off:
 | ea | MNOI, nfet 1/0.5 | pulls IFLAT to VSS at once, not by leakage |
 | ea | MNOH, nfet 1/0.5 | pulls HOLD low, so the next enable starts as from cold |
 | ea | MPOG, pfet 10/0.5 (gate on ON) | pulls the pass gate to VIN in under 1 us against Cc |
+| slope | MNSO, nfet 1/0.5 | drops the sink's cascode gate, so the detector leaves the gate alone |
 | divider | MNOB, nfet 1/0.5 | pulls IBLEED to VSS, so the bleeder stops |
 | divider | MNOD, nfet 10/0.5, with 40 kOhm of res_high_po | discharges VOUT; the resistor sets the rate |
 
