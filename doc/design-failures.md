@@ -316,3 +316,25 @@ fixes were tried in a scratch copy of the bench and neither was enough:
 The row is on the open list. What should help is a sink that stays off while VOUT is out of
 regulation, which needs the EA's F2-collapse sense or VOUT at the detector. The brown-out
 lockout will hold the gate only for dips below its trip, which may lie under 1.5 V.
+
+## Return from a dip just above the trip
+
+With both the lockout and the slope feed-forward in, the dips to 0, 0.5, 1.0 and 1.5 V are
+cold starts and stay at the level before the fall at tt and fast, but the dip to 1.86 V peaks
+at 1.991 V (tt, 10 us hold), 1.959 V (tt, 100 us), 2.050 V (fast, 10 us) and 2.014 V (fast,
+100 us). A run at tt with the gate, F1 and VOUT saved shows why. At 1.86 V the loop regulates
+(VOUT 1.809 V) with the pass device in triode, VDS about 50 mV and VSG 0.998 V, where the same
+1 mA needs 0.932 V in saturation. On the return (0.144 V/us) the feed-forward keeps the gate
+level with VIN (0.149 V up in the first microsecond), but the last 60 mV of VSG must come from
+the slow EA, and 200 pF rises at 0.13 V/us on only about 50 uA of excess pass current. VOUT
+follows VIN for 2 us, to 1.992 V, until F1 has collapsed far enough for the lift boost to fire.
+Two changes were tried in scratch copies of the brownout and linestep decks at tt and fast:
+
+1. CY of the slope cell from 55 to 65 um: the peak rose to 2.142 V (tt) and 2.261 V (fast), and
+   the line step grew to 138 mV, since the sink side also takes the gate further down on the
+   fall.
+2. The lift limit MPBL four times wider (64 uA): no change to the third decimal, since the
+   boost had not fired during the rise.
+
+A smaller CY (45 um) lowered the peaks to 1.946 and 1.992 V but lifted the line step to 116 mV
+at tt, over our 90 mV, so it was not kept.
