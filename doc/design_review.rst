@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who saw only the specifica
 the plan, and worked concrete cases through it without simulation. A second reading of the plan and the
 specification added cases 12 and 13. Cases 14 to 21 come from the review of the plan for the
 drawn core, the trim, the enable and the model, and cases 22 to 25 from runs of the first
-circuit outside the project. Each row gives the failing case, its severity, what the
+circuit outside the project. Cases 26 to 32 are the third round of the design review (line
+feed-forward, brown-out lockout, power good, CI time and the loop drawn), whose first two came
+from runs of the landed circuit on the extracted core with cases the project had not seen. Each row gives the failing case, its severity, what the
 design does about it and the sign-off row or run that covers it. Rows are the names in
 ``signoff/jinsupply.limits.toml`` and ``signoff/jinsupply.toml``.
 
@@ -205,3 +207,67 @@ design does about it and the sign-off row or run that covers it. Rows are the na
      - minor
      - The startup bench takes the ramp as a parameter, and the row runs it at 100 us and 10 ms.
      - ``startup_peak`` (``ramp`` of 100 us and 10 ms, every corner).
+   * - 26
+     - PGOOD fell to 0 V for about 1 us in 7 of 30 mismatch samples at ss, 85 °C, 2.1 V in fast
+       mode, on a 1 to 10 mA step with 1 us edges, settled and 2 us after MODE rises, in dips of
+       30 to 33 mV. ldo_ctrl samples PGOOD through two flops, so a glitch on a clock edge drops
+       READY and MODE, and the regulator carries 10 mA in slow mode for 12 clocks.
+     - serious
+     - pgood gains hysteresis at VOUT and a filter on its falling edge, longer than any
+       in-contract dip and much shorter than a brown-out (see 32).
+     - ``pgood_burst`` (PGOOD's lowest level through both steps, at least 90 % of VDIG, every one
+       of 30 mismatch samples at the slow corner at 85 °C).
+   * - 27
+     - Brown-out at a crossing: ss with low passives, 85 °C, 2.1 V, EN high, slow mode at 1 mA,
+       VIN to 1.0 V for 100 us with 10 us edges after a start-up from 0 V. VOUT peaked at
+       1.953 V (2.079 V at ff in the project's own crossing run), because the core dies and
+       IFLAT floats with EN high.
+     - serious
+     - The lockout cell acts as EN low on the EA and bleeder bias, on HOLD, on the gate and on
+       the slope feed-forward while VIN is too low for the core, and holds PGOOD low, so every
+       return is a cold start. The brownout bench gained a dip to just above the trip.
+     - ``brownout_peak`` (0, 0.5, 1.0, 1.5 and 1.86 V for 10 and 100 us, every corner, and at
+       every crossing in ``make crossings``). The dip just above the trip is still missed at tt
+       and fast and is on the open list.
+   * - 28
+     - A single-ended slope feed-forward that must sink 0.87 uA on a falling input idles at
+       that current, and a cancelling copy leaves about 270 nA at 3 sigma on the pass gate,
+       where 0.1 uA costs about 27 mV at VOUT in slow mode.
+     - serious
+     - The slope cell is class AB: one sense capacitor on a node held by a PMOS diode on the
+       rise and a common-gate PMOS on the fall, each mirrored three times into the gate at a
+       shared idle of 14 to 28 nA, so the two outputs cancel but for their mismatch; the sink
+       output is cascoded. FAST and OFFA turn it off.
+     - ``slope_idle`` (standing current at the gate, at most 20 nA as mean + 3 sigma of 30
+       samples, every corner); ``vout_low`` and ``vout_high`` with their 30 samples in slow
+       mode; ``linestep_slow``.
+   * - 29
+     - Lockout thresholds written at 27 °C rest on a VBE or a threshold and move by 20 % or
+       more, so at ss and -40 °C the regulator could stay locked out at 2.1 V; DONE cannot
+       stand in, since with no core current the start-up has no tail.
+     - serious
+     - The thresholds are set at the range ends: release at most 1.95 V at ss and -40 °C, trip
+       at least 50 mV above the input where the core's current halves, which falls with
+       temperature.
+     - ``lockout_release`` and ``lockout_margin`` (every corner, -40 and 85 °C), and both rows
+       at every crossing in ``make crossings``.
+   * - 30
+     - An extracted pass device would come back as 500 fingers and multiply the time of every
+       regulator bench.
+     - serious
+     - CI time is now kept bench by bench in core-minutes (``make coretime`` after a sign-off
+       run), before the loop is drawn. The merged-finger extracted netlist belongs to the
+       drawing of the loop, which is not done yet.
+     - The CI time table in the design notes; the loop is not drawn yet, so nothing of the
+       extracted pass device runs.
+   * - 31
+     - Six straight 200 um divider strips do not fit 150 × 150 um.
+     - minor
+     - Budget about 215 × 125 um, or units of two 100 um strips, when the divider is drawn.
+     - Not built yet: the divider is not drawn, and its area is on no row.
+   * - 32
+     - The power good's offset was understated about twice: 9.1 mV sigma at VOUT from the pair
+       and loads, plus the EA's 3 mV, about 29 mV at 3 sigma.
+     - minor
+     - Hysteresis of at least 15 mV at VOUT, with the filter of 26 for the dip.
+     - ``pgood_burst``; ``pgood_vout`` for the rising threshold.
