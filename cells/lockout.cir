@@ -1,23 +1,35 @@
 .subckt lockout VIN VSS OFF ON DONE OFFA ONA DONEA
-* input sense
-* SENSE rises once MPS carries about 270 nA into the string, near its zero-TC current. At the
-* three corners the string's process corner moves that current against MPS's own, which keeps
-* the threshold within 1.76 to 1.90 V; with the passives against the transistors it is not.
-MPS SENSE OFF VIN VIN pfet_g5v0d10v5 W=0.42 L=20 ; no current while EN is low
-RS1 SENSE S1 VSS res_high_po_0p35 W=0.35 L=500 ; 3 MOhm while locked out
-RS2 S1 S2 VSS res_high_po_0p35 W=0.35 L=500
-RS3 S2 S3 VSS res_high_po_0p35 W=0.35 L=500
-RS4 S3 S4 VSS res_high_po_0p35 W=0.35 L=500
-RS5 S4 S5 VSS res_high_po_0p35 W=0.35 L=500
-RS6 S5 S6 VSS res_high_po_0p35 W=0.35 L=500
-RS7 S6 VSS VSS res_high_po_0p35 W=0.35 L=250 ; in series once running, about 60 mV of hysteresis
-MNH S6 LOCK VSS VSS nfet_g5v0d10v5 W=1 L=0.5 ; shorts RS7 while locked out
+* sense string
+* The threshold is set by the string's ratio and MNC's gate voltage at about 150 nA, so the
+* resistor corner moves the current but not the ratio. OFF is not used: with ON low, MNS opens
+* the string's foot and every node of the string rests at VIN with no current.
+RH1 VIN H1 VSS res_high_po_0p35 W=0.35 L=250 ; shorted by MPH once running, for hysteresis
+RH2 H1 TOP VSS res_high_po_0p35 W=0.35 L=250
+MPH TOP LOCK VIN VIN pfet_g5v0d10v5 W=1 L=0.5
+RT1 TOP T1 VSS res_high_po_0p35 W=0.35 L=250 ; 5.25 mm above TAP and 2.25 mm below
+RT2 T1 T2 VSS res_high_po_0p35 W=0.35 L=500
+RT3 T2 T3 VSS res_high_po_0p35 W=0.35 L=500
+RT4 T3 T4 VSS res_high_po_0p35 W=0.35 L=500
+RT5 T4 T5 VSS res_high_po_0p35 W=0.35 L=500
+RT6 T5 T6 VSS res_high_po_0p35 W=0.35 L=500
+RT7 T6 T7 VSS res_high_po_0p35 W=0.35 L=500
+RT8 T7 T8 VSS res_high_po_0p35 W=0.35 L=500
+RT9 T8 T9 VSS res_high_po_0p35 W=0.35 L=500
+RT10 T9 T10 VSS res_high_po_0p35 W=0.35 L=500
+RT11 T10 TAP VSS res_high_po_0p35 W=0.35 L=500
+RB1 TAP B1 VSS res_high_po_0p35 W=0.35 L=500
+RB2 B1 B2 VSS res_high_po_0p35 W=0.35 L=500
+RB3 B2 B3 VSS res_high_po_0p35 W=0.35 L=500
+RB4 B3 B4 VSS res_high_po_0p35 W=0.35 L=500
+RB5 B4 SENSE VSS res_high_po_0p35 W=0.35 L=250
+MNC SENSE TAP NS VSS nfet_g5v0d10v5 W=1 L=20 ; moderate inversion, its VGS falls with temperature about as the core's limit does
+MNS NS ON VSS VSS nfet_g5v0d10v5 W=1 L=1 ; no current while EN is low
 
 * decision
-MPI1 LOCK SENSE VIN VIN pfet_g5v0d10v5 W=0.42 L=4 ; long, little crowbar current on a slow input
-MNI1 LOCK SENSE VSS VSS nfet_g5v0d10v5 W=0.42 L=4
-MPI2 RUN LOCK VIN VIN pfet_g5v0d10v5 W=0.42 L=1
-MNI2 RUN LOCK VSS VSS nfet_g5v0d10v5 W=0.42 L=1
+MPI1 RUN SENSE VIN VIN pfet_g5v0d10v5 W=0.42 L=4 ; long, little crowbar current on a slow input
+MNI1 RUN SENSE VSS VSS nfet_g5v0d10v5 W=0.42 L=4
+MPI2 LOCK RUN VIN VIN pfet_g5v0d10v5 W=0.42 L=1
+MNI2 LOCK RUN VSS VSS nfet_g5v0d10v5 W=0.42 L=1
 
 * OFFA = OFF or locked out
 MPA1 OFFA ON VIN VIN pfet_g5v0d10v5 W=2 L=0.5

@@ -186,9 +186,9 @@ design does about it and the sign-off row or run that covers it. Rows are the na
        eight times the folding bias, and the gate lift is 16 uA through a stronger switch
        (design failures, "Output overshoot after a brown-out"). A brown-out lockout now holds
        the regulator off below about 1.8 V, so every deeper dip returns as a cold start. A dip
-       to 1.86 V, above the trip, still overshoots at tt and fast, and the lockout's thresholds
-       miss at two passive crossings; both are open.
-     - ``brownout_peak`` (falls to 0, 0.5, 1.0, 1.5 and 1.86 V for 10 and 100 us, every
+       to 1.84 V, above the trip, still overshoots at tt (fast not rerun) and is open. The
+       lockout's thresholds are set by a resistor ratio and hold at every corner and crossing.
+     - ``brownout_peak`` (falls to 0, 0.5, 1.0, 1.5 and 1.84 V for 10 and 100 us, every
        corner); ``lockout_release`` and ``lockout_margin`` (every corner, -40 and 85 °C).
    * - 23
      - The slow-mode line step misses at 1 mA as well (about 145 to 181 mV).

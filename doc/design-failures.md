@@ -246,7 +246,9 @@ regulates (VOUT 1.797 V at tt, the gate at 0.86 V), so the return is a line step
 (tt) or 2.64 V (fast) in 10 us in slow mode, the case of the open linestep row, and the
 circuit before the lockout peaks the same way (2.006 V at tt, 100 us, with and without the
 lockout, in scratch runs). The lockout cannot act here without a release above 2.1 V. The slope
-feed-forward is the fix we expect; the row stays missed at tt and fast for this case.
+feed-forward is the fix we expect; the row stays missed at tt and fast for this case. With the
+present cell the dip is to 1.84 V and peaks at 1.958 V (tt, 10 us) and 2.056 V (tt, 100 us),
+and at 1.841 V at the slow corner.
 
 ## Lockout thresholds at the corner crossings
 
@@ -256,5 +258,48 @@ against the transistors' (ss with high resistors, ff with low), and the threshol
 1.76 to 1.90 V. At the crossings the two move together: with ss and low passives the release
 is 2.064 V at -40 C and 2.152 V at 85 C, above the 2.1 V input minimum, and with ff and high
 passives at -40 C the trip (1.622 V) is 12 mV under the input where the core's current halves
-(lockout bench at the crossings). Not fixed yet; the lockout rows of the crossings are on the
-open list.
+(lockout bench at the crossings). Fix: the threshold is now a ratio of the string on an NMOS
+at the string's foot (design notes, "Brown-out lockout"); at the crossings the release is at
+most 1.921 V and the margin at least 60 mV.
+
+## Lockout on a divided input with a PMOS load
+
+The first redesign took the input through an ideal divider (half of VIN) onto an NMOS
+(W/L = 1/4 um), with a long PMOS (0.42/20 um) from VIN as its load, gate at VSS. In a DC sweep
+of that pair alone the trip fell from 2.109 V at -40 C to 1.706 V at 85 C (tt), -3.2 mV/K
+against the core's -1.7 mV/K, and ss and ff moved it by +48 and -50 mV. The load sits above its
+zero-TC point, so it loses current as it warms and the NMOS needs less VGS, and its current
+grows as the square of VIN, to several microamps at 4.5 V. With the load's gate on a lower tap
+(VSG of 0.65 to 0.85 VIN) the two square laws crossed in only a few cases, and a weaker load of
+five 0.42/20 um PMOS in series, gate at VSS, put the trip at tt 74 mV above the core's limit at
+-40 C and 96 mV below it at 85 C. Fix: no separate load; the NMOS is the string's own foot, so
+its current is the string's.
+
+## Lockout foot device in weak inversion
+
+With the NMOS at the foot of the string, W/L = 0.42/4 to 0.42/6 um put it near weak inversion.
+In DC sweeps of the cell with its real string (12 corner and temperature cases) the trip fell
+faster with temperature than the core's limit, and the margins at ff and 85 C were the lowest.
+For each ratio we tried, moving the ratio until the lowest margin was 55 mV would have left 187
+to 257 mV of margin at ss with low passives and -40 C, where a release under 1.95 V allows at
+most about 180 mV. With L = 12 to 20 um the same figure was 127 to 159 mV. Fix: W = 1 um,
+L = 20 um, at about 150 nA, where the trip falls by about 1.5 mV/K and the margin at ss with
+low passives and -40 C is 72 mV above the lowest one.
+
+## Lockout hysteresis piece too long at a crossing
+
+The first cut of the present cell had a 0.75 mm piece at the top of the string for hysteresis.
+The lockout bench met both rows at tt, slow and fast, but at the crossing with ff, high passives,
+4.5 V and -40 C the trip was 48.2 mV above the core's limit (lockout bench at the crossings).
+Fix: the piece is 0.5 mm and the other 0.25 mm joined the string above TAP, which raises the
+trip by about 12 mV and leaves the release as it was (59.9 mV of margin there, release at most
+1.921 V).
+
+## Planted lockout fault too weak
+
+The first planted fault on the present cell ended the fourth strip under TAP on SENSE, so the
+string under TAP was 1.75 mm instead of 2.25 mm. That raised the release by only about 45 mV
+(1.910 V at the slow corner and -40 C), and both rows were still met at every corner. Fix:
+the slip is on the second strip, which leaves 1 mm under TAP; the release is then 1.944 to
+2.184 V and lockout_release misses at five of the six corner and temperature cases (scratch
+copy of the tree).

@@ -491,7 +491,7 @@ When the bias dies, HOLD sits on a 0.5 pF MIM capacitor and lags the returning V
 pulls the gate to VIN until the EA is biased again. When the bias survives, the EA has pulled
 the gate down in dropout, and the F1-collapse lift raises it with up to 16 uA as soon as VOUT
 passes its target. Both still act on the way up to the lockout's release. The brownout bench
-runs falls to 0, 0.5, 1.0, 1.5 and 1.86 V for 10 and 100 us with 10 us edges in slow mode at
+runs falls to 0, 0.5, 1.0, 1.5 and 1.84 V for 10 and 100 us with 10 us edges in slow mode at
 1 mA, and prints the highest output and the time back to within 5 % of the level before the
 fall. After a dip that trips the lockout the time back is a cold start, set by the reference
 filter, which REF must recharge through after the core restarts (about 40 to 520 us).
@@ -576,7 +576,7 @@ as VIN comes back.
 | port | function |
 |---|---|
 | VIN, VSS | supply |
-| OFF, ON | from the EN channel of mode_ls |
+| OFF, ON | from the EN channel of mode_ls (the cell uses only ON) |
 | DONE | the start-up's release |
 | OFFA | OFF or locked out, to the EA (MNOI, MNOH) and the divider (MNOB, MNOD) |
 | ONA | ON and not locked out, to the EA's gate pull-up MPOG |
@@ -584,21 +584,37 @@ as VIN comes back.
 
 ### Sensing
 
-The thresholds must hold with the core dead, so they rest on one device threshold and the
-cell's own current. MPS (pfet_g5v0d10v5, W = 0.42 um, L = 20 um) has its gate on OFF, so it
-sees VSG = VIN while EN is high and is off while EN is low. It feeds SENSE into a string of
-res_high_po_0p35 strips, six of 500 um and one of 250 um (3.25 MΩ). SENSE crosses the first
-inverter's threshold, about 0.85 V, once MPS carries about 260 to 280 nA. At that current density
-the long, narrow PMOS sits near its zero-temperature-coefficient point (about 1.7 V of VSG),
-so the release moves by at most 15 mV from -40 to 85 C. The string's process corner also
-runs against the transistor's: at the slow corner MPS needs more VSG for a given current, but
-the high resistors ask for less current, and at the fast corner the reverse. The thresholds
-span 1.76 to 1.90 V over the three corners and both temperature ends.
+The thresholds must hold with the core dead, so they rest on one device threshold, and they
+must not follow the resistor corner, so they are set by a ratio of resistors. A string of
+res_high_po_0p35 strips runs from VIN down to SENSE: a 0.5 mm piece (RH1, RH2), 5.25 mm down
+to the tap TAP and 2.25 mm from TAP to SENSE. MNC (nfet_g5v0d10v5, W = 1 um, L = 20 um) is the
+string's foot: its gate is on TAP, its drain on SENSE, and MNS (gate on ON) takes its source
+to VSS. The string's current is MNC's own current, so the cell
+needs no load of its own, and its current grows only as VIN across about 7.3 MΩ.
 
-While locked out, MNH (gate on LOCK) shorts the 250 um strip, so the string is 3.0 MΩ and
-asks for 8 % more current than it does once running. That gives 50 to 60 mV of hysteresis.
+Below the threshold MNC cannot carry what the string would pass, so SENSE sits high. Above it,
+MNC takes the string's current at a VGS of about 1.1 V and SENSE settles near 0.75 V. The
+balance point is where MNC's VGS at about 150 nA equals the tap's share of VIN, so the resistor
+corner acts only through that current. In a DC sweep of the cell alone (ss, -40 C) the trip is
+62 mV higher with low passives than with high ones, in the same direction as the core's limit,
+which moves by 40 mV between them. At this current density MNC's VGS falls with temperature at
+about the rate of the core's limit (the trip by about -1.5 mV/K, the core's limit by about
+-1.7 mV/K), so the margin changes little between -40 and 85 C. The transistor corner moves the
+thresholds by about ±55 mV, which the window between the core's limit and 1.95 V must absorb.
 
-The logic is static CMOS on VIN: LOCK and RUN from two inverters on SENSE, OFFA =
+Note that SENSE is not a hard comparator output. Near the threshold it moves only about 0.25 V
+per volt of VIN, and the first inverter (W/L = 0.42/4 um, little crowbar current on a slow
+input) makes the decision, so that inverter's threshold is part of the lockout's threshold.
+
+Once running, LOCK is low and MPH shorts RH1 and RH2, so the tap's share rises and the trip is
+lower than the release. A DC sweep of the cell alone gives 11 to 19 mV of hysteresis. On the
+lockout bench's 1 V/ms ramp the trip reads 8 to 20 mV lower and the release 4 to 24 mV
+higher than in that sweep, so the bench shows 23 to 62 mV.
+
+With EN low, ON is low and MNS opens the string's foot. No current flows, every node of the
+string rests at VIN, SENSE reads locked out and MPH stays off.
+
+The logic is static CMOS on VIN: RUN from an inverter on SENSE, LOCK from RUN, OFFA =
 NAND(ON, RUN), ONA its inverse, and DONEA = AND(DONE, RUN). OFFA and ONA drive their switches
 through 4/0.5 um devices, as mode_ls drives OFF and ON.
 
@@ -609,81 +625,74 @@ mode at 0.1 mA with EN high, takes VIN to 2.3 V and then ramps it at 1 V/ms down
 up to 2.6 V. It reads the trip and the release where ONA crosses 0.9 V, and reads the
 core's current as VREF across R3. The core limit in the table is the input at which VREF falls
 to half its value at 2.1 V on the way down. Figures are from `signoff sim
-signoff/jinsupply.toml lockout --corner tt,slow,fast --at temp=-40,85` (schematic, with the
-extracted bandgap core).
+signoff/jinsupply.toml lockout --corner tt,slow,fast` (both temperatures from the rows) and
+`signoff sim crossings/crossings.toml lockout --samples 0`, schematic with the extracted
+bandgap core.
 
 | corner | temperature | release | trip | core at half current | trip margin |
 |---|---|---|---|---|---|
-| tt | -40 C | 1.841 V | 1.788 V | 1.681 V | 107 mV |
-| tt | 85 C | 1.849 V | 1.790 V | 1.474 V | 316 mV |
-| slow (ss, 2.1 V, resistors high) | -40 C | 1.885 V | 1.829 V | 1.690 V | 139 mV |
-| slow | 85 C | 1.900 V | 1.840 V | 1.488 V | 351 mV |
-| fast (ff, 4.5 V, resistors low) | -40 C | 1.815 V | 1.765 V | 1.673 V | 92 mV |
-| fast | 85 C | 1.824 V | 1.765 V | 1.463 V | 303 mV |
-
-Our rows hold the release at 1.95 V at most (lockout_release), so that 2.1 V always runs, and
-the trip at least 50 mV above the core's limit (lockout_margin), each at every corner and at
--40 and 85 C. The binding ends are the release at the slow corner (50 mV to spare) and the
-margin at the fast corner and -40 C (42 mV to spare). Note that the core's limit falls with
-temperature (about -1.7 mV/K) while the trip does not, so the margin is smallest when cold.
-
-### Current
-
-With EN low, MPS is off, SENSE sits at VSS and every gate is static, so the cell draws
-leakage only (0.025 nA at 3.3 V, tt, 27 C, the cell alone in a scratch deck). The enable
-bench's off-state input current of the whole regulator is as before: 4.6 and 6.8 nA at tt,
-0.13 and 1.5 nA at the slow corner. Enabled, the sense branch carries SENSE/3.25 MΩ, with SENSE
-a few hundred millivolts under VIN, so the cell takes 0.41, 0.83 and 1.20 uA at 2.1, 3.3 and
-4.5 V (the same scratch deck). Our budget was about 1 uA. The iq bench at tt gives 24.2 to
-26.4 uA in slow mode over 2.1 and 4.5 V and -40 and 85 C, against the row's 40 uA.
-
-### Brown-out and start-up with the lockout
-
-The brownout bench (slow mode at 1 mA, 10 us edges) was run at tt, slow and fast. Every dip
-to 0, 0.5, 1.0 or 1.5 V, for 10 or 100 us, trips the lockout, and VOUT does not rise above its
-level before the fall (1.8036, 1.8021 and 1.8008 V). The time back within 5 % is 74 to 192 us
-at tt, 173 to 519 us at slow and 41 to 153 us at fast. At the two crossings where a dip to
-1.0 V had overshot (fast process at 2.1 V and 85 C, and ss with low passives at 2.1 V and
-85 C) it now stays at the level before the fall, but see "Crossings" below for the second.
-
-The dip to 1.86 V, just above the highest trip, does not trip the lockout. It peaks at
-1.964 V (tt, 10 us), 2.049 V (tt, 100 us), 1.944 V (fast, 10 us) and 2.135 V (fast, 100 us),
-and at 1.860 V at the slow corner, so brownout_peak is missed at tt and fast in this case. At
-1.86 V the regulator still regulates, and the return is a slow-mode line step of 1.4 to 2.6 V
-in 10 us, the open linestep case; the circuit before the lockout peaks the same (design
-failures, "Output overshoot after a dip that does not trip the lockout").
-
-The lockout does not delay a normal start. With the startup bench (100 us and 10 ms input
-ramps) every case ends at 1.8021 to 1.8024 V and peaks at 1.8035 V at most at the slow
-corner and 1.8059 V at tt. With the enable bench the wake-up takes 210.9 us at tt and 262.5 us
-(-40 C) and 279.0 us (85 C) at the slow corner, as before the lockout, and PGOOD rises with
-VOUT at 1.738 and 1.739 V. The restart bench at the slow corner without mismatch (EN low for
-1, 3 and 300 clocks) ends at 1.8023 V in all three cases; its twenty mismatch samples were not
-run with the lockout.
-
-### Crossings
-
-The lockout bench was also run at the corner crossings (`signoff sim crossings/crossings.toml
-lockout`), and there the lockout does not hold. The string's resistor corner moves the trip
-current by about ±25 %, and near its zero-TC point MPS's VSG moves by about 170 mV for that,
-so the compensation that works at the sign-off corners (ss with high resistors, ff with low)
-turns into an error when the passives run against the transistors.
+| tt | -40 C | 1.825 V | 1.774 V | 1.681 V | 93 mV |
+| tt | 85 C | 1.624 V | 1.598 V | 1.474 V | 124 mV |
+| slow (ss, 2.1 V, resistors high) | -40 C | 1.864 V | 1.801 V | 1.690 V | 111 mV |
+| slow | 85 C | 1.657 V | 1.628 V | 1.488 V | 140 mV |
+| fast (ff, 4.5 V, resistors low) | -40 C | 1.796 V | 1.754 V | 1.673 V | 81 mV |
+| fast | 85 C | 1.602 V | 1.579 V | 1.463 V | 116 mV |
 
 | crossing | release | trip | core at half current | trip margin |
 |---|---|---|---|---|
-| ss, typical passives, 2.1 V, -40 C | 1.960 V | 1.904 V | 1.709 V | 196 mV |
-| ss, passives low, 2.1 V, -40 C | 2.064 V | 2.006 V | 1.730 V | 276 mV |
-| ss, passives low, 2.1 V, 85 C | 2.152 V | 2.080 V | 1.518 V | 561 mV |
-| ff, typical passives, 2.1 V, 85 C | 1.708 V | 1.655 V | 1.446 V | 209 mV |
-| ff, passives high, 4.5 V, -40 C | 1.673 V | 1.622 V | 1.634 V | -12 mV |
-| ff, passives high, 4.5 V, 85 C | 1.625 V | 1.575 V | 1.433 V | 142 mV |
+| tt, 3.3 V, 27 C | 1.721 V | 1.688 V | 1.602 V | 86 mV |
+| ss, typical passives, 2.1 V, -40 C | 1.888 V | 1.831 V | 1.709 V | 123 mV |
+| ss, typical passives, 4.5 V, -40 C | 1.888 V | 1.831 V | 1.709 V | 123 mV |
+| ff, typical passives, 2.1 V, 85 C | 1.559 V | 1.534 V | 1.446 V | 88 mV |
+| ss, passives low, 2.1 V, -40 C | 1.921 V | 1.871 V | 1.730 V | 141 mV |
+| ss, passives low, 2.1 V, 85 C | 1.741 V | 1.717 V | 1.518 V | 198 mV |
+| ff, passives high, 4.5 V, -40 C | 1.744 V | 1.694 V | 1.634 V | 60 mV |
+| ff, passives high, 4.5 V, 85 C | 1.527 V | 1.501 V | 1.433 V | 68 mV |
 
-With ss and low passives the release is above 2.1 V, so at a 2.1 V input the regulator runs
-only if it found the running state at power-up, and after a dip it stays off (the brownout
-bench at that crossing never came back within 5 %). With ff and high passives at -40 C the
-trip is under the core's limit. Both are on the open list. A sense current set by a
-transistor rather than by the string, or MPS nearer weak inversion with a term that cancels
-its temperature slope, is where we would look next.
+Our rows hold the release at 1.95 V at most (lockout_release), so that 2.1 V always runs, and
+the trip at least 50 mV above the core's limit (lockout_margin), each at every corner and at
+-40 and 85 C, and at every crossing. Both hold everywhere, but with little to spare at two
+crossings: the release with ss and low passives at -40 C (29 mV under the limit) and the
+margin with ff and high passives at -40 C (10 mV over it). Those two ends are set by the
+transistor corner, which moves the threshold by about ±55 mV, while the core's limit moves
+mostly with the passives. Mismatch samples were not run.
+
+### Current
+
+With EN low, MNS is off and the string carries no current, so the cell draws leakage only
+(0.019 to 0.040 nA at 2.1 to 4.5 V, tt, 27 C, the cell alone in a scratch deck). The enable
+bench's off-state input current of the whole regulator is 4.6 and 6.8 nA at tt and 0.13 and
+1.5 nA at the slow corner. Enabled, the cell takes 0.19, 0.39 and 0.57 uA at 2.1, 3.3 and
+4.5 V (the same scratch deck), and a DC sweep of the cell alone gives 0.47 to 0.71 uA at 4.5 V
+over the corners and temperature ends. The iq bench at tt gives 24.0 to 25.7 uA in slow mode
+over 2.1 and 4.5 V and -40 and 85 C, against the row's 40 uA.
+
+### Brown-out and start-up with the lockout
+
+The brownout bench (slow mode at 1 mA, 10 us edges) was run at tt and slow. Every dip to 0,
+0.5, 1.0 or 1.5 V, for 10 or 100 us, trips the lockout, and VOUT does not rise above its level
+before the fall (1.8036 V at tt, 1.8021 V at slow). The time back within 5 % is 71 to 192 us
+at tt and 173 to 515 us at slow.
+
+The dip just above the trip is now to 1.84 V: the highest trip on the lockout bench is 1.801 V
+(slow, -40 C), and a DC sweep of the cell alone puts that same trip at 1.821 V. At tt it peaks
+at 1.958 V (10 us) and 2.056 V (100 us), so brownout_peak is still missed in this case. At the
+slow corner it peaks at 1.841 V (10 us) and 1.802 V (100 us). At tt and 1.84 V the regulator
+still regulates, and the return is a slow-mode line step, the open linestep case (design failures,
+"Output overshoot after a dip that does not trip the lockout").
+
+The lockout does not delay a normal start. With the startup bench (100 us and 10 ms input
+ramps) every case ends at 1.8021 to 1.8040 V and peaks at 1.8035 V at most at the slow corner
+and 1.8059 V at tt, and the twenty mismatch samples at tt and slow end at 1.7807 to 1.8393 V.
+With the enable bench the wake-up takes 211.0 us at tt and 261.3 us at the slow corner
+(-40 C), and PGOOD rises with VOUT at 1.738 and 1.739 V.
+
+### Crossings
+
+The previous cell set its sense current with a 3.25 MΩ string, so the resistor corner moved
+its threshold by about 170 mV and the crossings missed (release up to 2.152 V, and a trip 12 mV
+under the core's limit). The thresholds above, at the crossings, are from the present cell.
+The brownout bench was not rerun at the crossings with it.
 
 ## Drawn bandgap core
 
@@ -729,8 +738,8 @@ with both.
 corners (slow and cold at both input ends, fast and hot at 2.1 V, and the passives against the
 transistors), and `records/crossings.md` keeps the result. Every block works and meets its rows
 there except the brownout row after a dip to 1.0 V at 2.1 V and 85 C, which is on the open list.
-That record predates the brown-out lockout. The crossing runs of the lockout bench, and of the
-brownout bench at the two crossings that had missed, are in "Brown-out lockout" above.
+That record predates the brown-out lockout. The crossing runs of the lockout bench are in
+"Brown-out lockout" above.
 
 ## Control logic
 
