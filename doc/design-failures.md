@@ -258,8 +258,8 @@ against the transistors' (ss with high resistors, ff with low), and the threshol
 1.76 to 1.90 V. At the crossings the two move together: with ss and low passives the release
 is 2.064 V at -40 C and 2.152 V at 85 C, above the 2.1 V input minimum, and with ff and high
 passives at -40 C the trip (1.622 V) is 12 mV under the input where the core's current halves
-(lockout bench at the crossings). Not fixed yet; the lockout rows of the crossings are on the
-open list.
+(lockout bench at the crossings). Fix: the threshold now rests on a divider ratio and an NMOS
+threshold (the entries below).
 
 ## Slope feed-forward: the class-AB chain starved at 2.1 V
 
