@@ -14,12 +14,15 @@ drives EN, MODE and the trim word from the radio's requests. The datasheet is
 VIN ─┬── bgr_switch (header, off: supply and DONE to VSS) ──┐
      │                                                      ▼
      │   bgr_startup ──DONE──▶ bgr_core ──VREF──RC──REF──▶ ea (folded cascode, ──gate──▶ pass PMOS
-     │                          ▲ VG │ R3B   IFLAT ────▶   native NMOS pair)             │
-     │                      bgr_opamp┘        IBLEED ──┐   tail × FAST    Cc ◀────────── VOUT ──┬── 200 pF
-     │   VDIG, TRIM ──▶ r3_trim (R3B to VSS)           │   FB ◀── divider, Cff ◀──────────────┤
-     │   VDIG, EN, MODE ──▶ mode_ls ──▶ ON, OFF, FAST, FASTB    │ TAP                           │
-     │                                                 │   pgood (TAP against VREF, and DONE) ──▶ PGOOD
-     │                                                 └──▶ 10 uA bleeder, off: VOUT discharge ◀┘
+     │                          ▲ VG │ R3B   IFLAT ────▶   native NMOS pair)      ▲      │
+     │                      bgr_opamp┘        IBLEED ──┐   tail × FAST    Cc ◀───┼───── VOUT ──┬── 200 pF
+     │   VDIG, TRIM ──▶ r3_trim (R3B to VSS)           │   FB ◀── divider, Cff ◀─┼──────────────┤
+     │   VDIG, EN, MODE ──▶ mode_ls ──▶ ON, OFF, FAST, FASTB    │ TAP            │              │
+     │   lockout (VIN too low: OFFA, ONA, DONEA) ─────▶ ea, divider, slope, pgood │              │
+     │   slope (dVIN/dt, slow mode only) ─────────────────────────────────────────┘              │
+     │                                                 │   pgood (TAP against VREF, hysteresis,   │
+     │                                                 │   falling-edge filter, DONEA) ──▶ PGOOD  │
+     │                                                 └──▶ 10 uA bleeder, off: VOUT discharge ◀──┘
 VSS ──────────────────────────────────────────────────────────────────────────────────────────
 
 radio ──clk, rst_n, en_req, mode_req, trim_we, trim_d──▶ ldo_ctrl ──EN, MODE, TRIM[3:0]──▶ regulator
