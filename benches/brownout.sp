@@ -13,6 +13,8 @@ jinsupply brownout: slow mode at 1 mA, the input falls to vlow for hold and come
 .include ../spice/ldo.spice
 .param vdd=3.3 vdig=1.8 vlow=0.5 hold=100u
 .param tback={70u + hold}
+.csparam vdig_level={vdig}
+.csparam tback_s={tback}
 
 * 10 us edges, the input back at tback
 Vin vin_src 0 PWL(0 {vdd} 50u {vdd} 60u {vlow} {60u + hold} {vlow} {tback} {vdd})
@@ -28,7 +30,7 @@ Vtback tback 0 {tback}
 
 .control
 set num_threads=1
-save v(vout) v(tback)
+save v(vout) v(tback) v(pgood)
 tran 0.1u 800u
 meas tran before avg v(vout) from=30u to=50u
 meas tran vout_peak_v max v(vout) from=50u to=800u
@@ -47,5 +49,17 @@ if recovery_us < 0
 end
 print vout_peak_v
 print recovery_us
+
+* power good: lowest level until the input is back, in % of VDIG, and its fall after the input starts down
+meas tran pgood_low min v(pgood) from=50u to=$&tback_s
+let pgood_low_pct = 100 * pgood_low / $&vdig_level
+print pgood_low_pct
+let half = $&vdig_level / 2
+let k = 0
+while (k < points - 1) & ((time[k] < 50e-6) | (v(pgood)[k] > half))
+  let k = k + 1
+end
+let pgood_fall_us = 1e6 * (time[k] - 50e-6)
+print pgood_fall_us
 .endc
 .end

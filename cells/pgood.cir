@@ -6,16 +6,30 @@ MN2 CMP VREF TAIL VSS nfet_05v0_nvt W=10 L=1
 MP1 D1 D1 VIN VIN pfet_g5v0d10v5 W=2 L=4
 MP2 CMP D1 VIN VIN pfet_g5v0d10v5 W=2 L=4
 
+* hysteresis, on while BAD is low
+MPH HS D1 VIN VIN pfet_g5v0d10v5 W=1 L=9 ; 23 to 32 mV at VOUT over the corners; the long channel keeps its mismatch small
+MPHS CMP BAD HS VIN pfet_g5v0d10v5 W=1 L=0.5
+
 * second stage, trips where the pair balances
 MP3 LOW CMP VIN VIN pfet_g5v0d10v5 W=2 L=4 ; as MP1, so 0.25 uA at balance
 MNS LOW IFLAT VSS VSS nfet_g5v0d10v5 W=0.5 L=2 ; 0.25 uA, equal to MP3 at balance
 
-* not LOW and DONE, in the VIN domain
+* falling-edge filter
+* CF goes to VIN: on a brown-out VIN falls faster than MNFI discharges GOODF, and a grounded
+* CF would hold MPB off.
+MPF GOODF LOW VIN VIN pfet_g5v0d10v5 W=1 L=0.5 ; resets the filter at once, so the rising edge is not delayed
+MNF GOODF LOW FS VSS nfet_g5v0d10v5 W=1 L=0.5
+MNFI FS IFLAT VSS VSS nfet_g5v0d10v5 W=1 L=20 ; a twentieth of the EA's diode, about 50 nA: 1.5 to 3.2 us with CF
+CF GOODF VIN cap_mim_m3_1 W=7 L=7 MF=1
+MPB BAD GOODF VIN VIN pfet_g5v0d10v5 W=2 L=0.5 ; trips about a threshold under VIN
+MNB BAD IFLAT VSS VSS nfet_g5v0d10v5 W=0.5 L=2 ; 0.25 uA, only while PGOOD is low
+
+* not BAD and DONE, in the VIN domain
 MPDI NOTDONE DONE VIN VIN pfet_g5v0d10v5 W=1 L=0.5
 MNDI NOTDONE DONE VSS VSS nfet_g5v0d10v5 W=1 L=0.5
-MPR1 GR LOW VIN VIN pfet_g5v0d10v5 W=1 L=0.5
+MPR1 GR BAD VIN VIN pfet_g5v0d10v5 W=1 L=0.5
 MPR2 GOOD NOTDONE GR VIN pfet_g5v0d10v5 W=1 L=0.5
-MNR1 GOOD LOW VSS VSS nfet_g5v0d10v5 W=1 L=0.5
+MNR1 GOOD BAD VSS VSS nfet_g5v0d10v5 W=1 L=0.5
 MNR2 GOOD NOTDONE VSS VSS nfet_g5v0d10v5 W=1 L=0.5 ; GOOD low until the start-up releases
 
 * to VDIG

@@ -37,7 +37,7 @@ model, the control logic's RTL, or its routed netlist.
 | EN | VDIG logic in | high turns the regulator on; low turns it off and discharges VOUT |
 | MODE | VDIG logic in | high selects the fast bias, low the slow bias |
 | TRIM0 to TRIM3 | VDIG logic in | the reference trim code, TRIM3 the most significant bit; code 8 is untrimmed |
-| PGOOD | VDIG logic out | high once the start-up has released and VOUT is above about 97.6 % of its set point |
+| PGOOD | VDIG logic out | high once the start-up has released and VOUT is above about 97.6 % of its set point, low again 1.5 to 3.2 us after VOUT falls under about 96 % |
 
 With VDIG absent, EN and MODE read low (off, slow mode) whatever their pins do.
 

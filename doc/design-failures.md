@@ -206,3 +206,35 @@ take 21 minutes a corner in CI, against 7.5 minutes before. Fix: that case is a 
 own (novdig), which starts from its operating point with a 0.5 us step and takes under 20 s;
 the restart bench also steps at 1 us instead of 0.2 us (the same figures at the slow corner for
 1 and 300 clocks, 1.8022 V, in a quarter of the time).
+
+## Power good hysteresis read at the first stage
+
+The first pgood_trip bench read the trips where CMP, the pair's output, crossed half of VIN.
+At the fast corner it showed no hysteresis at all, and a changed mirror ratio seemed to matter
+by corner. Cause: CMP is not rail to rail. At 4.5 V it moves by about 1 V per 30 mV at VOUT,
+and the second stage switches where CMP meets D1, well above half of VIN. Fix: the trips are
+read where LOW switches. A slow ramp can make LOW cross more than once near the trip (3 of 30
+mismatch samples read 0 mV), so the rising trip is LOW's last fall.
+
+## Power good filter capacitor to ground
+
+With CF from GOODF to VSS, the brownout bench at tt showed PGOOD falling 7.5 to 8.9 us after
+VIN started down in the dips to 0 and 0.5 V, and only 26 to 116 us after it in the dips to
+1.0 and 1.5 V. Cause: VIN fell at 0.23 V/us, faster than MNFI discharged GOODF, so VIN minus
+GOODF never reached MPB's threshold, and PGOOD fell only when VIN itself had collapsed. Fix: CF
+goes from GOODF to VIN, so GOODF follows VIN and only the filter current moves it away.
+
+## Power good filter too slow for a brown-out at the slow corner
+
+With CF at 9 x 9 um the fall delay was 2.4 to 5.2 us, and at the slow corner PGOOD stayed high
+through a dip from 2.1 to 1.0 V for 10 us. Cause: the comparator read VOUT low for only about
+4.3 us. Then the core died, VREF fell with TAP, the comparator read good again and reset the
+filter. Fix: CF of 7 x 7 um, 1.5 to 3.2 us. PGOOD now falls 4.7 us after VIN starts down in
+that case. The dips in the pgood_burst bench never reach the lower trip, so the shorter filter
+costs nothing there.
+
+## Power good burst row not measured
+
+The first run of the pgood_burst row with the hysteresis gave 100 % in all 30 samples, and the
+sign-off refused the row as showing no effect of mismatch. Fix: the bench also prints the
+deeper VOUT dip of the two steps and the lowest level of the filter node, which vary by sample.

@@ -22,7 +22,7 @@ the SPICE levels above them). Unless a line says otherwise they are at tt, 27 C 
 | EN | VDIG logic | high turns the regulator on, low turns it off and discharges VOUT |
 | MODE | VDIG logic | high for the fast bias, low for the slow bias |
 | TRIM0 to TRIM3 | VDIG logic | the R3 trim word, TRIM3 the most significant bit |
-| PGOOD | VDIG logic, out | high once the start-up has released and VOUT is above about 97.6 % of its set point |
+| PGOOD | VDIG logic, out | high once the start-up has released and VOUT is above about 97.6 % of its set point, low again 1.5 to 3.2 us after VOUT falls under about 96 % |
 
 The load may step from 1 to 10 mA no sooner than 2 us after MODE rises. The loadstep and
 function benches apply the step exactly 2 us after the MODE edge.
@@ -551,13 +551,104 @@ rise below it. At 97.6 % the row on VOUT at the PGOOD rise (at least 1.71 V) hol
 unit of Rtop is split (190.4 um and 9.6 um) for the tap, so the divider's total is unchanged.
 
 The pair is native (nfet_05v0_nvt, 10/1) for the 0.6 V common mode, with a 0.5 uA tail from
-IFLAT and PMOS mirror loads; a second stage at 0.25 uA gives a rail-to-rail decision. Its
-output is ANDed in the VIN domain with DONE, so PGOOD stays low until the start-up has
-released, and a VDIG inverter pair takes the VIN-level result to the pin (GOOD at 0 while VIN
-is absent reads as PGOOD low). With EN low IFLAT and DONE are at VSS, so PGOOD is low.
+IFLAT and PMOS mirror loads; a second stage at 0.25 uA gives a rail-to-rail decision (LOW).
+LOW passes a filter on its falling edge, described below, and the filtered result (BAD) is
+ANDed in the VIN domain with DONE, so PGOOD stays low until the start-up has released. A VDIG
+inverter pair takes the VIN-level result to the pin (GOOD at 0 while VIN is absent reads as
+PGOOD low). With EN low IFLAT and DONE are at VSS, so PGOOD is low.
 
 In the VIN-after-EN case of the enable bench (VDIG and EN up, VIN ramped from 100 us to
 200 us) PGOOD rises at 322 to 474 us, after VOUT is up, at every corner above.
+
+### Hysteresis and falling-edge filter
+
+A 1 to 10 mA step in fast mode dips VOUT by 27 to 32 mV at ss, 85 C and 2.1 V with mismatch,
+while the rising trip sits only 44 mV under the set point before the comparator's offset
+(about 9 mV sigma at VOUT, plus the EA's 3 mV). Without more, PGOOD fell to 0 in 7 of 30
+mismatch samples (table below), and ldo_ctrl, which samples PGOOD through two flops, can catch
+such a glitch and drop ready and MODE. We therefore give the comparator hysteresis and PGOOD
+a delay on its falling edge only.
+
+The hysteresis comes from MPH (1/9), a small extra leg of the D1 mirror that adds to MP2's
+current into CMP through the switch MPHS while BAD is low. The pair then has to pull harder
+before CMP falls, so the falling trip sits 23 to 32 mV lower at VOUT. Once BAD rises MPHS
+opens, and the rising trip is the one the cell had before. We switch it from BAD and not from
+LOW, so the hysteresis stays while the filter is counting, and a dip only runs the filter while
+VOUT is under the lower trip. MPH has a long channel, so its share of the mirror current, and
+with it the hysteresis, varies little with mismatch (below).
+
+In the filter, LOW high lets MNF discharge GOODF with about 50 nA from IFLAT (MNFI, a
+twentieth of the EA's diode), and BAD rises once GOODF is about a PMOS threshold under VIN
+(MPB against the 0.25 uA of MNB). LOW falling recharges GOODF through MPF at once, so the
+rising edge keeps a delay of 0.1 to 0.3 us. CF (7 x 7 um MIM) is tied to VIN, not to VSS,
+because in a brown-out VIN falls faster than MNFI can discharge GOODF. DONE still acts on GOOD
+directly, so EN low, or a lockout that pulls DONE low, drops PGOOD without the delay.
+
+The pgood_trip bench runs the cell with its divider, VREF at an ideal 0.6 V and IFLAT from
+1 uA into a 2/2 diode as in the EA. VOUT ramps from 1.80 to 1.68 V and back at 0.1 mV/us, and
+the trips are read where LOW switches. A second copy steps VOUT from 1.80 to 1.65 V for 20 us
+and then dips it to 1.65 V for 1 us. Schematic level, no mismatch:
+
+| corner | rising trip | falling trip | hysteresis | fall delay | rise delay | I(VIN), PGOOD high | I(VIN), PGOOD low |
+|---|---|---|---|---|---|---|---|
+| tt, -40 C | 1.7540 V | 1.7303 V | 23.7 mV | 2.84 us | 0.20 us | 0.44 uA | 1.00 uA |
+| tt, 27 C | 1.7540 V | 1.7259 V | 28.1 mV | 2.26 us | 0.20 us | 0.46 uA | 1.03 uA |
+| tt, 85 C | 1.7540 V | 1.7224 V | 31.5 mV | 1.89 us | 0.20 us | 0.47 uA | 1.05 uA |
+| slow (ss, 2.1 V), -40 C | 1.7541 V | 1.7299 V | 24.2 mV | 3.24 us | 0.11 us | 0.40 uA | 0.87 uA |
+| slow, 27 C | 1.7541 V | 1.7255 V | 28.7 mV | 2.63 us | 0.11 us | 0.42 uA | 0.91 uA |
+| slow, 85 C | 1.7542 V | 1.7220 V | 32.2 mV | 2.21 us | 0.11 us | 0.44 uA | 0.94 uA |
+| fast (ff, 4.5 V), -40 C | 1.7537 V | 1.7308 V | 22.9 mV | 2.41 us | 0.26 us | 0.48 uA | 1.18 uA |
+| fast, 27 C | 1.7537 V | 1.7263 V | 27.3 mV | 1.88 us | 0.27 us | 0.50 uA | 1.19 uA |
+| fast, 85 C | 1.7536 V | 1.7228 V | 30.9 mV | 1.54 us | 0.27 us | 0.51 uA | 1.21 uA |
+
+The 1 us dip leaves PGOOD at 100 % of VDIG at every corner. Before the change the same bench
+gave a rising trip of 1.7538 to 1.7542 V, no hysteresis, a fall delay of 0.05 to 0.07 us, a rise
+delay of 0.06 to 0.23 us and 0.40 to 0.51 uA with PGOOD high, and PGOOD fell through the dip.
+The current with PGOOD high is unchanged, since MPH only redistributes the tail current and
+the filter carries nothing while GOODF sits at VIN. With PGOOD low the cell draws 0.24 to
+0.35 uA more than before, which is MNB. With 30 mismatch samples at slow and -40 C, where
+the hysteresis is smallest, it was 20.4 to 26.7 mV (sigma 1.6 mV), the rising trip 1.733 to
+1.771 V (sigma 9.2 mV) and the fall delay 2.75 to 3.73 us.
+
+The pgood_burst bench runs the fast-mode step settled and 2 us after MODE rises at 1 mA, as the
+loadstep bench does, and prints PGOOD's lowest level in % of VDIG. Its row holds every one of
+30 mismatch samples at slow and 85 C (`signoff sim signoff/jinsupply.toml pgood_burst --corner
+slow -j 2`):
+
+| | lowest PGOOD | samples under 90 % |
+|---|---|---|
+| before the change | -1.8 to 100 % | 7 of 30 (1, 5, 9, 19, 25, 26, 27) |
+| with hysteresis and filter | 100 % | none |
+
+The row costs about 8 core-minutes (30 runs of about 16 s). The deeper of the two dips was
+26.6 to 31.8 mV. In none of the 30 samples did the comparator
+switch, so the filter never ran there (GOODF stayed at 99.93 % of VIN). The hysteresis carries
+the row, and the filter covers what is left.
+
+The filter must not hide a real failure of the input. The brownout bench now prints PGOOD's
+lowest level before VIN is back and the time PGOOD fell, counted from the start of VIN's fall.
+PGOOD fell to 0 in all eight cases at tt, slow and fast (`signoff sim signoff/jinsupply.toml
+brownout --corner tt,slow,fast -j 2`):
+
+| corner | dips to 0 and 0.5 V | dips to 1.0 and 1.5 V |
+|---|---|---|
+| tt | 2.48 to 2.50 us | 2.53 to 2.58 us |
+| slow | 7.59 to 8.53 us | 4.28 to 4.68 us |
+| fast | 1.58 to 1.59 us | 1.61 to 1.63 us |
+
+Before the change PGOOD fell 0.25 to 0.34 us after VIN started down at tt. At the slow corner
+the race is close. The comparator reads the falling VOUT for only about 4.3 us before the dying
+core pulls VREF down with TAP (seen in the dip to 1.0 V). In the dips to 0 and 0.5 V, where VIN
+falls faster, PGOOD fell only 7.6 to 8.5 us after VIN started down, with VIN under 0.9 V. Note that without the lockout PGOOD
+comes back high during a deep dip once the core is dead, before and after this change, and the
+lockout's DONE will take it down without the filter. The brownout row's peak moved from 1.8435
+to 1.8441 V at tt.
+
+The enable bench at tt and slow (`signoff sim signoff/jinsupply.toml enable --corner tt,slow`)
+gave VOUT at the PGOOD rise of 1.7379 V and 1.7388 V, against 1.738 and 1.739 V before, and
+an input current with EN low of 4.6 to 6.8 nA at tt. The iq bench at tt over its four cases of
+input and temperature gave 23.84 to 25.08 uA in slow mode. The function bench at tt, with
+ldo_ctrl reading PGOOD, raised ready at 1114 us and gave a worst error of 1.23 %, as before.
 
 ## Drawn bandgap core
 
