@@ -3,7 +3,7 @@ jinsupply pgood_trip: the power good with its divider, trip levels at VOUT and d
 .include ../build/netlists/divider.spice
 .include ../build/netlists/pgood.spice
 .param vdd=3.3 vdig=1.8
-.csparam tap_half={vdd / 2}
+.csparam vin_half={vdd / 2}
 .csparam pgood_half={vdig / 2}
 .csparam vdig_level={vdig}
 
@@ -35,8 +35,8 @@ tran 20n 2.5m
 
 * trip levels where the second stage switches, so the filter's delay does not bias them; the
 * slow ramp can make it cross more than once, so the rising trip is its last fall
-meas tran fall_v find v(vout1) when v(xpg1.low)=$&tap_half rise=1
-meas tran rise_v find v(vout1) when v(xpg1.low)=$&tap_half fall=LAST
+meas tran fall_v find v(vout1) when v(xpg1.low)=$&vin_half rise=1
+meas tran rise_v find v(vout1) when v(xpg1.low)=$&vin_half fall=LAST
 let hysteresis_mv = 1000 * (rise_v - fall_v)
 print fall_v rise_v hysteresis_mv
 
