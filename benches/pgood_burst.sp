@@ -45,7 +45,7 @@ Bload2 vout2 0 I = v(prog2) * min(1, max(v(vout2), 0) / 0.3)
 .control
 set num_threads=1
 save v(pgood1) v(pgood2) v(vout1) v(vout2) v(x1.x1.xpgood.goodf) v(x2.x1.xpgood.goodf)
-tran 10n 40u
+tran 10n 40u 0 50n
 meas tran low1 min v(pgood1) from=10u to=40u
 meas tran low2 min v(pgood2) from=10u to=40u
 let pgood_min_pct = 100 * low1 / $&vdig_level
