@@ -5,9 +5,11 @@ low-power radio chip on SKY130. It runs from a 2.1 to 4.5 V input with only its 
 on-chip output capacitor, and it carries its own bandgap reference, start-up and loop. One
 pin, MODE, selects a fast bias for 1 to 10 mA bursts or a slow bias for 0 to 1 mA sleep. The
 headline figure is a dip of at most 60 mV on a 1 to 10 mA load step with 1 us edges in fast
-mode. EN turns it on and off, a 4-bit word trims the reference once at test, PGOOD reports the
-output up, and `ldo_ctrl`, a small synthesisable controller on the radio's 32.768 kHz clock,
-drives EN, MODE and the trim word from the radio's requests. The datasheet is
+mode. EN turns it on and off, a brown-out lockout holds it off while the input is too low for
+its reference, a slope feed-forward keeps the output steady through input steps in slow mode,
+a 4-bit word trims the reference once at test, PGOOD reports the output up (with hysteresis and
+a filter that rides through load steps), and `ldo_ctrl`, a small synthesisable controller on
+the radio's 32.768 kHz clock, drives EN, MODE and the trim word from the radio's requests. The datasheet is
 [doc/datasheet.md](doc/datasheet.md).
 
 ```
@@ -131,6 +133,7 @@ make flow        # the control logic through the OpenROAD flow, with its slack a
 make cosim       # the control logic compiled for ngspice's d_cosim
 make ctrl_cosim  # the control logic alone in ngspice through d_cosim
 make curves      # the datasheet's curves at three corners into doc/curves/, with matplotlib (outside CI)
+make coretime    # core-minutes of the last regulator sign-off run, bench by bench, from its run folders
 ```
 
 The project needs `signoff`, the sign-off command of this design environment, together with
