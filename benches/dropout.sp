@@ -31,11 +31,20 @@ Cpgood pgood 0 20f
 
 .control
 set num_threads=1
-dc vin 2.5 1.7 -0.005
+* Every point of a sweep needs gmin stepping, so a coarse sweep finds the crossing and a fine
+* one reads it. The figures pass between the two sweeps' plots as variables.
+dc vin 2.5 1.7 -0.05
 meas dc vout_ref find v(vout) at=2.5
 let target = 0.98 * vout_ref
-meas dc vin_drop find v(vin) when v(vout)=$&target cross=1
-let dropout_mv = 1000 * (vin_drop - target)
+meas dc vin_coarse find v(vin) when v(vout)=$&target cross=1
+set vout_ref_v = "$&vout_ref"
+set target_v = "$&target"
+let fine_from = vin_coarse + 0.05
+let fine_to = vin_coarse - 0.05
+dc vin $&fine_from $&fine_to -0.005
+meas dc vin_drop find v(vin) when v(vout)=$target_v cross=1
+let vout_ref = $vout_ref_v
+let dropout_mv = 1000 * (vin_drop - $target_v)
 print vout_ref
 print dropout_mv
 .endc
