@@ -418,3 +418,71 @@ costs nothing there.
 The first run of the pgood_burst row with the hysteresis gave 100 % in all 30 samples, and the
 sign-off refused the row as showing no effect of mismatch. Fix: the bench also prints the
 deeper VOUT dip of the two steps and the lowest level of the filter node, which vary by sample.
+
+## Output overshoot after a dip to 1.86 V with the slope feed-forward
+
+At 1.86 V the regulator still regulates at 1 mA with the pass device in triode (VDS about
+50 mV), and the slope feed-forward keeps VSG constant as VIN comes back. Leaving triode, the
+device needs about 60 mV less VSG, and the EA's lift fires only once F1 has collapsed, about
+80 mV of VOUT error and 2 us into the ramp. The brownout bench peaked at 1.991 V (tt, 10 us),
+1.959 V (tt, 100 us), 2.050 and 2.014 V (fast). We added a detector of the output's rise to the
+EA (a capacitor from VOUT into an idling NMOS diode, whose copy pulls the gate of a lift on PG
+once the diode carries a set multiple of its idle). In order, with brownout at 1.86 V:
+
+1. 22 nA idle, 1 pF, trip at 3 times the idle, into the 16 uA lift limit. With the copies built
+   from fingers of another width than the diode, the ratio was off and the lift held VOUT at
+   0.08 V from the start. With equal fingers the peak was 1.946 V (tt, 10 us), because RL took
+   0.5 to 1 us to fall a threshold below VIN.
+2. 44 nA, 2 pF, trip at 2.5 times: 1.918 V (tt, 10 us). After the first catch VOUT crept up at a
+   rate just under the trip.
+3. Trip at 1.5 times: a start-up from 0 V locked in a relaxation cycle with VOUT near 0.2 V,
+   because the lift fired on the start-up's own rise. Fix: a switch in the copy's source with
+   its gate on F2, so the detector is off while F2 has collapsed.
+4. Trip at 2 times with that switch: 1.896 V at tt, but the fast corner sat at VOUT 0 V with PG
+   at VIN. The L = 2 um PMOS mirror gave the sense diode more current at 3.8 V of VSD than its
+   replica at 0.8 V, so the copy tripped at rest. The lift then held PG at VIN and fed F2
+   backward through the cascode MP6, so the F2 switch never opened. Fix: the PMOS mirror is
+   L = 8 um and the NMOS copy is cascoded at the diode's own VDS.
+5. 4 pF, trip at 1.5 times, 16 uA lift: brownout met at tt (1.861 V) and the slow corner
+   (1.809 V), 1.900 V at the fast corner (100 us). The line step at no load grew to 208 mV (tt),
+   117 mV (slow) and 240 mV (fast), because 16 uA at 13 uA of pass current cuts the pass device
+   off and the slow EA takes long to bring it back. Fix: the lift has a limit of its own.
+6. An 8 uA limit: fast corner 1.883 and 1.901 V, line step at tt 87.9 mV, too close to 90 mV.
+
+Kept: the 4 uA limit. The row is met at tt and the slow corner and missed at the fast corner
+(1.899 V after 10 us, 1.913 V after 100 us). At 4.5 V the ramp is 2.64 V in 10 us, and after the
+first catch VOUT creeps up at about 10 mV/us, under the trip of about 5 mV/us plus what 4 uA can
+hold against the feed-forward, until F1 collapses. A lower trip would leave too little margin
+at rest against the mirrors' mismatch, and a larger limit costs line step at no load.
+
+
+## Lift on a fast output rise firing at rest under mismatch
+
+The lift with a trip at 1.5 times a 44 nA idle (4 pF) latched in the dc bench with mismatch at
+the fast corner. Samples 12 and 21 at -40 C gave VOUT 0 V in slow mode at 4.5 V and 1 mA (1.14 V
+at no load in sample 12), so vout_low failed. The four devices that set the ratio (MPRS, MPRR,
+MNRS, MNRC, 2/2 to 12/8 um) all run in weak inversion, where their mismatch moves the trip
+by more than the 1.5-times margin, and at 4.5 V MPRS, with almost 4 V across it, gives the diode
+a little more than its replica carries. Once the copy wins at rest the lift holds PG at VIN, and
+F2, fed backward through MP6, keeps the F2 switch open, so the state holds. We tried, with
+brownout at 1.84 V and linestep at tt, slow and fast and no samples:
+
+1. Trip at 3 times the idle, four times the gate area in each ratio device (PMOS units 4/16 in
+   two fingers, MNRS 4/4 in two, MNRC twice the diode), the idle halved to 22 nA and CR doubled
+   to 8 pF, so the trip rate stays near 5.5 mV/us and the copy's gain from the rise into RL
+   (copy ratio times CR, 16 pF) is unchanged. vout_low and vout_high were met at tt, fast and
+   slow (30 samples, -40 and 85 C) and startup_mismatch at slow (20 samples). The 1.84 V dip then
+   peaks at 1.934 V (tt, 10 us), 1.926 V (tt, 100 us), 1.975 and 1.968 V (fast), against 1.879
+   and 1.922 V with the 1.5-times trip, so brownout_peak is now missed at tt as well.
+2. CR doubled again, to 16 pF: the peaks moved by less than 3 mV and the line step not at all,
+   so the capacitor is not what limits the catch. Not kept.
+
+The first change is safe at rest in every sample run. We have not found why the 1.5-times lift
+caught the dip earlier. Our guess is that the old cell sat close to its trip at rest (MPRS at
+L = 8 um pulled by VSD), which is what made it fast and also what made it latch.
+
+The lift is left out of the regulator. Its safe form still misses brownout_peak at tt and fast,
+and it adds a detector to the EA whose rest state depends on mismatch margins, which the loop,
+load step and quiescent-current rows were not rerun against. The dip just above the trip stays
+on the open list with the figures of the regulator without the lift (2.003 V at tt and 2.065 V
+at fast), and records/brownout_peak.md keeps the attempts.

@@ -1,0 +1,31 @@
+# brownout_peak: the dip just above the lockout's trip
+
+The row holds the output at 1.89 V at most after the input falls to 0, 0.5, 1.0, 1.5 or 1.84 V
+for 10 or 100 us with 10 us edges, slow mode at 1 mA. With the brown-out lockout every dip to
+1.5 V or lower is a cold start and stays at the level before the fall. The dip to 1.84 V lies
+just above the lockout's highest trip (1.801 V, slow corner at -40 C, lockout bench), so the
+regulator keeps running through it with the pass device in triode, and on the return the slow
+EA cannot take the gate the last 60 mV up in time. The regulator as it stands peaks at 2.003 V
+(tt, 10 us hold) and 2.065 V (fast, 10 us), and 1.802 V at the slow corner (`signoff sim
+signoff/jinsupply.toml brownout --corner C --samples 0 --at vlow=1.84`, schematic with the
+extracted bandgap core). The mechanism is in the design failures ("Return from a dip just above
+the trip").
+
+Every attempt below was run on a modified copy of the cell named and not kept. The figures are
+the peaks after the dip to 1.86 V (attempts 1 to 3, before the lockout moved its highest trip)
+or 1.84 V (attempt 4), for a 10 us and a 100 us hold.
+
+| # | change | command | tt | fast | other rows |
+|---|---|---|---|---|---|
+| 0 | none (lockout and slope feed-forward in) | `signoff sim signoff/jinsupply.toml brownout --corner tt,fast --samples 0` | 1.991 / 1.959 V | 2.050 / 2.014 V | |
+| 1 | slope cell's CY from 55 to 65 um (ngspice on copies of the sign-off's decks) | `ngspice -b run.sp` in copies of the brownout and linestep runs | 2.142 V (10 us) | 2.261 V (10 us) | line step 138 mV at tt |
+| 1b | CY from 55 to 45 um, as 1 | as 1 | 1.946 V (10 us) | 1.992 V (10 us) | line step 116 mV at tt, over our 90 mV |
+| 2 | EA's lift limit MPBL four times wider (64 uA), as 1 | as 1 | 1.990 V (10 us) | 2.049 V (10 us) | line step unchanged |
+| 3 | a lift on a fast output rise in the EA, trip at 1.5 times a 44 nA idle | `signoff sim signoff/jinsupply.toml brownout --corner tt,slow,fast --samples 0` | 1.857 / 1.869 V | 1.899 / 1.913 V | `dc --corner fast`: two of 30 samples latched at 0 V, vout_low missed |
+| 4 | the lift of 3, trip at 3 times a 22 nA idle with larger ratio devices (`brownout_peak-lift.patch` against cells/ea.cir) | as 3, at vlow=1.84 | 1.934 / 1.926 V | 1.975 / 1.968 V | dc at tt, slow and fast and startup_mismatch met with their samples |
+
+The lift of attempt 4 is safe at rest with mismatch but still misses the row at tt and fast,
+so it is left out (design failures, "Lift on a fast output rise firing at rest under
+mismatch"). What is left to try: a lift that cannot hold itself on (released once VOUT has
+fallen, or limited in time), mirrors in strong inversion, or a slow-mode EA with more current
+to move the gate while the pass device leaves triode.
