@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Trim search: the R3 code that brings VOUT nearest 1.8 V, for one corner and sample.
 
-Run by the sign-off as a command bench. It simulates the regulator at each of the 16 codes
-(slow mode at 1 mA), picks the nearest code and prints the error before and after the trim.
+Run by the sign-off as a command bench, as a tester would trim: it reads VOUT at code 8 (slow
+mode at 1 mA), steps to the code that the nominal step predicts, and walks from there until
+both neighbours of the best code are read. It prints the error before and after the trim.
 """
 
 import os
@@ -14,6 +15,7 @@ from pathlib import Path
 TARGET_V = 1.8
 CODES = 16
 UNTRIMMED_CODE = 8
+NOMINAL_STEP_PCT = 0.5
 
 DECK = """jinsupply trim search
 .include {header}
@@ -44,13 +46,11 @@ Rload vout 0 1.8k
 .control
 set num_threads=1
 save v(vout)
-let k = 0
-while k < {codes}
-  alterparam code = $&k
+foreach k {codes}
+  alterparam code = $k
   reset
   op
-  echo "vout_code $&k = $&v(vout)"
-  let k = k + 1
+  echo "vout_code $k = $&v(vout)"
 end
 .endc
 .end
@@ -62,8 +62,8 @@ INSTANCE = "Xdut vin 0 vout vdig en 0 trim0 trim1 trim2 trim3 pgood ldo"
 LINE = re.compile(r"^vout_code (\d+) = (\S+)\s*$")
 
 
-def parse_outputs(text, codes=CODES):
-    """VOUT at each code from the simulator's log; every code must be there exactly once."""
+def parse_outputs(text, codes):
+    """VOUT at each of the codes asked for, from the simulator's log; each exactly once."""
     vout = {}
     for line in text.splitlines():
         match = LINE.match(line.strip())
@@ -73,40 +73,78 @@ def parse_outputs(text, codes=CODES):
         if code in vout:
             raise ValueError(f"code {code} printed twice")
         vout[code] = float(match.group(2))
-    missing = [code for code in range(codes) if code not in vout]
+    missing = [code for code in codes if code not in vout]
     if missing:
         raise ValueError(f"no output for codes {missing}")
-    return [vout[code] for code in range(codes)]
+    extra = sorted(set(vout) - set(codes))
+    if extra:
+        raise ValueError(f"output for codes {extra} that were not asked for")
+    return vout
 
 
 def nearest_code(vout, target=TARGET_V):
-    """Code whose output is nearest the target, and its error in % of the target."""
+    """Code whose output is nearest the target, and its error in % of the target.
+
+    vout maps codes to outputs, or is a list indexed by code.
+    """
     if not vout:
         raise ValueError("no outputs")
-    errors = [abs(v - target) for v in vout]
-    code = min(range(len(vout)), key=errors.__getitem__)
+    if not isinstance(vout, dict):
+        vout = dict(enumerate(vout))
+    code = min(sorted(vout), key=lambda c: abs(vout[c] - target))
     return code, 100 * (vout[code] - target) / target
 
 
-def main():
-    root = Path.cwd()
-    work = Path(os.environ["SIGNOFF_DIR"])
-    deck = work / "trim_search.sp"
+def predicted_code(vout_untrimmed, target=TARGET_V):
+    """The code that the nominal step predicts from the untrimmed output."""
+    error_pct = 100 * (vout_untrimmed - target) / target
+    code = UNTRIMMED_CODE - round(error_pct / NOMINAL_STEP_PCT)
+    return min(CODES - 1, max(0, code))
+
+
+def unread_neighbours(vout):
+    """Neighbours of the best code read so far that are still to be read."""
+    code, _ = nearest_code(vout)
+    return [c for c in (code - 1, code + 1) if 0 <= c < CODES and c not in vout]
+
+
+def simulate(work, codes, step):
+    """VOUT at the given codes, in one simulator run."""
+    deck = work / f"trim_search_{step}.sp"
     deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"],
-                                netlist=os.environ["SIGNOFF_NETLIST"], root=root,
-                                untrimmed=UNTRIMMED_CODE, codes=CODES, instance=INSTANCE))
-    log = work / "trim_search.log"
+                                netlist=os.environ["SIGNOFF_NETLIST"], root=Path.cwd(),
+                                untrimmed=UNTRIMMED_CODE, codes=" ".join(map(str, codes)),
+                                instance=INSTANCE))
+    log = work / f"trim_search_{step}.log"
     run = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, capture_output=True, text=True)
     log.write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         sys.exit(f"trim_search: ngspice exited with {run.returncode}, see {log}")
+    return parse_outputs(run.stdout, codes)
 
-    vout = parse_outputs(run.stdout)
+
+def main():
+    work = Path(os.environ["SIGNOFF_DIR"])
+
+    # the untrimmed code, then the predicted code with its neighbours, then outward until the
+    # best code read has both neighbours read
+    vout = simulate(work, [UNTRIMMED_CODE], 0)
+    guess = predicted_code(vout[UNTRIMMED_CODE])
+    step = 1
+    todo = [c for c in (guess - 1, guess, guess + 1) if 0 <= c < CODES and c not in vout]
+    while todo:
+        vout.update(simulate(work, todo, step))
+        todo = unread_neighbours(vout)
+        step += 1
+        if step > CODES:
+            sys.exit("trim_search: the search did not settle")
+
     code, trimmed = nearest_code(vout)
     untrimmed = 100 * (vout[UNTRIMMED_CODE] - TARGET_V) / TARGET_V
     print(f"untrimmed_err_pct = {untrimmed:.4f}")
     print(f"trim_code = {code}")
     print(f"trimmed_err_pct = {abs(trimmed):.4f}")
+    print(f"codes_read = {len(vout)}")
 
 
 if __name__ == "__main__":

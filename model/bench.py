@@ -13,7 +13,7 @@ from model import decks
 from model import equations as eq
 from model.spice import SimulationError, header_without_temperature, run
 
-WORKERS = 2
+WORKERS = 1
 
 
 def environment(name):

@@ -7,11 +7,12 @@ from pathlib import Path
 def run_seconds(folder):
     # A run is one single-threaded process, from its command line written to its log's last
     # line. A command bench's run may start several simulators one after another.
-    start = folder / "run.log.cmd"
-    log = folder / "run.log"
-    if not start.exists() or not log.exists():
-        return None
-    return max(0.0, log.stat().st_mtime - start.stat().st_mtime)
+    for name in ("run.log", "command.log"):
+        start = folder / f"{name}.cmd"
+        log = folder / name
+        if start.exists() and log.exists():
+            return max(0.0, log.stat().st_mtime - start.stat().st_mtime)
+    return None
 
 
 def main():
@@ -20,7 +21,8 @@ def main():
     root = Path(sys.argv[1])
     benches = {}
     missing = []
-    for log in sorted(root.rglob("run.log")):
+    logs = sorted(set(root.rglob("run.log")) | set(root.rglob("command.log")))
+    for log in logs:
         folder = log.parent
         seconds = run_seconds(folder)
         if seconds is None:
