@@ -607,6 +607,13 @@ code 8 (8u plus three closed switches), so code 8 gives the output of the untrim
 With VDIG missing the inverters have no supply, every switch stays open and the trim reads as
 code 15 (+3.4 %).
 
+The trim search bench trims as a tester would. It reads VOUT at code 8 in slow mode at 1 mA,
+steps to the code that a nominal 0.5 % step predicts, reads that code's neighbours, and walks
+on until the best code read has both neighbours read. Since every step is upward (the
+trim_step_min row), that best code is the nearest one. It reads 3 to 4 codes a sample instead
+of all 16, which cut the bench from about 26 s to about 7 s a sample at tt (`signoff sim
+signoff/jinsupply.toml trim_search --corner tt`).
+
 ## Brown-out
 
 A brown-out (VIN falling below the operating range and coming back within 10 to 100 us) is
