@@ -13,10 +13,10 @@ MPD Y Y VIN VIN pfet_g5v0d10v5 W=48 L=1 ; sources Y on a rising input, wide for 
 MPCG ND VB Y Y pfet_g5v0d10v5 W=48 L=1 ; sinks Y on a falling input, idles at the bias current through MPD
 MND ND ND VSS VSS nfet_g5v0d10v5 W=24 L=2 ; small gate area keeps the sink's mirror pole high
 * outputs
-MPSW SU FAST VIN VIN pfet_g5v0d10v5 W=4 L=0.5 ; source switch, opens in fast mode
-MPO PG Y SU VIN pfet_g5v0d10v5 W=144 L=1 nf=3 ; 3 x MPD into the gate on a rising input
+MPO SU Y VIN VIN pfet_g5v0d10v5 W=144 L=1 nf=3 ; 3 x MPD into the gate on a rising input
+MPSW PG FAST SU VIN pfet_g5v0d10v5 W=2 L=0.5 ; drain switch, opens in fast mode and leaves only itself on the gate
 MNO SD ND VSS VSS nfet_g5v0d10v5 W=72 L=2 nf=3 ; 3 x MND out of the gate on a falling input
-MNCS PG VC SD VSS nfet_g5v0d10v5 W=80 L=1 nf=8 ; cascode, the gate moves from 1.0 to 4.0 V over the input range
+MNCS PG VC SD VSS nfet_g5v0d10v5 W=4 L=1 ; cascode, the gate moves from 1.0 to 4.0 V over the input range
 * off in fast mode and with EN low
 MNSF VC FAST VSS VSS nfet_g5v0d10v5 W=1 L=0.5 ; drops the cascode gate
 MNSO VC OFF VSS VSS nfet_g5v0d10v5 W=1 L=0.5 ; drops the cascode gate

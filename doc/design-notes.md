@@ -400,7 +400,7 @@ tens of nanoamps with mismatch.
 | VIN, VSS | supply |
 | PG | the pass gate, where the EA's output and Cc meet (the EA's new last port) |
 | IFLAT | the EA's bias diode, for a 22 nA copy |
-| FAST | high opens the output source switch and drops the sink's cascode gate |
+| FAST | high opens the source side's drain switch and drops the sink's cascode gate |
 | OFF | high drops the sink's cascode gate; IFLAT is already at VSS then |
 
 ### Circuit
@@ -451,12 +451,23 @@ two rows.
 
 ### Off and fast mode
 
-In fast mode MPSW, a source switch in series with MPO, opens and MNSF pulls VC to VSS, so
-neither output reaches PG. The sense node keeps its idle, so that a MODE fall finds Y already
-at its level and nothing is dumped into the gate. With EN low, OFF pulls VC to VSS and IFLAT is
-already at VSS through the EA's MNOI, so the cell draws only leakage, and PG is at VIN
-through MPOG. On a rising input at start-up the source side lifts PG toward VIN, the same way
-as HOLD, and the sink side stays off.
+In fast mode MPSW, a small switch between MPO's drain and PG, opens and MNSF pulls VC to VSS,
+so neither output reaches PG. The sense node keeps its idle, so that a MODE fall finds Y
+already at its level and nothing is dumped into the gate. With EN low, OFF pulls VC to VSS and
+IFLAT is already at VSS through the EA's MNOI, so the cell draws only leakage, and PG is at
+VIN through MPOG. On a rising input at start-up the source side lifts PG toward VIN, the same
+way as HOLD, and the sink side stays off.
+
+Every femtofarad on PG costs supply rejection in fast mode. The first cell switched MPO at its
+source and had a 80/1 cascode, and psrr_100k fell from 27.535 to 27.502 dB at its worst case
+(slow, 85 C, 2.1 V, CI sign-off run with the lockout and power good in). A small capacitor
+from PG to VIN or to VSS made it worse either way (27.497 and 27.400 dB at 8 and 10 um
+squares), so it is the load on the gate that counts. MPSW moved to the drain (2/0.5) and the
+cascode shrank to 4/1, which leaves 27.530 dB in the same case (`signoff sim
+signoff/jinsupply.toml psrr --corner slow --at temp=85 --at vdd=2.1`), 0.005 dB under the
+regulator without the cell. The line step improved a little with the smaller cascode (80.8,
+84.5 and 74.3 mV at tt, slow and fast, no load), and the standing current rose a little (12.7 nA
+at worst, fast at -40 C), since the cascode now shields the sink's output less.
 
 ### Results
 
@@ -494,7 +505,7 @@ Other rows with the cell in place:
 |---|---|---|---|
 | iq_slow | tt, 2.1 and 4.5 V, -40 and 85 C | 23.98 to 25.22 uA | 23.84 to 25.08 uA |
 | iq_fast | same | 75.47 to 83.34 uA | 75.39 to 83.27 uA |
-| psrr_100k (fast mode) | tt and slow, 2.1 and 4.5 V, -40 and 85 C | 27.50 dB worst (slow, 85 C, 2.1 V) | 27.54 dB |
+| psrr_100k (fast mode) | tt and slow, 2.1 and 4.5 V, -40 and 85 C | 27.50 dB worst (slow, 85 C, 2.1 V), with the first switch and cascode sizes | 27.54 dB |
 | psrr_1meg (fast mode, stretch) | same | 8.72 dB worst (same case) | 8.75 dB |
 | startup, startup_peak | tt and slow, 100 us and 10 ms ramps | end 1.8018 to 1.8043 V, peak 1.8044 V | met |
 | brownout_peak | tt and slow | 2.157 V at tt, 1.5 V for 10 us (missed) | 1.843 V |
