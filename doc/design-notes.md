@@ -932,8 +932,8 @@ With the enable bench the wake-up takes 211.0 us at tt and 261.3 us at the slow 
 
 The previous cell set its sense current with a 3.25 MΩ string, so the resistor corner moved
 its threshold by about 170 mV and the crossings missed (release up to 2.152 V, and a trip 12 mV
-under the core's limit). The thresholds above, at the crossings, are from the present cell.
-The brownout bench was not rerun at the crossings with it.
+under the core's limit). The thresholds above, at the crossings, are from the present cell, and
+so is the crossings run of the brownout bench in "Corner crossings" below.
 
 ## Drawn bandgap core
 
@@ -977,10 +977,11 @@ with both.
 
 `make crossings` runs each block's shortest bench at the crossings outside the three sign-off
 corners (slow and cold at both input ends, fast and hot at 2.1 V, and the passives against the
-transistors), and `records/crossings.md` keeps the result. Every block works and meets its rows
-there except the brownout row after a dip to 1.0 V at 2.1 V and 85 C, which is on the open list.
-That record predates the brown-out lockout. The crossing runs of the lockout bench are in
-"Brown-out lockout" above.
+transistors), and `records/crossings.md` keeps the result, rerun at commit e707c8b with the
+lockout, the slope feed-forward and the power good's filter in. Every block works and meets its
+rows there, the lockout's two rows included, except the brownout row after the dip to 1.84 V
+just above the lockout's trip (2.068 V at worst, ss at 4.5 V and -40 C), which is on the open
+list as at the sign-off's tt and fast corners. Every deeper dip holds at every crossing.
 
 ## Control logic
 
