@@ -97,10 +97,10 @@ design does about it and the sign-off row or run that covers it. Rows are the na
        twice the slow tail, so VOUT could follow VIN out of its ±5 % window. No bench moved
        VIN in time after start-up.
      - serious
-     - Open. The case holds: the linestep bench measures 172 to 189 mV over the corners. Three
+     - The case held: the linestep bench measured 172 to 189 mV over the corners, and three
        gate-drive changes did not help (design failures, "Output follows a fast input ramp in
-       slow mode"), and a feed-forward from the input slope into the gate is the next fix. The
-       row is on the open list.
+       slow mode"). The slope feed-forward (see 28) now feeds Cc·dVIN/dt into the gate from the
+       input's slope, and the row is met at every corner.
      - ``linestep_slow`` (1 V in 20 us, up and back, at every corner).
    * - 13
      - No time was defined between MODE rising and the first burst; a 10 mA step right after
@@ -188,14 +188,15 @@ design does about it and the sign-off row or run that covers it. Rows are the na
        eight times the folding bias, and the gate lift is 16 uA through a stronger switch
        (design failures, "Output overshoot after a brown-out"). A brown-out lockout now holds
        the regulator off below about 1.8 V, so every deeper dip returns as a cold start. A dip
-       to 1.84 V, above the trip, still overshoots at tt (fast not rerun) and is open. The
+       to 1.84 V, above the trip, still overshoots at tt and fast and is open. The
        lockout's thresholds are set by a resistor ratio and hold at every corner and crossing.
      - ``brownout_peak`` (falls to 0, 0.5, 1.0, 1.5 and 1.84 V for 10 and 100 us, every
        corner); ``lockout_release`` and ``lockout_margin`` (every corner, -40 and 85 °C).
    * - 23
      - The slow-mode line step misses at 1 mA as well (about 145 to 181 mV).
      - serious
-     - Open, as case 12. The linestep bench has a 1 mA case under the same row.
+     - The slope feed-forward (see 28) brings both cases under 90 mV at every corner. The
+       linestep bench has a 1 mA case under the same row.
      - ``linestep_slow`` (no load and 1 mA).
    * - 24
      - IPTAT is a copy of the flat leg current, not a PTAT current.
@@ -226,7 +227,7 @@ design does about it and the sign-off row or run that covers it. Rows are the na
      - The lockout cell acts as EN low on the EA and bleeder bias, on HOLD, on the gate and on
        the slope feed-forward while VIN is too low for the core, and holds PGOOD low, so every
        return is a cold start. The brownout bench gained a dip to just above the trip.
-     - ``brownout_peak`` (0, 0.5, 1.0, 1.5 and 1.86 V for 10 and 100 us, every corner, and at
+     - ``brownout_peak`` (0, 0.5, 1.0, 1.5 and 1.84 V for 10 and 100 us, every corner, and at
        every crossing in ``make crossings``). The dip just above the trip is still missed at tt
        and fast and is on the open list.
    * - 28
