@@ -4,7 +4,7 @@
 low-power radio on SKY130 (sky130A).
 
 Every figure in this datasheet comes from simulation; no silicon has been measured. The
-electrical table is the sign-off run of `.ci/run` at commit cf97409 (`signoff run
+electrical table is the sign-off run of `.ci/run` at commit 49b5181 (`signoff run
 signoff/jinsupply.toml`, its `spec/table.md` and `spec/values.csv`), and each row says what it
 was simulated from: the bandgap core (start-up, core and op-amp) as its extracted layout
 (capacitance only), the other analog blocks as schematics with estimated wire loads, the Python
@@ -19,9 +19,14 @@ model, the control logic's RTL, or its routed netlist.
 - Dip of at most 60 mV on a 1 to 10 mA step with 1 us edges in fast mode.
 - Own current-mode bandgap reference with start-up, and a one-time 4-bit trim of the reference
   in steps of 0.5 % of VOUT (−4 % to +3.5 %).
-- Enable with a wake-up time of 167 to 262 us over the corners, a discharged output and 7 nA
+- Enable with a wake-up time of 165 to 261 us over the corners, a discharged output and 9 nA
   of input current while off (tt); off by itself when the logic supply is missing.
-- Power-good output, and `ldo_ctrl`, a synthesisable controller on the radio's 32.768 kHz
+- Brown-out lockout: below 1.58 to 1.80 V of input (over the corners and temperatures) the
+  regulator is held off as with EN low, and it runs again by 1.86 V at the latest (1.92 V at
+  the worst corner crossing), so every deeper dip ends in a clean start.
+- Slope feed-forward in slow mode: a 1 V input step in 20 us moves the output by 85 mV at most.
+- Power-good output with 23 to 32 mV of hysteresis at VOUT and a 1.5 to 3.2 us filter on its
+  falling edge, so that it stays high through in-contract load steps, and `ldo_ctrl`, a synthesisable controller on the radio's 32.768 kHz
   clock that sequences EN, MODE and the trim word.
 - A Python model that matches the transistors within 3 mV at each corner, with its mismatch
   yield and integrated-noise records.
@@ -82,99 +87,156 @@ specification's limits, the lower ones the project's own; stretch rows gate noth
 
 | Parameter and conditions | Limit | Typical (tt) | Worst | Where worst | Unit | From | Status |
 |---|---|---|---|---|---|---|---|
-| Output voltage, lowest over 2.1-4.5 V input, 0-1 mA slow and 1-10 mA fast, mean - 3 sigma | at least 1.71 | 1.761 to 1.828 (3sigma of 30 samples) | 1.7577 | fast temp=-40, 3sigma of 30 samples | V | extracted core, schematic rest | met |
-| Output voltage, highest over 2.1-4.5 V input, 0-1 mA slow and 1-10 mA fast, mean + 3 sigma | at most 1.89 | 1.768 to 1.835 (3sigma of 30 samples) | 1.8466 | slow temp=-40, 3sigma of 30 samples | V | extracted core, schematic rest | met |
-| Dropout at 10 mA in fast mode (output 2 % below its value at 2.5 V input) | at most 300 | not run at tt | 165.7 | slow temp=-40 | mV | extracted core, schematic rest | met |
-| Dip on a 1 to 10 mA load step with 1 us edges, fast mode | at most 60 | 12.41 to 24.34 | 27.334 | slow temp=85 vdd=2.1 | mV | extracted core, schematic rest | met |
-| Supply rejection at 100 kHz, 10 mA, fast mode | at least 26 | 28.73 to 33.66 | 27.535 | slow temp=85 vdd=2.1 | dB | extracted core, schematic rest | met |
-| Supply rejection at 1 MHz, 10 mA, fast mode | at least 16 | 10.18 to 14.93 | 8.752 | slow temp=85 vdd=2.1 | dB | extracted core, schematic rest | missed (stretch) |
-| Regulation loop phase margin, fast mode, worst over 1 to 10 mA | at least 45 | 63.96 to 68.02 | 62.038 | fast temp=-40 vdd=4.5 | deg | extracted core, schematic rest | met |
-| Regulation loop phase margin, slow mode, worst over 0 to 1 mA | at least 45 | 93.14 to 102.1 | 91.74 | fast temp=-40 vdd=4.5 | deg | extracted core, schematic rest | met |
+| Output voltage, lowest over 2.1-4.5 V input, 0-1 mA slow and 1-10 mA fast, mean - 3 sigma | at least 1.71 | 1.762 to 1.831 | 1.7585 | fast temp=-40, 3sigma of 30 samples | V | extracted core, schematic rest | met |
+| Output voltage, highest over 2.1-4.5 V input, 0-1 mA slow and 1-10 mA fast, mean + 3 sigma | at most 1.89 | 1.765 to 1.838 | 1.8505 | slow temp=-40, 3sigma of 30 samples | V | extracted core, schematic rest | met |
+| Dropout at 10 mA in fast mode (output 2 % below its value at 2.5 V input) | at most 300 | not run at tt | 165.75 | slow temp=-40 | mV | extracted core, schematic rest | met |
+| Dip on a 1 to 10 mA load step with 1 us edges, fast mode | at most 60 | 12.57 to 24.6 | 27.664 | slow temp=85 vdd=2.1 | mV | extracted core, schematic rest | met |
+| Supply rejection at 100 kHz, 10 mA, fast mode | at least 26 | 28.73 to 33.66 | 27.53 | slow temp=85 vdd=2.1 | dB | extracted core, schematic rest | met |
+| Supply rejection at 1 MHz, 10 mA, fast mode | at least 16 | 10.17 to 14.92 | 8.7465 | slow temp=85 vdd=2.1 | dB | extracted core, schematic rest | missed (stretch) |
+| Regulation loop phase margin, fast mode, worst over 1 to 10 mA | at least 45 | 63.95 to 68.01 | 62.027 | fast temp=-40 vdd=4.5 | deg | extracted core, schematic rest | met |
+| Regulation loop phase margin, slow mode, worst over 0 to 1 mA | at least 45 | 93.14 to 102.1 | 91.747 | fast temp=-40 vdd=4.5 | deg | extracted core, schematic rest | met |
 | Bandgap loop phase margin (its op-amp closing the reference loop) | at least 45 | 76.81 to 84.99 | 74.043 | fast temp=85 vdd=2.1 | deg | extracted core, schematic rest | met |
-| Bandgap op-amp input offset, sigma of mismatch | at most 0.5 | 0.2414 (sigma of 30 samples) | 0.24138 | tt, sigma of 30 samples | mV | extracted op-amp | met |
-| Quiescent current in fast mode, worst of 1 and 10 mA loads | at most 160 | 75.39 to 83.27 | 83.272 | tt temp=-40 vdd=4.5 | uA | extracted core, schematic rest | met |
-| Quiescent current in slow mode, worst of 0 and 1 mA loads | at most 40 | 23.84 to 25.08 | 25.083 | tt temp=-40 vdd=4.5 | uA | extracted core, schematic rest | met |
-| Output noise density at 100 kHz, from .noise, worst of the modes and their loads | at most 500 | 68.37 | 84.445 | fast | nV/rtHz | extracted core, schematic rest | met (stretch) |
-| Output at the end of the start-up window, after an input ramp from 0 V with every node at 0 | at least 1.71, at most 1.89 | 1.804 to 1.804 | 1.804 | tt | V | extracted core, schematic rest | met |
-| Output at the end of the start-up window, every mismatch sample at the slow corner | at least 1.71, at most 1.89 | not run at tt | 1.7661 | slow sample 17 | V | extracted core, schematic rest | met |
-| Whole regulator through sleep, wake, burst and sleep: worst output error after start-up | at most 5 | 1.226 | 1.2265 | tt | % | extracted core, schematic rest | met |
-| Whole regulator through sleep, wake, burst and sleep: worst output error after start-up | at most 5 | 1.226 | 1.2265 | tt | % | extracted core, schematic rest | met |
-| Python model against the transistors: output at 1 mA over -40 to 85 C, worst difference | at most 3 | 0.0759 | 0.8205 | slow | mV | model against the transistors | met |
+| Bandgap op-amp input offset, sigma of mismatch | at most 0.5 | 0.2414 | 0.24138 | tt, sigma of 30 samples | mV | extracted op-amp | met |
+| Quiescent current in fast mode, worst of 1 and 10 mA loads | at most 160 | 75.66 to 83.94 | 83.937 | tt temp=-40 vdd=4.5 | uA | extracted core, schematic rest | met |
+| Quiescent current in slow mode, worst of 0 and 1 mA loads | at most 40 | 24.17 to 25.81 | 25.811 | tt temp=-40 vdd=4.5 | uA | extracted core, schematic rest | met |
+| Output noise density at 100 kHz, from .noise, worst of the modes and their loads | at most 500 | 77.53 | 97.615 | fast | nV/rtHz | extracted core, schematic rest | met (stretch) |
+| Output at the end of the start-up window, after an input ramp from 0 V with every node at 0 | at least 1.71, at most 1.89 | 1.803 to 1.804 | 1.8041 | tt | V | extracted core, schematic rest | met |
+| Output at the end of the start-up window, every mismatch sample at the slow corner | at least 1.71, at most 1.89 | not run at tt | 1.8299 | slow sample 7 | V | extracted core, schematic rest | met |
+| Whole regulator through sleep, wake, burst and sleep: worst output error after start-up | at most 5 | 1.229 | 1.2285 | tt | % | extracted core, schematic rest | met |
+| Whole regulator through sleep, wake, burst and sleep: worst output error after start-up | at most 5 | 1.229 | 1.2285 | tt | % | extracted core, schematic rest | met |
+| Python model against the transistors: output at 1 mA over -40 to 85 C, worst difference | at most 3 | 0.9191 | 1.21 | slow | mV | model against the extracted core and schematic rest | met |
 | Self-checking bench of the control logic around its model: failed checks | at most 0 | 0 | 0 | tt |  | RTL in Icarus | met |
 | Reset test in Icarus: outputs unknown after reset | at most 0 | 0 | 0 | tt |  | RTL in Icarus | met |
 | Worst setup or hold slack of the routed logic at the slow corner, 5 % derate | at least 0 | 0.5759 | 0.5759 | tt | ns | routed logic (OpenROAD) | met |
 | Worst setup or hold slack of the routed logic at the fast corner, 5 % derate | at least 0 | 0.105 | 0.105 | tt | ns | routed logic (OpenROAD) | met |
 | Routing and antenna violations of the routed logic | at most 0 | 0 | 0 | tt |  | routed logic (OpenROAD) | met |
-| Highest output during start-up, every case of the startup bench, with 100 us and 10 ms input ramps | at most 1.89 | 1.804 to 1.806 | 1.8642 | fast ramp=10m | V | extracted core, schematic rest | met |
-| Dip on a 1 to 10 mA step with 1 us edge, 2 us after MODE rises from slow mode at 1 mA | at most 60 | 18.84 | 22.062 | fast | mV | extracted core, schematic rest | met |
-| Output excursion in slow mode at no load and at 1 mA when the input moves by 1 V in 20 us and back | at most 90 | 203.6 to 219.8 | 236.93 | fast | mV | extracted core, schematic rest | missed |
-| Highest output after the input falls to 0, 0.5, 1.0 or 1.5 V for 10 or 100 us with 10 us edges, slow mode at 1 mA | at most 1.89 | 1.804 to 1.843 | 1.8435 | tt hold=10u vlow=1.5 | V | extracted core, schematic rest | met |
-| R3 trim: smallest step between neighbouring codes, in % of the output at code 8 (every step upward) | at least 0.4 | 0.4803 | 0.47735 | fast | % | extracted core, schematic rest | met |
-| R3 trim: largest step between neighbouring codes, in % of the output at code 8 | at most 0.6 | 0.5311 | 0.53264 | fast | % | extracted core, schematic rest | met |
-| R3 trim: output at code 0 against code 8 | at most -3.5 | -3.962 | -3.9487 | fast | % | extracted core, schematic rest | met |
-| R3 trim: output at code 15 against code 8 | at least 3 | 3.43 | 3.4152 | fast | % | extracted core, schematic rest | met |
-| Output error after the one-time trim at 27 C, slow mode at 1 mA, every mismatch sample | at most 0.3 | 0.0144 to 0.2256 | 0.2256 | tt sample 4 | % | extracted core, schematic rest | met |
-| Output ripple 120 to 200 us after the out-of-contract 1 mA release in slow mode (no limit cycle) | at most 5 | 0.031 | 0.039 | slow | mV | extracted core, schematic rest | met |
-| Outside the stated conditions: fast mode with the load released from 1 mA to none | at most 90 | 78.17 | 78.169 | tt | mV | extracted core, schematic rest | met (stretch) |
-| Outside the stated conditions: slow mode, 0 to 1 mA in 1 us, dip | at most 90 | 239.9 | 276.19 | fast | mV | extracted core, schematic rest | missed (stretch) |
-| Outside the stated conditions: slow mode, 1 mA to 0 in 1 us, overshoot | at most 90 | 217.1 | 245.6 | fast | mV | extracted core, schematic rest | missed (stretch) |
+| Highest output during start-up, every case of the startup bench, with 100 us and 10 ms input ramps | at most 1.89 | 1.803 to 1.804 | 1.8551 | fast ramp=10m | V | extracted core, schematic rest | met |
+| Dip on a 1 to 10 mA step with 1 us edge, 2 us after MODE rises from slow mode at 1 mA | at most 60 | 18.73 | 21.918 | fast | mV | extracted core, schematic rest | met |
+| Output excursion in slow mode at no load and at 1 mA when the input moves by 1 V in 20 us and back | at most 90 | 71.39 to 80.78 | 84.47 | slow | mV | extracted core, schematic rest | met |
+| Standing current of the slope detector into the pass gate, either sign, slow mode, mean + 3 sigma | at most 20 | -4.173 to 10.63 | 10.628 | tt temp=-40, 3sigma of 30 samples | nA | slope cell schematic alone | met |
+| Highest output after the input falls to 0, 0.5, 1.0, 1.5 or 1.84 V (just above the lockout's highest trip) for 10 or 100 us with 10 us edges, slow mode at 1 mA | at most 1.89 | 1.803 to 1.992 | 2.0235 | fast hold=10u vlow=1.84 | V | extracted core, schematic rest | missed |
+| R3 trim: smallest step between neighbouring codes, in % of the output at code 8 (every step upward) | at least 0.4 | 0.4804 | 0.47739 | fast | % | extracted core, schematic rest | met |
+| R3 trim: largest step between neighbouring codes, in % of the output at code 8 | at most 0.6 | 0.5312 | 0.53267 | fast | % | extracted core, schematic rest | met |
+| R3 trim: output at code 0 against code 8 | at most -3.5 | -3.963 | -3.949 | fast | % | extracted core, schematic rest | met |
+| R3 trim: output at code 15 against code 8 | at least 3 | 3.43 | 3.4155 | fast | % | extracted core, schematic rest | met |
+| Output error after the one-time trim at 27 C, slow mode at 1 mA, every mismatch sample | at most 0.3 | 0.0133 to 0.2489 | 0.2489 | tt sample 3 | % | extracted core, schematic rest | met |
+| Output ripple 120 to 200 us after the out-of-contract 1 mA release in slow mode (no limit cycle) | at most 5 | 0.031 | 0.036 | slow | mV | extracted core, schematic rest | met |
+| Outside the stated conditions: fast mode with the load released from 1 mA to none | at most 90 | 76.96 | 76.956 | tt | mV | extracted core, schematic rest | met (stretch) |
+| Outside the stated conditions: slow mode, 0 to 1 mA in 1 us, dip | at most 90 | 240.7 | 277.33 | fast | mV | extracted core, schematic rest | missed (stretch) |
+| Outside the stated conditions: slow mode, 1 mA to 0 in 1 us, overshoot | at most 90 | 217.5 | 245.29 | fast | mV | extracted core, schematic rest | missed (stretch) |
 | VDIG missing with the input up: the regulator is off, highest output | at most 0.1 | 7.087e-09 | 1.7851e-06 | fast | V | extracted core, schematic rest | met |
-| VDIG missing with the input up: the regulator is off, input current | at most 1000 | 0.3086 | 9.0595 | fast | nA | extracted core, schematic rest | met |
-| Wake-up from EN rising to the output within 5 % of its final level, slow mode at 0.1 mA | at most 400 | 210.9 | 262.43 | slow | us | extracted core, schematic rest | met |
-| Output 50 us after EN falls, at 0.1 mA in slow mode and at 10 mA in fast mode | at most 0.1 | 8.038e-09 to 2.853e-06 | 1.5433e-05 | fast temp=85 | V | extracted core, schematic rest | met |
-| Input current with EN low, before the first enable and after a turn-off | at most 1000 | 4.591 to 6.808 | 6.8084 | tt | nA | extracted core, schematic rest | met |
-| Output when PGOOD rises, with the input arriving 100 us after EN | at least 1.71 | 1.738 | 1.7326 | fast | V | extracted core, schematic rest | met |
-| Output 1 ms after EN returns from 1, 3 or 300 periods of 32.768 kHz low, every mismatch sample at the slow corner | at least 1.71, at most 1.89 | not run at tt | 1.7659 | slow offclocks=300 sample 17 | V | extracted core, schematic rest | met |
+| VDIG missing with the input up: the regulator is off, input current | at most 1000 | 0.3622 | 9.3294 | fast | nA | extracted core, schematic rest | met |
+| Wake-up from EN rising to the output within 5 % of its final level, slow mode at 0.1 mA | at most 400 | 209.2 | 261.1 | slow | us | extracted core, schematic rest | met |
+| Output 50 us after EN falls, at 0.1 mA in slow mode and at 10 mA in fast mode | at most 0.1 | 4.144e-09 to 2.853e-06 | 1.5434e-05 | fast temp=85 | V | extracted core, schematic rest | met |
+| Input current with EN low, before the first enable and after a turn-off | at most 1000 | 8.392 to 8.806 | 8.8065 | tt | nA | extracted core, schematic rest | met |
+| Output when PGOOD rises, with the input arriving 100 us after EN | at least 1.71 | 1.736 | 1.7304 | fast | V | extracted core, schematic rest | met |
+| Output 1 ms after EN returns from 1, 3 or 300 periods of 32.768 kHz low, every mismatch sample at the slow corner | at least 1.71, at most 1.89 | not run at tt | 1.8253 | slow offclocks=1 sample 8 | V | extracted core, schematic rest | met |
+| Input at which the brown-out lockout lets the regulator run, on a slow rise with EN high | at most 1.95 | 1.624 to 1.825 | 1.8635 | slow temp=-40 | V | extracted core, schematic rest | met |
+| Brown-out lockout's trip on a slow fall, above the input at which the core's current falls to half its value at 2.1 V | at least 50 | 93.42 to 123.8 | 80.702 | fast temp=-40 | mV | extracted core, schematic rest | met |
+| Lowest PGOOD, in % of VDIG, through a 1 to 10 mA step with 1 us edges in fast mode, settled and 2 us after MODE rises at 1 mA | at least 90 | not run at tt | 100 | slow temp=85 sample 1 | % | extracted core, schematic rest | met |
 
 
 Open rows of this run (the sign-off's verdict is SIGNOFF OPEN with only the first on the open
 list):
 
-- The slow-mode line step (our row, limit 90 mV) is missed at every corner, 164 to 237 mV: the
-  slow error amplifier cannot supply Cc·dVIN/dt to the gate in time. Three attempts are recorded
-  in the design failures. In use, keep input steps in slow mode slower than 1 V in 20 us, or
-  switch to fast mode first.
-- Stretch rows missed: supply rejection at 1 MHz (8.8 dB worst, at the slow corner, 85 °C and
-  2.1 V, against 16 dB) and the out-of-contract 1 us load steps in slow mode (dip up to 276 mV,
-  overshoot up to 246 mV).
+- The brown-out row (ours, limit 1.89 V) misses for a dip to 1.84 V, just above the lockout's
+  highest trip: 1.992 V at tt and 2.023 V at fast after a 10 us dip (the slow corner, which
+  returns only to 2.1 V, peaks at 1.848 V). Near the trip the pass device regulates in triode,
+  and when the input comes back at 0.14 to 0.26 V/us the slow error amplifier takes about 2 us
+  to move the gate the last 60 mV. Every dip to 1.5 V or lower trips the lockout and leaves
+  the output at its level before the dip. Four attempts are recorded (records/brownout_peak.md).
+  In use, an input that sags just above the lockout's trip should come back no faster than
+  the line step's 1 V in 20 us in slow mode.
+- Stretch rows missed: supply rejection at 1 MHz (8.7 dB worst, at the slow corner, 85 °C and
+  2.1 V, against 16 dB) and the out-of-contract 1 us load steps in slow mode (dip up to 277 mV,
+  overshoot up to 245 mV).
 
 ## Enable, power good and restart
 
-From the enable and restart benches of the same run (extracted core, schematic rest):
+From the enable, turnoff, novdig and restart benches of the same run (extracted core,
+schematic rest):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| wake-up, EN rising to VOUT within 5 %, slow mode at 0.1 mA | 210.9 us | 262.4 us | 166.6 us |
+| wake-up, EN rising to VOUT within 5 %, slow mode at 0.1 mA | 209.2 us | 261.1 us | 165.3 us |
 | VOUT 50 us after EN falls, worst of 0.1 and 10 mA, −40 and 85 °C | 2.9 uV | 0.70 uV | 15.4 uV |
-| VOUT when PGOOD rises, VIN arriving 100 us after EN | 1.738 V | 1.739 V | 1.733 V |
-| VOUT with VDIG missing and VIN up | 7 nV | 3 nV | 1.8 uV |
-| I(VIN) with VDIG missing | 0.31 nA | 0.11 nA | 9.1 nA |
+| VOUT when PGOOD rises, VIN arriving 100 us after EN | 1.736 V | 1.738 V | 1.730 V |
+| I(VIN) with EN low, before the first enable and after a turn-off | 8.4 to 8.8 nA | 2.8 to 3.8 nA | 46 to 47 nA |
 
-The off-state input current with EN low is 4.6 to 6.8 nA at tt (row at tt only). After EN low
-for 1, 3 or 300 clocks of 32.768 kHz, VOUT 1 ms after EN returns lies between 1.766 and 1.823 V
-over 20 mismatch samples at the slow corner (60 runs). In a design run of the enable bench at
-the slow corner at 85 °C the wake-up took 279 us, the slowest seen; ldo_ctrl's WAKE_CYCLES = 10
-(305 us) covers it by itself, and ready also waits for PGOOD.
+The off-state current is gated at tt only (row limit 1 uA). After EN low for 1, 3 or 300 clocks
+of 32.768 kHz, VOUT 1 ms after EN returns lies within the 1.71 to 1.89 V window in all 20
+mismatch samples at the slow corner (60 runs; the table above has the worst). In a design run
+of the enable bench at the slow corner at 85 °C the wake-up took 279 us, the slowest seen;
+ldo_ctrl's WAKE_CYCLES = 10 (305 us) covers it by itself, and ready also waits for PGOOD.
+
+PGOOD rises with VOUT at 97.6 % of its set point by the resistances (1.754 V), and falls once
+VOUT is 23 to 32 mV under that, after a filter of 1.5 to 3.2 us. Those figures come from the
+pgood_trip design bench (the cell with its divider and an ideal reference, tt, slow and fast
+at −40, 27 and 85 °C, no mismatch), which is not a CI row. Through a 1 to 10 mA step with 1 us
+edges in fast mode, settled and 2 us after MODE rises, PGOOD stayed at 100 % of VDIG in every
+one of 30 mismatch samples at the slow corner and 85 °C (pgood_burst row, dips of up to
+30.5 mV). EN low and the brown-out lockout drop PGOOD without the filter.
 
 In the function bench, ldo_ctrl's RTL (through ngspice's d_cosim and Icarus) drives the whole
 regulator from reset through a trim write, an ignored second write, EN, wake-up, sleep, MODE,
 a 10 mA burst and sleep again. Measured from the rise of ready to the end, the output stays
-within 1.23 % (tt), 1.03 % (slow) and 1.18 % (fast) of 1.8 V.
+within 1.23 % (tt), 1.02 % (slow) and 1.20 % (fast) of 1.8 V.
+
+## Input steps and brown-outs
+
+In slow mode the error amplifier alone cannot move the pass gate as fast as the input can move,
+so the slope feed-forward does it from the input's slope: it copies a capacitor's
+displacement current three times into the gate, sourcing on a rising input and sinking on a
+falling one, and it is off in fast mode. Its standing current at the gate is at most 10.6 nA
+(mean + 3 sigma of 30 samples, every corner at −40 and 85 °C, the cell alone). The linestep
+bench moves the input by 1 V in 20 us and back in slow mode:
+
+| output excursion | tt | slow | fast |
+|---|---|---|---|
+| no load | 80.8 mV | 84.5 mV | 74.3 mV |
+| 1 mA | 71.4 mV | 78.3 mV | 64.1 mV |
+
+The brown-out lockout holds the regulator off, as EN low does but with the bandgap kept
+running, while VIN is too low for the reference, and it holds PGOOD low. Its thresholds rest
+on a resistor ratio and an NMOS threshold, so they fall with temperature as the reference's
+own limit does. From the lockout bench (VIN ramped at 1 V/ms with EN high), with the input at
+which the reference's current falls to half:
+
+| corner | temperature | release | trip | reference at half current | trip margin |
+|---|---|---|---|---|---|
+| tt | −40 °C | 1.825 V | 1.774 V | 1.681 V | 93 mV |
+| tt | 85 °C | 1.624 V | 1.598 V | 1.474 V | 124 mV |
+| slow | −40 °C | 1.864 V | 1.801 V | 1.690 V | 111 mV |
+| slow | 85 °C | 1.657 V | 1.628 V | 1.488 V | 140 mV |
+| fast | −40 °C | 1.796 V | 1.754 V | 1.673 V | 81 mV |
+| fast | 85 °C | 1.601 V | 1.579 V | 1.463 V | 116 mV |
+
+At the corner crossings (records/crossings.md, outside CI) the release is at most 1.921 V (ss
+with low passives, −40 °C) and the margin at least 60 mV (ff with high passives, −40 °C).
+Mismatch of the lockout was not simulated. In the brownout bench (slow mode at 1 mA, 10 us
+edges) every dip to 0, 0.5, 1.0 or 1.5 V for 10 or 100 us trips the lockout and the output
+does not rise above its level before the dip, at every corner and crossing. A dip to 1.84 V,
+just above the highest trip, does not trip it, and the output then peaks at 1.992 V (tt),
+1.848 V (slow) and 2.023 V (fast), over the 1.89 V row (see the open rows above).
 
 ## Trim
 
 One step moves VOUT by 0.477 to 0.533 % over the codes and corners; code 0 gives −3.95 to
 −3.96 % and code 15 +3.42 to +3.43 % against code 8 (trim bench). The trim search bench runs
-30 fixed-seed mismatch samples at tt and 27 °C, slow mode at 1 mA: untrimmed, VOUT lies
-−0.93 to +1.38 % from 1.8 V; the nearest codes are 5 to 10, and the trimmed error is at most
-0.226 % (row limit 0.3 %).
+30 fixed-seed mismatch samples at tt and 27 °C, slow mode at 1 mA, and trims as a tester
+would: it reads code 8, the code that a nominal step predicts and its neighbours, and walks on
+until the best code has both neighbours read. Untrimmed, VOUT lies −1.05 to +1.32 % from
+1.8 V; the nearest codes are 5 to 10, and the trimmed error is at most 0.249 % (row limit
+0.3 %).
 
 ## Model
 
 The Python model (model/, its notes in model/README.md) takes its parameters from block
 benches at the corner given and agrees with the transistor regulator at 1 mA over −40 to 85 °C
-within 0.076 mV (tt), 0.82 mV (slow) and 0.075 mV (fast), against 3 mV (model bench of the
-same run). Its records (`make records`, records/, at commit 434dcd2):
+within 0.92 mV (tt), 1.21 mV (slow) and 0.66 mV (fast), against 3 mV (model bench of the
+same run). The model has no terms for the lockout, the slope feed-forward or the power good's
+filter; with them in, its difference at tt grew from 0.08 to 0.92 mV. Its records (`make records`, records/, at commit 434dcd2, before those
+three blocks):
 
 - Mismatch yield: 100,000 draws at each corner with sigmas from 30 fixed-seed block mismatch
   runs; every draw stays within 1.71 to 1.89 V at all five temperatures in both modes (100 %
@@ -196,8 +258,9 @@ setup slack is about 18.3 us against the 30.5 us clock). It is 103 cells (30 of 
 
 Drawn by `tools/curves.py` from the runs of `curves/curves.toml` (`make curves`), at tt (3.3 V,
 27 °C), slow (ss, 2.1 V, −40 °C, high passives) and fast (ff, 4.5 V, 85 °C, low passives),
-with the bandgap core extracted and the rest schematic. These runs are outside CI and gate
-nothing; the table above is what is signed off.
+with the bandgap core extracted and the rest schematic, on the circuit of the CI run above
+(drawn again after it). These runs are outside CI and gate nothing; the table above is what is
+signed off.
 
 Output over temperature, slow mode at 1 mA and fast mode at 10 mA, trim code 8:
 
@@ -239,8 +302,8 @@ ldo_ctrl's routed layout stays in the flow's build folder (build/flow) and is no
 
 - No silicon. Every figure is a simulation.
 - Only the bandgap core is drawn. The error amplifier with its pass device, the divider, the
-  level shifters, the power good, the bgr header, the trim cell and the 200 pF capacitor are
-  schematics with estimated wire loads (0.1 fF/um of route plus 1 fF a pin, 25 mΩ/square on
+  level shifters, the power good, the lockout, the slope feed-forward, the bgr header, the trim
+  cell and the 200 pF capacitor are schematics with estimated wire loads (0.1 fF/um of route plus 1 fF a pin, 25 mΩ/square on
   the supply and output routes). There is no top-level layout, so no top-level DRC, LVS or
   extraction, and no IR drop or electromigration check.
 - The extracted core carries capacitance only, not resistance.
@@ -248,12 +311,15 @@ ldo_ctrl's routed layout stays in the flow's build folder (build/flow) and is no
   Icarus behind ideal bridges with 1 kΩ outputs, not as gates with their delays.
 - Noise is from `.noise` only; ngspice has no transient noise of devices here.
 - Mismatch is sampled only where a row asks for it (output voltage 30 samples, op-amp offset 30,
-  start-up and restart 20 at the slow corner, trim search 30 at tt). The power-good threshold,
-  the wake-up time and the load step were run without mismatch. The yield record draws the
+  start-up and restart 20 at the slow corner, trim search 30 at tt, the feed-forward's standing
+  current 30 at every corner, the power good through a load step 30 at the slow corner and
+  85 °C). The power good's thresholds were sampled 30 times in a design run at the slow corner
+  and −40 °C only. The lockout's thresholds, the wake-up time, the line step and the load step
+  were run without mismatch. The yield record draws the
   model, not the transistors.
-- Off-state current is gated at tt only; the enable bench printed 0.1 to 48 nA at the slow and
-  fast corners in design runs.
+- Off-state current is gated at tt only; the enable bench printed 2.8 to 47 nA at the slow and
+  fast corners in the same run.
 - The corner crossings (slow and cold at both input ends, fast and hot at the low end, the
-  passives against the transistors) were run once outside CI before the enable was added
-  (records/crossings.md); one brown-out case there misses, see the open rows.
+  passives against the transistors) were run once outside CI at commit e707c8b
+  (records/crossings.md); only the brown-out dip to 1.84 V misses there, see the open rows.
 - Temperatures outside −40 to 85 °C, ESD, latch-up, ageing and packaging were not simulated.
