@@ -775,7 +775,8 @@ slow -j 2`):
 | before the change | -1.8 to 100 % | 7 of 30 (1, 5, 9, 19, 25, 26, 27) |
 | with hysteresis and filter | 100 % | none |
 
-The row costs about 8 core-minutes (30 runs of about 16 s). The deeper of the two dips was
+With its step bounded at 50 ns the row took 4.0 core-minutes in the CI run at commit 49b5181
+(30 runs of about 8 s). In the design run the deeper of the two dips was
 26.6 to 31.8 mV. In none of the 30 samples did the comparator
 switch, so the filter never ran there (GOODF stayed at 99.93 % of VIN). The hysteresis carries
 the row, and the filter covers what is left.
@@ -982,6 +983,79 @@ lockout, the slope feed-forward and the power good's filter in. Every block work
 rows there, the lockout's two rows included, except the brownout row after the dip to 1.84 V
 just above the lockout's trip (2.068 V at worst, ss at 4.5 V and -40 C), which is on the open
 list as at the sign-off's tt and fast corners. Every deeper dip holds at every crossing.
+
+## CI time
+
+The specification asks CI to take about 30 minutes. Wall time depends on the machine, so we
+keep the budget in core-minutes: at most 150 for every run of the regulator's configuration,
+and no single run over 5 minutes. `make coretime` adds up a sign-off run's folders (each run
+is one single-threaded ngspice or command, timed from its command line to its log's last
+line). The table is the CI run of `.ci/run` on a clean clone at commit 49b5181 with 8 jobs on
+8 cores, which took 868 s of wall time for both configurations. The jinsupply configuration's
+runs took 108.7 core-minutes and the longest 97 s (ooc_fast at the slow corner). Before this
+round the plain decks alone took about 204 core-minutes.
+
+| Bench | Runs | Core-minutes | Longest run (s) | Longest |
+| --- | --- | --- | --- | --- |
+| spec/dc | 180 | 48.1 | 21 | tt_temp_-40_sample_2 |
+| spec/startup | 29 | 13.9 | 38 | slow_sample_3 |
+| spec/restart | 60 | 7.2 | 10 | slow_offclocks_300_sample_14 |
+| spec/loop | 12 | 4.1 | 23 | slow_temp_-40_vdd_4.5 |
+| spec/pgood_burst | 30 | 4.0 | 10 | slow_temp_85_sample_17 |
+| spec/ooc_fast | 3 | 3.7 | 97 | slow |
+| spec/linestep | 3 | 3.5 | 71 | tt |
+| spec/trim_search | 30 | 3.0 | 8 | tt_sample_29 |
+| spec/brownout | 30 | 2.9 | 8 | tt_hold_100u_vlow_0 |
+| spec/loadstep | 15 | 2.8 | 12 | fast_temp_-40_vdd_4.5 |
+| spec/dropout | 2 | 1.8 | 56 | slow_temp_-40 |
+| faults | 4 | 1.7 | 44 | trim_group_short |
+| spec/flow | 1 | 1.1 | 67 | tt |
+| spec/trim | 3 | 1.1 | 22 | tt |
+| spec/iq | 4 | 1.1 | 19 | tt_temp_-40_vdd_4.5 |
+| faults/trim_group_short/run/spec/model | 3 | 1.0 | 22 | tt |
+| spec/model | 3 | 1.0 | 21 | fast |
+| spec/lockout | 6 | 0.9 | 11 | tt_temp_85 |
+| faults/lockout_short_string/run/spec/lockout | 6 | 0.9 | 10 | slow_temp_-40 |
+| spec/enable | 3 | 0.9 | 19 | tt |
+| spec/function | 3 | 0.8 | 17 | fast |
+| spec/turnoff | 6 | 0.8 | 9 | fast_temp_-40 |
+| faults/cff_across_rbot/run/spec/psrr | 12 | 0.7 | 4 | fast_temp_-40_vdd_4.5 |
+| spec/psrr | 12 | 0.6 | 4 | tt_temp_-40_vdd_4.5 |
+| spec/noise | 3 | 0.3 | 8 | slow |
+| spec/bgr_loop | 12 | 0.3 | 2 | tt_temp_-40_vdd_4.5 |
+| spec/ooc_slow | 3 | 0.3 | 7 | slow |
+| spec/slope_idle | 60 | 0.3 | 0 | tt_temp_85_sample_14 |
+| spec/offset | 30 | 0.1 | 0 | tt_sample_30 |
+| spec/novdig | 3 | 0.1 | 2 | tt |
+| faults/trim_rewrite/run/spec/logic | 1 | 0.0 | 0 | tt |
+| spec/logic | 1 | 0.0 | 0 | tt |
+| all | 573 | 108.7 | 97 | |
+
+The rows under faults are the planted faults' reruns of their rows. The flow and logic rows
+are the control logic's, and no transistor runs in them. What brought the time down:
+
+- Transient benches bound their step by ngspice's error control with a larger maximum step
+  (the fourth argument of `tran`), not by a tstep that caps every step. The 10 ms start-up
+  ramp went from 382 s to 18 s with the same figures to four digits, and restart, iq,
+  function, brownout and the load steps (50 ns) lost 60 to 80 %. The load step's dip moved by
+  under 0.1 mV.
+- One transient a case where cases differ in pace. In the out-of-contract bench the fast-mode
+  release at no load settles into a 200 us relaxation cycle that keeps the step short, and
+  it took the slow-mode steps with it; split into ooc_fast and ooc_slow, the slow half takes
+  5 s.
+- The enable bench no longer carries the turn-off case at three temperatures. The turn-off has
+  a bench of its own that starts on, from the operating point, and runs 60 us at the two
+  temperature ends.
+- The dropout sweep needs gmin stepping at every point, so a 50 mV sweep finds the crossing and
+  a 5 mV sweep 100 mV wide reads it (352 s down to 56 s at the slow corner, the same 165.7 mV).
+- The trim search reads 3 or 4 codes a sample instead of 16.
+
+The dc bench is the largest part. Each of its twelve operating points starts from nothing and
+needs about 2,500 Newton iterations of gmin stepping, since a plain Newton start fails on the
+latches and the start-up. With every node set near the answer by `.nodeset` the same point
+takes 7 to 50 iterations, but the nodesets must follow the input and the mode, which
+`alterparam` with `reset` allows at a cost that ate the gain (20 s against 18 s for a run at
+tt, in a scratch deck). The rows ask for its 180 runs, so it stays at about 48 core-minutes.
 
 ## Control logic
 
