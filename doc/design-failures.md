@@ -484,5 +484,5 @@ L = 8 um pulled by VSD), which is what made it fast and also what made it latch.
 The lift is left out of the regulator. Its safe form still misses brownout_peak at tt and fast,
 and it adds a detector to the EA whose rest state depends on mismatch margins, which the loop,
 load step and quiescent-current rows were not rerun against. The dip just above the trip stays
-on the open list with the figures of the regulator without the lift (2.003 V at tt and 2.065 V
-at fast), and records/brownout_peak.md keeps the attempts.
+on the open list with the figures of the regulator without the lift (1.992 V at tt and 2.023 V
+at fast in the CI run at commit 49b5181), and records/brownout_peak.md keeps the attempts.

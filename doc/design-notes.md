@@ -1042,7 +1042,7 @@ are the control logic's, and no transistor runs in them. What brought the time d
 - One transient a case where cases differ in pace. In the out-of-contract bench the fast-mode
   release at no load settles into a 200 us relaxation cycle that keeps the step short, and
   it took the slow-mode steps with it; split into ooc_fast and ooc_slow, the slow half takes
-  5 s.
+  5 to 7 s.
 - The enable bench no longer carries the turn-off case at three temperatures. The turn-off has
   a bench of its own that starts on, from the operating point, and runs 60 us at the two
   temperature ends.

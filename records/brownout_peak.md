@@ -5,10 +5,11 @@ for 10 or 100 us with 10 us edges, slow mode at 1 mA. With the brown-out lockout
 1.5 V or lower is a cold start and stays at the level before the fall. The dip to 1.84 V lies
 just above the lockout's highest trip (1.801 V, slow corner at -40 C, lockout bench), so the
 regulator keeps running through it with the pass device in triode, and on the return the slow
-EA cannot take the gate the last 60 mV up in time. The regulator as it stands peaks at 2.003 V
-(tt, 10 us hold) and 2.065 V (fast, 10 us), and 1.802 V at the slow corner (`signoff sim
-signoff/jinsupply.toml brownout --corner C --samples 0 --at vlow=1.84`, schematic with the
-extracted bandgap core). The mechanism is in the design failures ("Return from a dip just above
+EA cannot take the gate the last 60 mV up in time. In the CI run at commit 49b5181 the
+regulator peaks at 1.992 V (tt, 10 us hold), 2.023 V (fast, 10 us) and 1.848 V at the slow
+corner (schematic with the extracted bandgap core); before the slope cell's last change it
+peaked at 2.003 and 2.065 V (`signoff sim signoff/jinsupply.toml brownout --corner C --samples 0
+--at vlow=1.84`). The mechanism is in the design failures ("Return from a dip just above
 the trip").
 
 Every attempt below was run on a modified copy of the cell named and not kept. The figures are
