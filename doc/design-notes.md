@@ -519,9 +519,11 @@ scratch deck without the cell. In fast mode the cell is off, and the supply reje
 rejection at 1 MHz was not measured. By estimate the sink mirror's pole sits near 0.2 MHz at
 the idle current, so above that only the source side follows the ripple.
 
-The brown-out after a 10 us dip to 1.5 V at tt is missed and open; the design failures have
-the mechanism and two fixes that were tried. Start-up and the slow corner's brown-outs are
-unchanged.
+The brown-out after a 10 us dip to 1.5 V at tt was missed in this design run, which came before
+the lockout; the design failures have the mechanism and two fixes that were tried. With the
+lockout, whose OFFA also turns this cell off, every dip to 1.5 V or lower is a cold start and
+stays at the level before the fall (CI run at commit 49b5181). Only the dip to 1.84 V, just
+above the lockout's trip, still misses, and it is on the open list.
 
 ## Divider and bleeder
 
