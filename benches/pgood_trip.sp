@@ -31,7 +31,7 @@ Cpgood2 pgood2 0 20f
 .control
 set num_threads=1
 save v(vout1) v(xpg1.low) v(pgood2) vin1#branch vin2#branch
-tran 20n 2.5m
+tran 20n 2.5m 0 1u
 
 * trip levels where the second stage switches, so the filter's delay does not bias them; the
 * slow ramp can make it cross more than once, so the rising trip is its last fall
