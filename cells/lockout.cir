@@ -1,7 +1,7 @@
-.subckt lockout VIN VSS OFF ON DONE OFFA ONA DONEA
+.subckt lockout VIN VSS ON DONE OFFA ONA DONEA
 * sense string
 * The threshold is set by the string's ratio and MNC's gate voltage at about 150 nA, so the
-* resistor corner moves the current but not the ratio. OFF is not used: with ON low, MNS opens
+* resistor corner moves the current but not the ratio. With ON low (EN low), MNS opens
 * the string's foot and every node of the string rests at VIN with no current.
 RH1 VIN H1 VSS res_high_po_0p35 W=0.35 L=250 ; shorted by MPH once running, for hysteresis
 RH2 H1 TOP VSS res_high_po_0p35 W=0.35 L=250

@@ -41,7 +41,7 @@ function benches apply the step exactly 2 us after the MODE edge.
 | divider | xschem | VOUT FB VSS IFLAT OFF TAP |
 | mode_ls | xschem | VIN VDIG VSS MODE EN FAST FASTB ON OFF |
 | pgood | xschem | VIN VSS VDIG TAP VREF DONE IFLAT PGOOD |
-| lockout | xschem | VIN VSS OFF ON DONE OFFA ONA DONEA |
+| lockout | xschem | VIN VSS ON DONE OFFA ONA DONEA |
 | bgr | SPICE | VIN VSS REF VREF IFLAT IBLEED VGO VG DONE VDIG TRIM0 TRIM1 TRIM2 TRIM3 |
 | ldo_open | SPICE | VIN VSS VOUT VDIG EN MODE TRIM0 TRIM1 TRIM2 TRIM3 PGOOD FB_DIV FB_EA |
 | ldo | SPICE | VIN VSS VOUT VDIG EN MODE TRIM0 TRIM1 TRIM2 TRIM3 PGOOD |
@@ -820,7 +820,7 @@ as VIN comes back.
 | port | function |
 |---|---|
 | VIN, VSS | supply |
-| OFF, ON | from the EN channel of mode_ls (the cell uses only ON) |
+| ON | from the EN channel of mode_ls, high while enabled |
 | DONE | the start-up's release |
 | OFFA | OFF or locked out, to the EA (MNOI, MNOH) and the divider (MNOB, MNOD) |
 | ONA | ON and not locked out, to the EA's gate pull-up MPOG |
