@@ -486,3 +486,21 @@ and it adds a detector to the EA whose rest state depends on mismatch margins, w
 load step and quiescent-current rows were not rerun against. The dip just above the trip stays
 on the open list with the figures of the regulator without the lift (1.992 V at tt and 2.023 V
 at fast in the CI run at commit 49b5181), and records/brownout_peak.md keeps the attempts.
+
+## Dropout read from a falling ramp
+
+To cut the dropout bench's 352 s (a 5 mV sweep, each point with gmin stepping), the input was
+ramped down at 1 mV/us in a transient instead. At the slow corner and -40 C it read 124 mV
+where the sweep reads 165.7 mV: at 1.90 V of input the operating point puts VOUT at 1.676 V,
+and the transient, still recovering from the ramp, far higher. The fast loop follows the ramp,
+but the circuit near dropout has slower states, so a ramp is no DC measurement. Fix: a coarse
+sweep in 50 mV steps finds the crossing, and a 5 mV sweep 100 mV wide reads it (56 s in CI,
+the same 165.7 mV).
+
+## Supply rejection lost to the slope cell's load on the gate
+
+With the slope cell in, psrr_100k fell from 27.535 to 27.502 dB at its worst case (slow, 85 C,
+2.1 V) in fast mode, where the cell is off. A capacitor from the gate to VIN or to VSS made it
+worse either way, so it is the load on the gate that counts, not its direction. Fix: the
+source side's switch moved from MPO's source to its drain and the sink cascode shrank from
+80/1 to 4/1, which leaves 27.530 dB, 0.005 dB under the regulator without the cell.
