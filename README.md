@@ -34,7 +34,7 @@ radio ──clk, rst_n, en_req, mode_req, trim_we, trim_d──▶ ldo_ctrl ─�
 
 ## Results
 
-The table comes from the sign-off run of `.ci/run` on a clean clone at commit 49b5181 with an
+The table comes from the sign-off run of `.ci/run` on a clean clone at commit c2f685d with an
 empty HOME (`build/signoff/jinsupply/spec/table.md`, with the From column added). In every
 regulator bench the three bandgap cells are simulated from their extracted layouts
 (capacitance only) and the other blocks from their schematic netlists; the offset row
@@ -46,9 +46,9 @@ ended in SIGNOFF OPEN for jinsupply, with only the brown-out row missed, for the
 just above the lockout's trip at tt and fast; that row is on the open list (`signoff/pending`)
 with four recorded attempts. All four planted faults were caught. The bgr configuration ended
 in SIGNOFF PASS: DRC with no errors in either deck, LVS match, the bandgap loop's phase margin
-and its layout fault caught. The run took 868 s of wall time on 8 cores. The jinsupply
-configuration's runs took 108.7 core-minutes, 1.1 of them the logic's flow, and none took over
-97 s (`make coretime`; the design notes give each bench's share).
+and its layout fault caught. The run took 1020 s of wall time on 8 cores. The jinsupply
+configuration's runs took 129.0 core-minutes, 1.3 of them the logic's flow, and none took over
+102 s (`make coretime`; the design notes give each bench's share).
 The [datasheet](doc/datasheet.md) has the per-corner figures, the curves and what was not
 measured.
 
@@ -100,6 +100,7 @@ measured.
 | Output 1 ms after EN returns from 1, 3 or 300 periods of 32.768 kHz low, every mismatch sample at the slow corner | at least 1.71, at most 1.89 | 1.8253 | V | slow offclocks=1 sample 8 | 1.7814 | 1.8253 | extracted core, schematic rest | met |
 | Input at which the brown-out lockout lets the regulator run, on a slow rise with EN high | at most 1.95 | 1.8635 | V | slow temp=-40 | 1.6015 | 1.8635 | extracted core, schematic rest | met |
 | Brown-out lockout's trip on a slow fall, above the input at which the core's current falls to half its value at 2.1 V | at least 50 | 80.702 | mV | fast temp=-40 | 80.702 | 139.56 | extracted core, schematic rest | met |
+| Power good's hysteresis at VOUT, rising trip less falling trip, the cell with its divider and an ideal reference | at least 15 | 22.881 | mV | fast temp=-40 | 22.881 | 32.151 | extracted core, schematic rest | met |
 | Lowest PGOOD, in % of VDIG, through a 1 to 10 mA step with 1 us edges in fast mode, settled and 2 us after MODE rises at 1 mA | at least 90 | 100 | % | slow temp=85 sample 1 | 100 | 100 | extracted core, schematic rest | met |
 
 

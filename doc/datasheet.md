@@ -4,7 +4,7 @@
 low-power radio on SKY130 (sky130A).
 
 Every figure in this datasheet comes from simulation; no silicon has been measured. The
-electrical table is the sign-off run of `.ci/run` at commit 49b5181 (`signoff run
+electrical table is the sign-off run of `.ci/run` at commit c2f685d (`signoff run
 signoff/jinsupply.toml`, its `spec/table.md` and `spec/values.csv`), and each row says what it
 was simulated from: the bandgap core (start-up, core and op-amp) as its extracted layout
 (capacitance only), the other analog blocks as schematics with estimated wire loads, the Python
@@ -133,6 +133,7 @@ specification's limits, the lower ones the project's own; stretch rows gate noth
 | Output 1 ms after EN returns from 1, 3 or 300 periods of 32.768 kHz low, every mismatch sample at the slow corner | at least 1.71, at most 1.89 | not run at tt | 1.8253 | slow offclocks=1 sample 8 | V | extracted core, schematic rest | met |
 | Input at which the brown-out lockout lets the regulator run, on a slow rise with EN high | at most 1.95 | 1.624 to 1.825 | 1.8635 | slow temp=-40 | V | extracted core, schematic rest | met |
 | Brown-out lockout's trip on a slow fall, above the input at which the core's current falls to half its value at 2.1 V | at least 50 | 93.42 to 123.8 | 80.702 | fast temp=-40 | mV | extracted core, schematic rest | met |
+| Power good's hysteresis at VOUT, rising trip less falling trip, the cell with its divider and an ideal reference | at least 15 | 23.7 to 31.55 | 22.881 | fast temp=-40 | mV | extracted core, schematic rest | met |
 | Lowest PGOOD, in % of VDIG, through a 1 to 10 mA step with 1 us edges in fast mode, settled and 2 us after MODE rises at 1 mA | at least 90 | not run at tt | 100 | slow temp=85 sample 1 | % | extracted core, schematic rest | met |
 
 
@@ -170,9 +171,10 @@ of the enable bench at the slow corner at 85 °C the wake-up took 279 us, the sl
 ldo_ctrl's WAKE_CYCLES = 10 (305 us) covers it by itself, and ready also waits for PGOOD.
 
 PGOOD rises with VOUT at 97.6 % of its set point by the resistances (1.754 V), and falls once
-VOUT is 23 to 32 mV under that, after a filter of 1.5 to 3.2 us. Those figures come from the
-pgood_trip design bench (the cell with its divider and an ideal reference, tt, slow and fast
-at −40, 27 and 85 °C, no mismatch), which is not a CI row. Through a 1 to 10 mA step with 1 us
+VOUT is 23 to 32 mV under that, after a filter of 1.5 to 3.2 us. The hysteresis is a row
+of the CI run (pgood_hysteresis, at least 15 mV, 22.9 mV at worst, every corner at −40 and
+85 °C), from the pgood_trip bench: the cell with its divider and an ideal reference, no
+mismatch. The filter's delay is from design runs of the same bench, which also ran at 27 °C. Through a 1 to 10 mA step with 1 us
 edges in fast mode, settled and 2 us after MODE rises, PGOOD stayed at 100 % of VDIG in every
 one of 30 mismatch samples at the slow corner and 85 °C (pgood_burst row, dips of up to
 30.5 mV). EN low and the brown-out lockout drop PGOOD without the filter.

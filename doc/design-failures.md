@@ -485,7 +485,7 @@ The lift is left out of the regulator. Its safe form still misses brownout_peak 
 and it adds a detector to the EA whose rest state depends on mismatch margins, which the loop,
 load step and quiescent-current rows were not rerun against. The dip just above the trip stays
 on the open list with the figures of the regulator without the lift (1.992 V at tt and 2.023 V
-at fast in the CI run at commit 49b5181), and records/brownout_peak.md keeps the attempts.
+at fast in the CI run at commit c2f685d), and records/brownout_peak.md keeps the attempts.
 
 ## Dropout read from a falling ramp
 

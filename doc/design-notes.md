@@ -522,7 +522,7 @@ the idle current, so above that only the source side follows the ripple.
 The brown-out after a 10 us dip to 1.5 V at tt was missed in this design run, which came before
 the lockout; the design failures have the mechanism and two fixes that were tried. With the
 lockout, whose OFFA also turns this cell off, every dip to 1.5 V or lower is a cold start and
-stays at the level before the fall (CI run at commit 49b5181). Only the dip to 1.84 V, just
+stays at the level before the fall (CI run at commit c2f685d). Only the dip to 1.84 V, just
 above the lockout's trip, still misses, and it is on the open list.
 
 ## Divider and bleeder
@@ -744,7 +744,9 @@ directly, so EN low, or a lockout that pulls DONE low, drops PGOOD without the d
 The pgood_trip bench runs the cell with its divider, VREF at an ideal 0.6 V and IFLAT from
 1 uA into a 2/2 diode as in the EA. VOUT ramps from 1.80 to 1.68 V and back at 0.1 mV/us, and
 the trips are read where LOW switches. A second copy steps VOUT from 1.80 to 1.65 V for 20 us
-and then dips it to 1.65 V for 1 us. Schematic level, no mismatch:
+and then dips it to 1.65 V for 1 us. Its hysteresis is the row pgood_hysteresis (at least
+15 mV, every corner at -40 and 85 C); in the CI run at commit c2f685d it was 22.9 mV at worst
+(fast, -40 C). The table is from design runs of the bench, schematic level, no mismatch:
 
 | corner | rising trip | falling trip | hysteresis | fall delay | rise delay | I(VIN), PGOOD high | I(VIN), PGOOD low |
 |---|---|---|---|---|---|---|---|
@@ -777,8 +779,8 @@ slow -j 2`):
 | before the change | -1.8 to 100 % | 7 of 30 (1, 5, 9, 19, 25, 26, 27) |
 | with hysteresis and filter | 100 % | none |
 
-With its step bounded at 50 ns the row took 4.0 core-minutes in the CI run at commit 49b5181
-(30 runs of about 8 s). In the design run the deeper of the two dips was
+With its step bounded at 50 ns the row took 4.4 core-minutes in the CI run at commit c2f685d
+(30 runs of about 9 s). In the design run the deeper of the two dips was
 26.6 to 31.8 mV. In none of the 30 samples did the comparator
 switch, so the filter never ran there (GOODF stayed at 99.93 % of VIN). The hysteresis carries
 the row, and the filter covers what is left.
@@ -992,46 +994,49 @@ The specification asks CI to take about 30 minutes. Wall time depends on the mac
 keep the budget in core-minutes: at most 150 for every run of the regulator's configuration,
 and no single run over 5 minutes. `make coretime` adds up a sign-off run's folders (each run
 is one single-threaded ngspice or command, timed from its command line to its log's last
-line). The table is the CI run of `.ci/run` on a clean clone at commit 49b5181 with 8 jobs on
-8 cores, which took 868 s of wall time for both configurations. The jinsupply configuration's
-runs took 108.7 core-minutes and the longest 97 s (ooc_fast at the slow corner). Before this
+line). The table is the CI run of `.ci/run` on a clean clone at commit c2f685d with 8 jobs on
+8 cores, which took 1020 s of wall time for both configurations. The jinsupply configuration's
+runs took 129.0 core-minutes and the longest 102 s (ooc_fast at the slow corner). The same
+benches at commit 49b5181, all but the hysteresis row's, took 108.7 core-minutes and 868 s on
+the same machine, so the figures move by some 20 % with the machine's state. Before this
 round the plain decks alone took about 204 core-minutes.
 
 | Bench | Runs | Core-minutes | Longest run (s) | Longest |
 | --- | --- | --- | --- | --- |
-| spec/dc | 180 | 48.1 | 21 | tt_temp_-40_sample_2 |
-| spec/startup | 29 | 13.9 | 38 | slow_sample_3 |
-| spec/restart | 60 | 7.2 | 10 | slow_offclocks_300_sample_14 |
-| spec/loop | 12 | 4.1 | 23 | slow_temp_-40_vdd_4.5 |
-| spec/pgood_burst | 30 | 4.0 | 10 | slow_temp_85_sample_17 |
-| spec/ooc_fast | 3 | 3.7 | 97 | slow |
-| spec/linestep | 3 | 3.5 | 71 | tt |
-| spec/trim_search | 30 | 3.0 | 8 | tt_sample_29 |
-| spec/brownout | 30 | 2.9 | 8 | tt_hold_100u_vlow_0 |
-| spec/loadstep | 15 | 2.8 | 12 | fast_temp_-40_vdd_4.5 |
-| spec/dropout | 2 | 1.8 | 56 | slow_temp_-40 |
-| faults | 4 | 1.7 | 44 | trim_group_short |
-| spec/flow | 1 | 1.1 | 67 | tt |
-| spec/trim | 3 | 1.1 | 22 | tt |
-| spec/iq | 4 | 1.1 | 19 | tt_temp_-40_vdd_4.5 |
-| faults/trim_group_short/run/spec/model | 3 | 1.0 | 22 | tt |
-| spec/model | 3 | 1.0 | 21 | fast |
-| spec/lockout | 6 | 0.9 | 11 | tt_temp_85 |
-| faults/lockout_short_string/run/spec/lockout | 6 | 0.9 | 10 | slow_temp_-40 |
-| spec/enable | 3 | 0.9 | 19 | tt |
-| spec/function | 3 | 0.8 | 17 | fast |
-| spec/turnoff | 6 | 0.8 | 9 | fast_temp_-40 |
-| faults/cff_across_rbot/run/spec/psrr | 12 | 0.7 | 4 | fast_temp_-40_vdd_4.5 |
-| spec/psrr | 12 | 0.6 | 4 | tt_temp_-40_vdd_4.5 |
-| spec/noise | 3 | 0.3 | 8 | slow |
-| spec/bgr_loop | 12 | 0.3 | 2 | tt_temp_-40_vdd_4.5 |
-| spec/ooc_slow | 3 | 0.3 | 7 | slow |
-| spec/slope_idle | 60 | 0.3 | 0 | tt_temp_85_sample_14 |
-| spec/offset | 30 | 0.1 | 0 | tt_sample_30 |
+| spec/dc | 180 | 56.0 | 27 | slow_temp_-40_sample_12 |
+| spec/startup | 29 | 18.2 | 52 | slow_sample_5 |
+| spec/restart | 60 | 8.7 | 14 | slow_offclocks_300_sample_14 |
+| spec/loop | 12 | 4.6 | 29 | slow_temp_-40_vdd_4.5 |
+| spec/pgood_burst | 30 | 4.4 | 11 | slow_temp_85_sample_3 |
+| spec/loadstep | 15 | 4.2 | 21 | slow_temp_-40_vdd_4.5 |
+| spec/ooc_fast | 3 | 4.0 | 102 | slow |
+| spec/linestep | 3 | 3.9 | 80 | slow |
+| spec/trim_search | 30 | 3.3 | 10 | tt_sample_29 |
+| spec/brownout | 30 | 3.3 | 8 | fast_hold_100u_vlow_1.0 |
+| spec/dropout | 2 | 2.3 | 73 | slow_temp_-40 |
+| faults | 4 | 2.1 | 56 | trim_group_short |
+| spec/iq | 4 | 1.4 | 26 | tt_temp_85_vdd_4.5 |
+| spec/flow | 1 | 1.3 | 76 | tt |
+| faults/trim_group_short/run/spec/model | 3 | 1.2 | 28 | fast |
+| spec/trim | 3 | 1.2 | 24 | slow |
+| faults/lockout_short_string/run/spec/lockout | 6 | 1.0 | 12 | tt_temp_-40 |
+| spec/model | 3 | 1.0 | 22 | tt |
+| spec/lockout | 6 | 1.0 | 12 | tt_temp_-40 |
+| spec/enable | 3 | 0.9 | 22 | slow |
+| spec/function | 3 | 0.9 | 17 | slow |
+| spec/turnoff | 6 | 0.8 | 11 | fast_temp_-40 |
+| faults/cff_across_rbot/run/spec/psrr | 12 | 0.8 | 5 | tt_temp_85_vdd_4.5 |
+| spec/psrr | 12 | 0.8 | 5 | slow_temp_-40_vdd_4.5 |
+| spec/bgr_loop | 12 | 0.4 | 2 | slow_temp_-40_vdd_4.5 |
+| spec/noise | 3 | 0.3 | 7 | tt |
+| spec/slope_idle | 60 | 0.3 | 1 | tt_temp_-40_sample_6 |
+| spec/ooc_slow | 3 | 0.3 | 6 | slow |
+| spec/pgood_trip | 6 | 0.2 | 3 | fast_temp_85 |
+| spec/offset | 30 | 0.1 | 0 | tt_sample_13 |
 | spec/novdig | 3 | 0.1 | 2 | tt |
 | faults/trim_rewrite/run/spec/logic | 1 | 0.0 | 0 | tt |
 | spec/logic | 1 | 0.0 | 0 | tt |
-| all | 573 | 108.7 | 97 | |
+| all | 579 | 129.0 | 102 | |
 
 The rows under faults are the planted faults' reruns of their rows. The flow and logic rows
 are the control logic's, and no transistor runs in them. What brought the time down:
@@ -1057,7 +1062,7 @@ needs about 2,500 Newton iterations of gmin stepping, since a plain Newton start
 latches and the start-up. With every node set near the answer by `.nodeset` the same point
 takes 7 to 50 iterations, but the nodesets must follow the input and the mode, which
 `alterparam` with `reset` allows at a cost that ate the gain (20 s against 18 s for a run at
-tt, in a scratch deck). The rows ask for its 180 runs, so it stays at about 48 core-minutes.
+tt, in a scratch deck). The rows ask for its 180 runs, so it stays at 48 to 56 core-minutes.
 
 ## Control logic
 

@@ -5,7 +5,7 @@ for 10 or 100 us with 10 us edges, slow mode at 1 mA. With the brown-out lockout
 1.5 V or lower is a cold start and stays at the level before the fall. The dip to 1.84 V lies
 just above the lockout's highest trip (1.801 V, slow corner at -40 C, lockout bench), so the
 regulator keeps running through it with the pass device in triode, and on the return the slow
-EA cannot take the gate the last 60 mV up in time. In the CI run at commit 49b5181 the
+EA cannot take the gate the last 60 mV up in time. In the CI run at commit c2f685d the
 regulator peaks at 1.992 V (tt, 10 us hold), 2.023 V (fast, 10 us) and 1.848 V at the slow
 corner (schematic with the extracted bandgap core); before the slope cell's last change it
 peaked at 2.003 and 2.065 V (`signoff sim signoff/jinsupply.toml brownout --corner C --samples 0
