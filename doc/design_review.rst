@@ -271,4 +271,5 @@ design does about it and the sign-off row or run that covers it. Rows are the na
        and loads, plus the EA's 3 mV, about 29 mV at 3 sigma.
      - minor
      - Hysteresis of at least 15 mV at VOUT, with the filter of 26 for the dip.
-     - ``pgood_burst``; ``pgood_vout`` for the rising threshold.
+     - ``pgood_hysteresis`` (every corner, -40 and 85 °C); ``pgood_burst``; ``pgood_vout`` for
+       the rising threshold.
