@@ -1,9 +1,9 @@
 # jinsupply build: leaf schematics to SPICE, and the runs of the README
-CELLS := bgr_startup bgr_core bgr_opamp bgr_switch r3_trim ea divider mode_ls pgood lockout slope
+CELLS := bgr_startup bgr_core bgr_opamp bgr_switch r3_trim ea pass divider mode_ls pgood lockout slope
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-DRAWN := bgr_startup bgr_core bgr_opamp
+DRAWN := bgr_startup bgr_core bgr_opamp pass ea divider
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 

@@ -5,6 +5,7 @@ jinsupply enable: wake-up, off-state current and power good around an enable
 .include ../build/netlists/bgr_opamp.spice
 .include ../build/netlists/r3_trim.spice
 .include ../build/netlists/ea.spice
+.include ../build/netlists/pass.spice
 .include ../build/netlists/divider.spice
 .include ../build/netlists/mode_ls.spice
 .include ../build/netlists/bgr_switch.spice

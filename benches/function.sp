@@ -6,6 +6,7 @@ jinsupply function: ldo_ctrl and the regulator from reset through trim, wake-up,
 .include ../build/netlists/bgr_switch.spice
 .include ../build/netlists/r3_trim.spice
 .include ../build/netlists/ea.spice
+.include ../build/netlists/pass.spice
 .include ../build/netlists/divider.spice
 .include ../build/netlists/mode_ls.spice
 .include ../build/netlists/pgood.spice

@@ -5,6 +5,7 @@ jinsupply linestep: slow mode at no load and at 1 mA, input moved by 1 V in 20 u
 .include ../build/netlists/bgr_opamp.spice
 .include ../build/netlists/r3_trim.spice
 .include ../build/netlists/ea.spice
+.include ../build/netlists/pass.spice
 .include ../build/netlists/divider.spice
 .include ../build/netlists/mode_ls.spice
 .include ../build/netlists/bgr_switch.spice

@@ -5,6 +5,7 @@ jinsupply loadstep: 1 to 10 to 1 mA with 1 us edges in fast mode, settled and ju
 .include ../build/netlists/bgr_opamp.spice
 .include ../build/netlists/r3_trim.spice
 .include ../build/netlists/ea.spice
+.include ../build/netlists/pass.spice
 .include ../build/netlists/divider.spice
 .include ../build/netlists/mode_ls.spice
 .include ../build/netlists/bgr_switch.spice

@@ -5,6 +5,7 @@ jinsupply ooc_fast: fast mode with the load released from 1 mA to none, outside 
 .include ../build/netlists/bgr_opamp.spice
 .include ../build/netlists/r3_trim.spice
 .include ../build/netlists/ea.spice
+.include ../build/netlists/pass.spice
 .include ../build/netlists/divider.spice
 .include ../build/netlists/mode_ls.spice
 .include ../build/netlists/bgr_switch.spice

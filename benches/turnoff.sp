@@ -5,6 +5,7 @@ jinsupply turnoff: output 50 us after EN falls, slow mode at 0.1 mA and fast mod
 .include ../build/netlists/bgr_opamp.spice
 .include ../build/netlists/r3_trim.spice
 .include ../build/netlists/ea.spice
+.include ../build/netlists/pass.spice
 .include ../build/netlists/divider.spice
 .include ../build/netlists/mode_ls.spice
 .include ../build/netlists/bgr_switch.spice

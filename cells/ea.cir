@@ -1,4 +1,4 @@
-.subckt ea VIN VSS VOUT REF FB IFLAT FAST FASTB ON OFF PG
+.subckt ea VIN VSS REF FB IFLAT FAST FASTB ON OFF PG
 * bias from IFLAT
 MNB IFLAT IFLAT VSS VSS nfet_g5v0d10v5 W=2 L=2 ; 1 uA diode, unit for every leg
 * tail
@@ -48,15 +48,4 @@ MPBS X F2 VIN VIN pfet_g5v0d10v5 W=0.42 L=2 ; senses F2 collapsing, weak so that
 MNBX X IFLAT VSS VSS nfet_g5v0d10v5 W=0.5 L=2 ; 0.25 uA keeps X low in regulation
 MNBD PG X BD VSS nfet_g5v0d10v5 W=1 L=2 ; pulls the gate down
 MNBE BD IFLAT VSS VSS nfet_g5v0d10v5 W=4 L=2 ; limits the pull-down to 2 uA, none until biased
-* pass device
-MPP1 VOUT PG VIN VIN pfet_g5v0d10v5 W=1000 L=0.5 nf=100 ; 1/5 of the pass device
-MPP2 VOUT PG VIN VIN pfet_g5v0d10v5 W=1000 L=0.5 nf=100 ; 1/5 of the pass device
-MPP3 VOUT PG VIN VIN pfet_g5v0d10v5 W=1000 L=0.5 nf=100 ; 1/5 of the pass device
-MPP4 VOUT PG VIN VIN pfet_g5v0d10v5 W=1000 L=0.5 nf=100 ; 1/5 of the pass device
-MPP5 VOUT PG VIN VIN pfet_g5v0d10v5 W=1000 L=0.5 nf=100 ; 1/5 of the pass device
-* Miller capacitor
-CC1 PG VOUT cap_mim_m3_1 W=45 L=45 MF=1 ; Cc/4
-CC2 PG VOUT cap_mim_m3_1 W=45 L=45 MF=1 ; Cc/4
-CC3 PG VOUT cap_mim_m3_1 W=45 L=45 MF=1 ; Cc/4
-CC4 PG VOUT cap_mim_m3_1 W=45 L=45 MF=1 ; Cc/4
 .ends

@@ -5,6 +5,7 @@ jinsupply curve: regulation loop gain, fast mode at 10 mA and slow mode at 0.1 m
 .include ../build/netlists/bgr_opamp.spice
 .include ../build/netlists/r3_trim.spice
 .include ../build/netlists/ea.spice
+.include ../build/netlists/pass.spice
 .include ../build/netlists/divider.spice
 .include ../build/netlists/mode_ls.spice
 .include ../build/netlists/bgr_switch.spice

@@ -151,7 +151,7 @@ def error_amplifier(mode, bias):
              f"Vfastb fastb 0 dc {0 if fast else '{vdd}'}",
              "Iflat vin iflat dc 1u", "Ibleed vin ibleed dc 1u",
              "Vref ref 0 dc 0.6",
-             "Xea vin 0 vout ref fb iflat fast fastb vin 0 pg ea",
+             "Xea vin 0 ref fb iflat fast fastb vin 0 pg ea", "Xpass vin vout pg pass",
              "Xdiv vout fbdiv 0 ibleed 0 tap divider",
              "Iload vout 0 dc 0",
              "Vtarget target 0 dc 1.8",

@@ -29,7 +29,8 @@ def deck():
     for mode in decks.MODES:
         fast, fastb = ("vin", "0") if mode == "fast" else ("0", "vin")
         lines += [f"Iflat_{mode} vin iflat_{mode} dc 1u", f"Ibleed_{mode} vin ibleed_{mode} dc 1u",
-                  f"Xea_{mode} vin 0 vout_{mode} ref fb_{mode} iflat_{mode} {fast} {fastb} vin 0 pg_{mode} ea",
+                  f"Xea_{mode} vin 0 ref fb_{mode} iflat_{mode} {fast} {fastb} vin 0 pg_{mode} ea",
+                  f"Xpass_{mode} vin vout_{mode} pg_{mode} pass",
                   f"Xdiv_{mode} vout_{mode} fbdiv_{mode} 0 ibleed_{mode} 0 tap_{mode} divider",
                   f"Iload_{mode} vout_{mode} 0 dc {decks.LOAD}",
                   f"Bservo_{mode} fb_{mode} 0 V = v(ref) + v(vout_{mode}) - 1.8"]

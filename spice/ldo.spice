@@ -9,7 +9,8 @@ Xmode vin_core VDIG VSS MODE EN FAST FASTB ON OFF mode_ls
 Xswitch vin_core VSS OFF VBGR DONE bgr_switch
 Xbgr VBGR VSS REF VREF IFLAT IBLEED VGO VGO DONE VDIG TRIM0 TRIM1 TRIM2 TRIM3 bgr
 Xlock vin_core VSS ON DONE OFFA ONA DONEA lockout
-Xea vin_core VSS vout_pass REF FB_EA IFLAT FAST FASTB ONA OFFA PG ea
+Xea vin_core VSS REF FB_EA IFLAT FAST FASTB ONA OFFA PG ea
+Xpass vin_core vout_pass PG pass
 Xslope vin_core VSS PG IFLAT FAST OFFA slope
 Xdiv VOUT FB_DIV VSS IBLEED OFFA TAP divider
 Xpgood vin_core VSS VDIG TAP VREF DONEA IFLAT PGOOD pgood
