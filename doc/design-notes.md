@@ -978,6 +978,60 @@ Every regulator bench simulates the extracted cells with their capacitance. Magi
 about 35 fF from OUT to each input, since the capacitor covers the pair. The loop margin holds
 with both.
 
+## Drawn loop
+
+The pass device with Cc, the EA and the divider are drawn like the core, one Magic Tcl script a
+cell in `layout/`. The pass device and Cc are a leaf of their own (`pass`: VIN, VOUT, PG),
+because their layout is about current and the EA's about matching. In the schematic the split
+changes nothing, since the EA's VOUT pin only ever reached the pass device and Cc.
+
+### Before the layout
+
+**Pass device current.** The straps are sized for 15 mA, the 10 mA load with the charging of
+200 pF (at most 0.5 mA in fast mode) and margin. The kit's technology LEF gives the DC limits at
+90 C: 2.8 mA/um on metal 1 and 2, 6.8 mA/um on metal 3 and 4, and 0.36, 0.29, 0.48 and 0.48 mA
+a cut for mcon, via1, via2 and via3. Each of the five rows of 100 fingers carries 3 mA, so a
+finger carries 30 uA and its contacts are far inside their limit. A row needs at least 1.1 um of
+metal 1 or 2 if one strap took all of it, and at least 7 cuts of each via on each of VIN and
+VOUT. The whole device needs at least 2.2 um of metal 3 or 4 on each bus and 32 cuts of via2
+and of via3. The drop across 100 um of a 10 um metal 4 bus (about 0.047 Ω a square) is 0.5 Ω,
+5 mV at 10 mA, against the pass device's own 10 to 29 mV with its gate at VSS (the pass_drop
+bench on the schematic).
+
+**What extraction moves.** Cc's bottom plate (metal 3) is on VOUT, so its plate capacitance to
+the substrate lands on the 200 pF. The gate straps of 500 fingers add wire capacitance to PG.
+If they add 0.5 pF, C1 goes from 2.8 to 3.3 pF at 1 mA and p2 falls by about 3 % (from
+(C1 + Cc)/(C1' + Cc) with Cc = 16.4 pF), about 1 degree of fast margin. Overlap between the PG
+and VOUT straps adds to Cc, and 0.5 pF more Cc lowers GBW by 3 %, which costs 0.26 dB of supply
+rejection at 100 kHz (the row's margin is 1.5 dB at slow, 85 C, 2.1 V) and a few percent of
+dip. The EA's folding nodes see 1/gm of their cascodes (about 3 kΩ at 26 uA); 50 fF of wiring
+there puts a pole near 1 GHz, far above the 5 MHz crossover. Cff's bottom plate is on FB. At
+about 0.03 fF/um² over 10,000 um² it adds some 0.3 pF from FB to VSS against Cff's 20.2 pF, so
+β above the Cff pole falls by about 1.5 %.
+
+**EA matching.** The simulated mismatch depends on the gate areas, which the layout keeps, so
+the drawn EA's offset sigma should stay at the schematic's 1.10 mV (ea_offset bench, 30
+samples at tt). Layout adds systematic offset through unequal wiring in the pair's sources and
+drains. At 20 uA a side, 1 Ω of unequal source wiring gives 20 uV, so the quad's centroid and
+its straps matter for gradients rather than for resistance. The row on the drawn EA is sigma at
+most 1.5 mV. The plan's split of the mismatch budget gave the EA 1 mV, and the schematic itself
+gives 1.10 mV. The output rows carry the rest, since 1.5 mV at the input is 4.5 mV at VOUT
+against the 48 mV between the lowest mean - 3 sigma output (1.7585 V) and 1.71 V.
+
+**Divider ratio.** Rtop is four units and Rbot two, interleaved T B T T B T. The centroids of
+positions 1, 3, 4, 6 and of 2, 5 are both 3.5, so a linear gradient along the array cancels.
+The schematic's ratio is 0.09 % low (the extra pair of heads where RT4 and RT5 meet at TAP) and
+its mismatch sigma is 0.105 %, 1.9 mV at VOUT (divider_ratio bench, 30 samples at tt). The row
+holds mean and 3 sigma within ±0.5 % (9 mV at VOUT). The plan's split asked for 5 mV at
+3 sigma, and the schematic's 5.7 mV already misses it, so the output rows carry the rest as for
+the EA.
+
+**CI time.** Magic lists every finger as a device, so the pass device comes back as 500 and
+the EA as about 150, against about 180 MOSFETs in a whole regulator today. The regulator's
+configuration takes a netlist of our own for these cells (`make pex`): Magic's extraction with
+every finger of one device merged back into that device, its capacitance kept. Fingers merge
+only when model, length and all four nets agree, so MN1 and MN2 stay two devices.
+
 ## Corner crossings
 
 `make crossings` runs each block's shortest bench at the crossings outside the three sign-off
