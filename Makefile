@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TRANSISTOR_BENCHES := function dc dropout loadstep psrr loop bgr_loop iq noise startup
 JOBS ?= 8
 
-.PHONY: netlists schematics layout picture curves typical unit test records crossings cosim ctrl_cosim logic flow pdk coretime clean
+.PHONY: netlists schematics layout pex picture curves typical unit test records crossings cosim ctrl_cosim logic flow pdk coretime clean
 netlists: $(NETLISTS) pdk
 
 # The kit's ngspice models linked under build/, so that a plain ngspice run of a bench finds
@@ -24,6 +24,18 @@ pdk:
 	ln -sfn "$(PDK_ROOT)/sky130A/libs.tech/combined" build/pdk/sky130A/libs.tech/combined
 
 layout: $(LAYOUTS)
+
+# Our own extracted netlists for the regulator's benches: Magic's extraction with each device's
+# fingers merged back into it, so the pass device comes back as five devices and not 500.
+MERGED := pass ea divider
+pex: $(MERGED:%=build/pex/%.spice)
+
+build/pex/%.spice: build/layout/%.gds build/netlists/%.spice tools/pex.tcl tools/merge_fingers.py
+	@mkdir -p build/pex/$*
+	cd build/pex/$* && echo 'set cell $*; source ../../../tools/pex.tcl' | \
+		magic -dnull -noconsole -rcfile $(MAGICRC) >extract.log 2>&1 || \
+		{ tail -n 20 extract.log; exit 1; }
+	python3 tools/merge_fingers.py build/pex/$*/$*.magic.spice build/netlists/$*.spice $@
 
 schematics: $(CELLS:%=cells/%.sch)
 
@@ -68,9 +80,10 @@ logic:
 flow:
 	flow/run.sh
 
-# picture of the drawn core for the docs
+# pictures of the drawn cells for the docs: the bandgap core, and the loop
 picture: layout
-	$(PYTHON_EXE) tools/layout_png.py doc/bgr_layout.png $(LAYOUTS)
+	$(PYTHON_EXE) tools/layout_png.py doc/bgr_layout.png $(foreach c,bgr_startup bgr_core bgr_opamp,build/layout/$(c).gds)
+	$(PYTHON_EXE) tools/layout_png.py doc/loop_layout.png $(foreach c,pass ea divider,build/layout/$(c).gds)
 
 # the datasheet's curves at the three corners, drawn into doc/curves/
 CURVE_BENCHES := vout_temp loadstep_wave psrr_curve loop_curve startup_curve wake_curve
@@ -90,7 +103,7 @@ crossings: netlists layout
 	tail -n 16 records/crossings.txt
 
 # the whole regulator at typical, with its figures
-typical: netlists layout cosim
+typical: netlists layout pex cosim
 	signoff sim signoff/jinsupply.toml $(TRANSISTOR_BENCHES) --corner tt --samples 0 -j $(JOBS)
 
 # tests of the project's own measurements
@@ -102,7 +115,7 @@ records: netlists layout
 	python3 -m model.records
 
 # every sign-off configuration, whole; the open items are printed first
-test: unit netlists layout cosim
+test: unit netlists layout pex cosim
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \

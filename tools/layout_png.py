@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the bandgap core's three layouts side by side into a PNG for the docs.
+"""Draws drawn cells' layouts side by side into a PNG for the docs.
 
 Usage: $PYTHON_EXE tools/layout_png.py OUT.png GDS [GDS ...]
 The picture is generated from build/layout/*.gds; it is committed only as an illustration.
@@ -27,7 +27,7 @@ def main():
     # one layout with every cell placed in a row
     merged = db.Layout()
     merged.dbu = 0.001
-    top = merged.create_cell("bgr_core_cells")
+    top = merged.create_cell("picture")
     x = 0.0
     for path in sources:
         part = db.Layout()
