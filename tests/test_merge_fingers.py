@@ -91,6 +91,15 @@ class Merge(unittest.TestCase):
         counts = sorted(d[-1] for d in self.devices(text) if "pfet" in d[5])
         self.assertEqual(counts, ["nf=2", "nf=3"])
 
+    def test_vsubs_tied_to_ground(self):
+        text, _, _ = self.run_merge(MAGIC.replace("C1 PG SUB 2.5f $ **FLOATING", "C1 PG VSUBS 2.5f"))
+        self.assertIn("C1 PG 0 2.5f", text)
+
+    def test_two_floating_nodes_fail(self):
+        with self.assertRaises(merge_fingers.NetlistError):
+            self.run_merge(MAGIC.replace("C1 PG SUB 2.5f $ **FLOATING",
+                                         "C1 PG SUB 2.5f $ **FLOATING\nC2 VIN VSUBS 1f"))
+
     def test_other_ports_fail(self):
         with self.assertRaises(merge_fingers.NetlistError):
             self.run_merge(MAGIC.replace(".subckt cell VSS PG VIN VOUT", ".subckt cell PG VIN VOUT"))

@@ -114,8 +114,10 @@ def merge(magic_path, schematic_path):
         _, nets, model, parameters = parsed
         groups.setdefault(key_of(nets, model, parameters), []).append((nets, model, parameters))
 
-    # Magic marks capacitors to a substrate that no port reaches as floating
-    floating = {line.split()[2] for line in kept if "**FLOATING" in line} - set(ports)
+    # A substrate that no port reaches is Magic's VSUBS, or marked as floating
+    floating = {line.split()[2] for line in kept if "**FLOATING" in line}
+    floating |= {word for line in kept for word in line.split() if word == "VSUBS"}
+    floating -= set(ports)
     if len(floating) > 1:
         raise NetlistError(f"more than one floating substrate node: {sorted(floating)}")
     substrate = floating.pop() if floating else None
