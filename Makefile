@@ -82,18 +82,18 @@ flow:
 
 # pictures of the drawn cells for the docs: the bandgap core, and the loop
 picture: layout
-	$(PYTHON_EXE) tools/layout_png.py doc/bgr_layout.png $(foreach c,bgr_startup bgr_core bgr_opamp,build/layout/$(c).gds)
+	$(PYTHON_EXE) tools/layout_png.py doc/bgr_layout.png $(foreach c,bgr_core bgr_opamp bgr_startup,build/layout/$(c).gds)
 	$(PYTHON_EXE) tools/layout_png.py doc/loop_layout.png $(foreach c,pass ea divider,build/layout/$(c).gds)
 
 # the datasheet's curves at the three corners, drawn into doc/curves/
 CURVE_BENCHES := vout_temp loadstep_wave psrr_curve loop_curve startup_curve wake_curve
-curves: netlists layout
+curves: netlists layout pex
 	signoff sim curves/curves.toml $(CURVE_BENCHES) --samples 0 -j $(JOBS) --out build/signoff/curves
 	python3 tools/curves.py build/signoff/curves/spec doc/curves
 
 # each block's shortest bench at the corner crossings, kept under records/ with its command
 CROSSING_BENCHES := bgr_loop offset loop dc mode_edge startup brownout lockout
-crossings: netlists layout
+crossings: netlists layout pex
 	@mkdir -p records
 	{ echo "# command: signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --samples 0 -j $(JOBS)"; \
 	  echo "# commit: $$(git describe --always --dirty 2>/dev/null)"; \
@@ -111,7 +111,7 @@ unit:
 	python3 -m unittest discover -s tests -p "test_*.py"
 
 # the model's mismatch yield and the integrated output noise, into records/ (outside CI)
-records: netlists layout
+records: netlists layout pex
 	python3 -m model.records
 
 # every sign-off configuration, whole; the open items are printed first

@@ -256,16 +256,22 @@ design does about it and the sign-off row or run that covers it. Rows are the na
      - An extracted pass device would come back as 500 fingers and multiply the time of every
        regulator bench.
      - serious
-     - CI time is now kept bench by bench in core-minutes (``make coretime`` after a sign-off
-       run), before the loop is drawn. The merged-finger extracted netlist belongs to the
-       drawing of the loop, which is not done yet.
-     - The CI time table in the design notes; the loop is not drawn yet, so nothing of the
-       extracted pass device runs.
+     - The regulator's configuration takes netlists of our own for the drawn loop
+       (``make pex``): Magic's extraction with each device's fingers merged back into it and
+       all its capacitance kept. The pass device comes back as five devices and the EA as 40
+       (with its dummies), and MN1 and MN2 stay separate, since fingers merge only when model,
+       length and all four nets agree.
+     - The pex check of the regulator's configuration and of ``pass``, ``ea`` and ``divider``
+       (match with the schematic, at least half of Magic's capacitance); the tests of
+       ``tools/merge_fingers.py``; the CI time table in the design notes, from the sign-off
+       run with the loop drawn.
    * - 31
      - Six straight 200 um divider strips do not fit 150 × 150 um.
      - minor
-     - Budget about 215 × 125 um, or units of two 100 um strips, when the divider is drawn.
-     - Not built yet: the divider is not drawn, and its area is on no row.
+     - The divider is drawn in 216.6 × 118.6 um with straight 200 um strips, T B T T B T with a
+       dummy at each end.
+     - The ``divider`` configuration: DRC, LVS, ``divider_ratio`` (mean and 3 sigma of 30
+       samples within ±0.5 %) and its area, ``divider.area_um2``.
    * - 32
      - The power good's offset was understated about twice: 9.1 mV sigma at VOUT from the pair
        and loads, plus the EA's 3 mV, about 29 mV at 3 sigma.

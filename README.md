@@ -112,14 +112,33 @@ sooner than 2 us after MODE rises. In fast mode the load moves between 1 and 10 
 (I + 10 uA)/50 us. What happens outside these conditions is measured in the out-of-contract
 rows of the table.
 
-## Drawn core
+## Drawn blocks
 
-The bandgap core (start-up, core with its pnp array and resistors, and op-amp) is drawn in
-Magic, and every regulator bench simulates its extracted netlist. The picture is made from the
-built layouts by `tools/layout_png.py` (`make picture`); from left to right, bgr_core,
-bgr_opamp and bgr_startup.
+The bandgap core (start-up, core with its pnp array and resistors, and op-amp) and the loop
+(the pass device with Cc, the EA and the divider with Cff) are drawn in Magic, one Tcl script a
+cell in `layout/`, and every regulator bench simulates their extracted netlists with
+capacitance. The pass device, EA and divider come back with each device's fingers merged
+(`make pex`), so the 500 fingers of the pass device are five devices again. Each cell's area is
+the sign-off's `area_um2`; DRC (KLayout's deck and Magic's full rules) finds no error and LVS
+matches in every one.
+
+| cell | configuration | area (um²) |
+|---|---|---|
+| bgr_core | bgr | 23,645 |
+| bgr_opamp | bgr | 9,109 |
+| bgr_startup | bgr | 5,886 |
+| pass | pass | 18,442 |
+| ea | ea | 17,170 |
+| divider | divider | 25,754 |
+
+The pictures are made from the built layouts by `tools/layout_png.py` (`make picture`). The
+bandgap core, from left to right bgr_core, bgr_opamp and bgr_startup:
 
 ![drawn bandgap core](doc/bgr_layout.png)
+
+The loop, from left to right pass, ea and divider:
+
+![drawn loop](doc/loop_layout.png)
 
 ## Use
 
@@ -137,7 +156,7 @@ make layout      # build/layout/CELL.gds of the three drawn cells
 make crossings   # each block's shortest bench at the corner crossings, into records/ (outside CI)
 make records     # the model's mismatch yield and the integrated output noise, into records/ (outside CI)
 make unit        # tests of the model's measurements (part of make test)
-make picture     # doc/bgr_layout.png from the layouts, with KLayout's Python ($PYTHON_EXE)
+make picture     # doc/bgr_layout.png and doc/loop_layout.png from the layouts, with KLayout's Python ($PYTHON_EXE)
 make logic       # the control logic's testbench and reset test in Icarus
 make flow        # the control logic through the OpenROAD flow, with its slack and violations
 make cosim       # the control logic compiled for ngspice's d_cosim

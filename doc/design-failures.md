@@ -504,3 +504,32 @@ With the slope cell in, psrr_100k fell from 27.535 to 27.502 dB at its worst cas
 worse either way, so it is the load on the gate that counts, not its direction. Fix: the
 source side's switch moved from MPO's source to its drain and the sink cascode shrank from
 80/1 to 4/1, which leaves 27.530 dB, 0.005 dB under the regulator without the cell.
+
+## Extracted pass device with a floating substrate
+
+The first regulator run on the merged pass device put VOUT at 0.5 to 0.7 V, and ngspice warned
+of a singular matrix at the pass cell's VSUBS. Cause: the cell has no substrate tap, since the
+pass device sits in its n-well on VIN, so Magic names the substrate under the cell VSUBS and
+its capacitors to the substrate hung on a node with no DC path. Fix: the merge script ties a
+substrate that no port reaches (VSUBS, or a node Magic marks as floating) to ground, which is
+VSS in every bench.
+
+## Via stacks too close to the MIM's bottom plate
+
+The divider's first layout failed capm.2b: the via stacks that bring VOUT and FB to Cff's bars
+stood within 1.2 um of the bottom plates. Fix: every stack keeps 1.2 um from the plates.
+
+## EA quad of four parts a device
+
+The EA's pair was first drawn as ABBA over BAAB with four parts a device, which needs a finger
+count divisible by four. Ten fingers do not split so, and sixteen fingers of 6.25 um (0.75 mV
+sigma in the ea_offset bench) changed the device, while eight fingers made the cell about
+93 um tall. Fix: two parts a device of five fingers, AB over BA, which keeps the schematic's
+W = 100 um in ten fingers.
+
+## Guard rings shared between 5 V devices
+
+Medium-voltage NMOS that shared a guard ring failed the HVNTM spacing, and PMOS of unequal
+height sharing a ring failed the licon spacing. Fix: neighbours keep their own rings 0.4 um
+apart, as in the bandgap op-amp, and in a PMOS row only the first device draws contacts on its
+left ring side.

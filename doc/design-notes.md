@@ -1032,6 +1032,60 @@ configuration takes a netlist of our own for these cells (`make pex`): Magic's e
 every finger of one device merged back into that device, its capacitance kept. Fingers merge
 only when model, length and all four nets agree, so MN1 and MN2 stay two devices.
 
+### As drawn
+
+| cell | size | area | Magic's devices | merged |
+|---|---|---|---|---|
+| pass | 192.3 × 95.9 um | 18,442 um² | 500 MOS, 4 MIM | 5 MOS |
+| ea | 196.4 × 87.4 um | 17,170 um² | 145 MOS, 1 MIM | 40 MOS |
+| divider | 216.6 × 118.6 um | 25,754 um² | 13 MOS, 15 resistors, 4 MIM | 4 MOS |
+
+The EA and the pass device together take 196 × 183 um, inside the 200 × 200 um of the plan.
+The merged counts keep the dummies, which the schematic does not have.
+
+*Pass device.* Five rows of 100 fingers (the generator's w is the width of one finger, so
+`w 10 l 0.5 nf 100`), 0.79 um a finger and 12 um a row. The VIN bus runs down the left side and
+the VOUT bus down the right, each 5 um of metal 3 under 5 um of metal 4 with its port on metal 4.
+In every row the sources rise through via1 to a 4.2 um metal 2 band above the gates and the
+drains to one below, and each band has a full via2 array to a metal 3 band of the same width
+that runs to its bus. Metal 1 gate strips run above and below every row and reach a PG feed at
+each end, and the two feeds are joined over the array and brought to a 3 um metal 4 strap on
+the top edge, where the EA sits. Cc is a 2 × 2 block to the right of the VOUT bus, its bottom
+plates on one metal 3 sheet joined to VOUT along the bus, its top plates joined in metal 4 to
+the PG strap. The cut counts from the GDS against the rules of the technology LEF, at 15 mA:
+
+| part | size or count | carries | limit |
+|---|---|---|---|
+| mcon, each source or drain column | 27 cuts | 60 uA | 9.7 mA |
+| via1, each row and side | 600 to 612 cuts | 3 mA | 174 mA |
+| metal 2 band, each row and side | 4.2 um | 3 mA | 11.8 mA |
+| via2, each row and side | 1,737 to 1,773 cuts | 3 mA | 834 mA |
+| VIN and VOUT buses | 5 um metal 3 and 5 um metal 4 | 15 mA | 68 mA |
+| via3, each bus | 1,683 cuts | 15 mA | 808 mA |
+
+*EA.* Three rows of devices with metal 2 tracks in the channels between them, one net a track.
+Sources and drains rise on metal 3 to the channel above and gates drop to the channel below,
+and nets that meet in more than one channel are joined by metal 4 trunks at fixed places. The
+input pair is a quad of two parts a device (five fingers each), AB over BA, with an nvt dummy
+at both ends of each row, inside a substrate ring on VSS. Four parts a device (ABBA over BAAB)
+would need eight or sixteen fingers a device instead of ten, or a cell about 93 um tall. The
+folding sources are one 28-finger row whose drains alternate F1 and F2 every two fingers, with
+a dummy at each end, and the mirror is MN7 MN8 MN8 MN7 between dummies. The right edge faces
+the pass device; an n-well bar tied to VIN lies between the pair's ring and that edge, and PG
+leaves there on metal 2.
+
+*Divider.* The eight strips lie along the top of the cell: a dummy, RT1, RB1, RT2, RT3, RB2,
+RT5 with RT4, and a dummy, each 200 um. RT4 and RT5 share a row with TAP taken from the 0.8 um
+gap between them. The dummies are tied to VSS at both ends, and a substrate ring on VSS
+surrounds the array. Cff's four units sit below it, the top plates joined to VOUT and the
+bottom plates to FB by metal 4 bars. The bleeder and discharge devices sit to the right of Cff.
+
+Each cell has a configuration of its own (`signoff/pass.toml`, `signoff/ea.toml`,
+`signoff/divider.toml`) with DRC, LVS, one row on the block alone, simulated on the merged
+netlist that the regulator takes, and a planted layout fault that LVS catches: a row of the
+pass device whose gate taps are left out, the EA's mirror diode without its via, and an Rtop
+strap landed on Rbot.
+
 ## Corner crossings
 
 `make crossings` runs each block's shortest bench at the crossings outside the three sign-off
