@@ -8,7 +8,7 @@ MPC VC A VIN VIN pfet_g5v0d10v5 W=48 L=1 ; copy of the bias current
 MNC1 VC VC VC2 VSS nfet_05v0_nvt W=1 L=4 ; adds a little to MNC2, so the sink keeps its headroom at 0.9 uA
 MNC2 VC2 VC2 VSS VSS nfet_g5v0d10v5 W=0.42 L=20 ; cascode gate 1.0 to 1.4 V
 * sense node, class AB
-CY Y VSS cap_mim_m3_1 W=55 L=55 MF=1 ; 6.0 pF, times 3 is Cc + Cgd of the pass device
+CY Y VSS cap_mim_m3_1 W=59 L=59 MF=1 ; 6.9 pF, times 3 is Cc + Cgd of the pass device with the wiring on its gate; 63 overshoots after a falling edge
 MPD Y Y VIN VIN pfet_g5v0d10v5 W=48 L=1 ; sources Y on a rising input, wide for headroom at 2.1 V
 MPCG ND VB Y Y pfet_g5v0d10v5 W=48 L=1 ; sinks Y on a falling input, idles at the bias current through MPD
 MND ND ND VSS VSS nfet_g5v0d10v5 W=24 L=2 ; small gate area keeps the sink's mirror pole high

@@ -533,3 +533,25 @@ Medium-voltage NMOS that shared a guard ring failed the HVNTM spacing, and PMOS 
 height sharing a ring failed the licon spacing. Fix: neighbours keep their own rings 0.4 um
 apart, as in the bandgap op-amp, and in a PMOS row only the first device draws contacts on its
 left ring side.
+
+## Line step lost to the drawn pass device's gate wiring
+
+With the loop drawn and extracted, linestep_slow rose from 84.5 to 90.3 mV at the slow corner
+(80.8 to 87.2 mV at tt), over our 90 mV. Cause: Magic finds 0.99 pF from PG to VOUT and
+0.39 pF from PG to VIN in the pass device, so the gate needs more charge to follow the input
+than the slope cell's 3·CY was sized for (Cc plus Cgd). Fix: CY from 55 × 55 to 59 × 59 um.
+A sweep of CY at the three corners (linestep bench, worst of both loads) showed where it
+stops:
+
+| CY side | slow | tt | fast |
+|---|---|---|---|
+| 55 um | 90.3 mV | 87.2 mV | |
+| 57 um | 88.6 mV | | |
+| 59 um | 87.2 mV | 84.8 mV | 78.7 mV |
+| 61 um | 86.0 mV | 83.8 mV | 77.9 mV |
+| 63 um | 98.2 mV | 93.7 mV | 84.5 mV |
+| 66 um | 137.8 mV | 127.5 mV | 111.4 mV |
+
+Up to 61 um the worst point is the dip early in the falling edge, and from 63 um on it is an
+overshoot just after the edge ends, where a gate pulled too far down meets an input that has
+stopped. We took 59 um to stay clear of that second mode.

@@ -405,12 +405,13 @@ tens of nanoamps with mismatch.
 
 ### Circuit
 
-The sense node Y carries CY (55 × 55 um cap_mim_m3_1, about 6 pF by area) to VSS. Y sits one VSG
+The sense node Y carries CY (59 × 59 um cap_mim_m3_1, about 6.9 pF by area) to VSS. Y sits one VSG
 under VIN, so a rising input must charge CY through MPD, a PMOS diode from VIN, and a falling
 input discharges it through MPCG, a PMOS common-gate device into the NMOS diode MND. MPO copies
 MPD three times into PG, and MNO copies MND three times out of PG through the cascode MNCS.
-Three times CY is about Cc (16.4 pF) plus the pass device's Cgd (an estimated 1.5 pF), so the
-copied current is what the gate needs to follow VIN. We hang the capacitor from a node that follows
+Three times CY is about Cc (16.4 pF) plus the pass device's Cgd (an estimated 1.5 pF) and the
+wiring that the drawn pass device adds on its gate (1.4 pF), so the copied current is what the
+gate needs to follow VIN. CY was 55 × 55 um until the loop was drawn. We hang the capacitor from a node that follows
 VIN rather than from VIN itself into a node held to VSS: that way each direction needs one
 mirror with the right sign, not two.
 
