@@ -4,11 +4,12 @@
 low-power radio on SKY130 (sky130A).
 
 Every figure in this datasheet comes from simulation; no silicon has been measured. The
-electrical table is the sign-off run of `.ci/run` at commit c2f685d (`signoff run
+electrical table is the sign-off run of `.ci/run` at commit CICOMMIT (`signoff run
 signoff/jinsupply.toml`, its `spec/table.md` and `spec/values.csv`), and each row says what it
-was simulated from: the bandgap core (start-up, core and op-amp) as its extracted layout
-(capacitance only), the other analog blocks as schematics with estimated wire loads, the Python
-model, the control logic's RTL, or its routed netlist.
+was simulated from: the bandgap core (start-up, core and op-amp) and the loop (pass device with
+Cc, error amplifier, divider with Cff) as their extracted layouts (capacitance only), the other
+analog blocks as schematics with estimated wire loads, the Python model, the control logic's
+RTL, or its routed netlist.
 
 ## Features
 
@@ -81,88 +82,93 @@ capacitors, VIN 4.5 V, 85 °C, VDIG 1.98 V). Many rows add both temperature ends
 ends at each corner (`temp=`, `vdd=` in the Where column). Typical is the figure at the tt
 corner, or its range over the ends that the row adds there; rows drawn with mismatch give the
 statistic named. Worst is the worst over every corner and case that the row ran. "Extracted
-core, schematic rest" means the three bandgap cells simulated from their extracted layouts
-(capacitance only) and every other block from its schematic netlist. The upper rows are the
-specification's limits, the lower ones the project's own; stretch rows gate nothing.
+core and loop, schematic rest" means the three bandgap cells, the pass device, the error
+amplifier and the divider simulated from their extracted layouts (capacitance only) and every
+other block from its schematic netlist. The Status column is the sign-off's own word, which
+says "on the schematic" because the regulator still has blocks that are not drawn. The upper
+rows are the specification's limits, the lower ones the project's own; stretch rows gate
+nothing.
 
 | Parameter and conditions | Limit | Typical (tt) | Worst | Where worst | Unit | From | Status |
 |---|---|---|---|---|---|---|---|
-| Output voltage, lowest over 2.1-4.5 V input, 0-1 mA slow and 1-10 mA fast, mean - 3 sigma | at least 1.71 | 1.762 to 1.831 | 1.7585 | fast temp=-40, 3sigma of 30 samples | V | extracted core, schematic rest | met |
-| Output voltage, highest over 2.1-4.5 V input, 0-1 mA slow and 1-10 mA fast, mean + 3 sigma | at most 1.89 | 1.765 to 1.838 | 1.8505 | slow temp=-40, 3sigma of 30 samples | V | extracted core, schematic rest | met |
-| Dropout at 10 mA in fast mode (output 2 % below its value at 2.5 V input) | at most 300 | not run at tt | 165.75 | slow temp=-40 | mV | extracted core, schematic rest | met |
-| Dip on a 1 to 10 mA load step with 1 us edges, fast mode | at most 60 | 12.57 to 24.6 | 27.664 | slow temp=85 vdd=2.1 | mV | extracted core, schematic rest | met |
-| Supply rejection at 100 kHz, 10 mA, fast mode | at least 26 | 28.73 to 33.66 | 27.53 | slow temp=85 vdd=2.1 | dB | extracted core, schematic rest | met |
-| Supply rejection at 1 MHz, 10 mA, fast mode | at least 16 | 10.17 to 14.92 | 8.7465 | slow temp=85 vdd=2.1 | dB | extracted core, schematic rest | missed (stretch) |
-| Regulation loop phase margin, fast mode, worst over 1 to 10 mA | at least 45 | 63.95 to 68.01 | 62.027 | fast temp=-40 vdd=4.5 | deg | extracted core, schematic rest | met |
-| Regulation loop phase margin, slow mode, worst over 0 to 1 mA | at least 45 | 93.14 to 102.1 | 91.747 | fast temp=-40 vdd=4.5 | deg | extracted core, schematic rest | met |
-| Bandgap loop phase margin (its op-amp closing the reference loop) | at least 45 | 76.81 to 84.99 | 74.043 | fast temp=85 vdd=2.1 | deg | extracted core, schematic rest | met |
+| Output voltage, lowest over 2.1-4.5 V input, 0-1 mA slow and 1-10 mA fast, mean - 3 sigma | at least 1.71 | 1.76 to 1.83 | 1.7596 | tt temp=-40, 3sigma of 30 samples | V | extracted core and loop, schematic rest | met on the schematic |
+| Output voltage, highest over 2.1-4.5 V input, 0-1 mA slow and 1-10 mA fast, mean + 3 sigma | at most 1.89 | 1.769 to 1.834 | 1.8461 | slow temp=-40, 3sigma of 30 samples | V | extracted core and loop, schematic rest | met on the schematic |
+| Dropout at 10 mA in fast mode (output 2 % below its value at 2.5 V input) | at most 300 | not run at tt | 165.75 | slow temp=-40 | mV | extracted core and loop, schematic rest | met on the schematic |
+| Dip on a 1 to 10 mA load step with 1 us edges, fast mode | at most 60 | 13.53 to 26.23 | 29.438 | slow temp=85 vdd=2.1 | mV | extracted core and loop, schematic rest | met on the schematic |
+| Supply rejection at 100 kHz, 10 mA, fast mode | at least 26 | 28.25 to 33.21 | 27.069 | slow temp=85 vdd=2.1 | dB | extracted core and loop, schematic rest | met on the schematic |
+| Supply rejection at 1 MHz, 10 mA, fast mode | at least 16 | 9.595 to 14.34 | 8.2318 | slow temp=85 vdd=2.1 | dB | extracted core and loop, schematic rest | missed on the schematic (stretch) |
+| Regulation loop phase margin, fast mode, worst over 1 to 10 mA | at least 45 | 63.3 to 67.31 | 61.506 | fast temp=-40 vdd=4.5 | deg | extracted core and loop, schematic rest | met on the schematic |
+| Regulation loop phase margin, slow mode, worst over 0 to 1 mA | at least 45 | 92.89 to 102.3 | 91.183 | fast temp=-40 vdd=4.5 | deg | extracted core and loop, schematic rest | met on the schematic |
+| Bandgap loop phase margin (its op-amp closing the reference loop) | at least 45 | 76.81 to 84.99 | 74.043 | fast temp=85 vdd=2.1 | deg | extracted core and loop, schematic rest | met on the schematic |
 | Bandgap op-amp input offset, sigma of mismatch | at most 0.5 | 0.2414 | 0.24138 | tt, sigma of 30 samples | mV | extracted op-amp | met |
-| Quiescent current in fast mode, worst of 1 and 10 mA loads | at most 160 | 75.66 to 83.94 | 83.937 | tt temp=-40 vdd=4.5 | uA | extracted core, schematic rest | met |
-| Quiescent current in slow mode, worst of 0 and 1 mA loads | at most 40 | 24.17 to 25.81 | 25.811 | tt temp=-40 vdd=4.5 | uA | extracted core, schematic rest | met |
-| Output noise density at 100 kHz, from .noise, worst of the modes and their loads | at most 500 | 77.53 | 97.615 | fast | nV/rtHz | extracted core, schematic rest | met (stretch) |
-| Output at the end of the start-up window, after an input ramp from 0 V with every node at 0 | at least 1.71, at most 1.89 | 1.803 to 1.804 | 1.8041 | tt | V | extracted core, schematic rest | met |
-| Output at the end of the start-up window, every mismatch sample at the slow corner | at least 1.71, at most 1.89 | not run at tt | 1.8299 | slow sample 7 | V | extracted core, schematic rest | met |
-| Whole regulator through sleep, wake, burst and sleep: worst output error after start-up | at most 5 | 1.229 | 1.2285 | tt | % | extracted core, schematic rest | met |
-| Whole regulator through sleep, wake, burst and sleep: worst output error after start-up | at most 5 | 1.229 | 1.2285 | tt | % | extracted core, schematic rest | met |
-| Python model against the transistors: output at 1 mA over -40 to 85 C, worst difference | at most 3 | 0.9191 | 1.21 | slow | mV | model against the extracted core and schematic rest | met |
+| Quiescent current in fast mode, worst of 1 and 10 mA loads | at most 160 | 75.86 to 84.32 | 84.315 | tt temp=-40 vdd=4.5 | uA | extracted core and loop, schematic rest | met on the schematic |
+| Quiescent current in slow mode, worst of 0 and 1 mA loads | at most 40 | 24.17 to 25.81 | 25.81 | tt temp=-40 vdd=4.5 | uA | extracted core and loop, schematic rest | met on the schematic |
+| Output noise density at 100 kHz, from .noise, worst of the modes and their loads | at most 500 | 77.37 | 97.201 | fast | nV/rtHz | extracted core and loop, schematic rest | met on the schematic (stretch) |
+| Output at the end of the start-up window, after an input ramp from 0 V with every node at 0 | at least 1.71, at most 1.89 | 1.803 to 1.804 | 1.8041 | tt | V | extracted core and loop, schematic rest | met on the schematic |
+| Output at the end of the start-up window, every mismatch sample at the slow corner | at least 1.71, at most 1.89 | not run at tt | 1.8371 | slow sample 7 | V | extracted core and loop, schematic rest | met on the schematic |
+| Whole regulator through sleep, wake, burst and sleep: worst output error after start-up | at most 5 | 1.296 | 1.2962 | tt | % | extracted core and loop, schematic rest | met on the schematic |
+| Whole regulator through sleep, wake, burst and sleep: worst output error after start-up | at most 5 | 1.296 | 1.2962 | tt | % | extracted core and loop, schematic rest | met on the schematic |
+| Python model against the transistors: output at 1 mA over -40 to 85 C, worst difference | at most 3 | 0.9186 | 1.2095 | slow | mV | model against the extracted core and loop, schematic rest | met on the schematic |
 | Self-checking bench of the control logic around its model: failed checks | at most 0 | 0 | 0 | tt |  | RTL in Icarus | met |
 | Reset test in Icarus: outputs unknown after reset | at most 0 | 0 | 0 | tt |  | RTL in Icarus | met |
 | Worst setup or hold slack of the routed logic at the slow corner, 5 % derate | at least 0 | 0.5759 | 0.5759 | tt | ns | routed logic (OpenROAD) | met |
 | Worst setup or hold slack of the routed logic at the fast corner, 5 % derate | at least 0 | 0.105 | 0.105 | tt | ns | routed logic (OpenROAD) | met |
 | Routing and antenna violations of the routed logic | at most 0 | 0 | 0 | tt |  | routed logic (OpenROAD) | met |
-| Highest output during start-up, every case of the startup bench, with 100 us and 10 ms input ramps | at most 1.89 | 1.803 to 1.804 | 1.8551 | fast ramp=10m | V | extracted core, schematic rest | met |
-| Dip on a 1 to 10 mA step with 1 us edge, 2 us after MODE rises from slow mode at 1 mA | at most 60 | 18.73 | 21.918 | fast | mV | extracted core, schematic rest | met |
-| Output excursion in slow mode at no load and at 1 mA when the input moves by 1 V in 20 us and back | at most 90 | 71.39 to 80.78 | 84.47 | slow | mV | extracted core, schematic rest | met |
-| Standing current of the slope detector into the pass gate, either sign, slow mode, mean + 3 sigma | at most 20 | -4.173 to 10.63 | 10.628 | tt temp=-40, 3sigma of 30 samples | nA | slope cell schematic alone | met |
-| Highest output after the input falls to 0, 0.5, 1.0, 1.5 or 1.84 V (just above the lockout's highest trip) for 10 or 100 us with 10 us edges, slow mode at 1 mA | at most 1.89 | 1.803 to 1.992 | 2.0235 | fast hold=10u vlow=1.84 | V | extracted core, schematic rest | missed |
-| R3 trim: smallest step between neighbouring codes, in % of the output at code 8 (every step upward) | at least 0.4 | 0.4804 | 0.47739 | fast | % | extracted core, schematic rest | met |
-| R3 trim: largest step between neighbouring codes, in % of the output at code 8 | at most 0.6 | 0.5312 | 0.53267 | fast | % | extracted core, schematic rest | met |
-| R3 trim: output at code 0 against code 8 | at most -3.5 | -3.963 | -3.949 | fast | % | extracted core, schematic rest | met |
-| R3 trim: output at code 15 against code 8 | at least 3 | 3.43 | 3.4155 | fast | % | extracted core, schematic rest | met |
-| Output error after the one-time trim at 27 C, slow mode at 1 mA, every mismatch sample | at most 0.3 | 0.0133 to 0.2489 | 0.2489 | tt sample 3 | % | extracted core, schematic rest | met |
-| Output ripple 120 to 200 us after the out-of-contract 1 mA release in slow mode (no limit cycle) | at most 5 | 0.031 | 0.036 | slow | mV | extracted core, schematic rest | met |
-| Outside the stated conditions: fast mode with the load released from 1 mA to none | at most 90 | 76.96 | 76.956 | tt | mV | extracted core, schematic rest | met (stretch) |
-| Outside the stated conditions: slow mode, 0 to 1 mA in 1 us, dip | at most 90 | 240.7 | 277.33 | fast | mV | extracted core, schematic rest | missed (stretch) |
-| Outside the stated conditions: slow mode, 1 mA to 0 in 1 us, overshoot | at most 90 | 217.5 | 245.29 | fast | mV | extracted core, schematic rest | missed (stretch) |
-| VDIG missing with the input up: the regulator is off, highest output | at most 0.1 | 7.087e-09 | 1.7851e-06 | fast | V | extracted core, schematic rest | met |
-| VDIG missing with the input up: the regulator is off, input current | at most 1000 | 0.3622 | 9.3294 | fast | nA | extracted core, schematic rest | met |
-| Wake-up from EN rising to the output within 5 % of its final level, slow mode at 0.1 mA | at most 400 | 209.2 | 261.1 | slow | us | extracted core, schematic rest | met |
-| Output 50 us after EN falls, at 0.1 mA in slow mode and at 10 mA in fast mode | at most 0.1 | 4.144e-09 to 2.853e-06 | 1.5434e-05 | fast temp=85 | V | extracted core, schematic rest | met |
-| Input current with EN low, before the first enable and after a turn-off | at most 1000 | 8.392 to 8.806 | 8.8065 | tt | nA | extracted core, schematic rest | met |
-| Output when PGOOD rises, with the input arriving 100 us after EN | at least 1.71 | 1.736 | 1.7304 | fast | V | extracted core, schematic rest | met |
-| Output 1 ms after EN returns from 1, 3 or 300 periods of 32.768 kHz low, every mismatch sample at the slow corner | at least 1.71, at most 1.89 | not run at tt | 1.8253 | slow offclocks=1 sample 8 | V | extracted core, schematic rest | met |
-| Input at which the brown-out lockout lets the regulator run, on a slow rise with EN high | at most 1.95 | 1.624 to 1.825 | 1.8635 | slow temp=-40 | V | extracted core, schematic rest | met |
-| Brown-out lockout's trip on a slow fall, above the input at which the core's current falls to half its value at 2.1 V | at least 50 | 93.42 to 123.8 | 80.702 | fast temp=-40 | mV | extracted core, schematic rest | met |
-| Power good's hysteresis at VOUT, rising trip less falling trip, the cell with its divider and an ideal reference | at least 15 | 23.7 to 31.55 | 22.881 | fast temp=-40 | mV | extracted core, schematic rest | met |
-| Lowest PGOOD, in % of VDIG, through a 1 to 10 mA step with 1 us edges in fast mode, settled and 2 us after MODE rises at 1 mA | at least 90 | not run at tt | 100 | slow temp=85 sample 1 | % | extracted core, schematic rest | met |
+| Highest output during start-up, every case of the startup bench, with 100 us and 10 ms input ramps | at most 1.89 | 1.803 to 1.804 | 1.8544 | fast ramp=10m | V | extracted core and loop, schematic rest | met on the schematic |
+| Dip on a 1 to 10 mA step with 1 us edge, 2 us after MODE rises from slow mode at 1 mA | at most 60 | 19.89 | 23.587 | fast | mV | extracted core and loop, schematic rest | met on the schematic |
+| Output excursion in slow mode at no load and at 1 mA when the input moves by 1 V in 20 us and back | at most 90 | 75.43 to 84.76 | 87.206 | slow | mV | extracted core and loop, schematic rest | met on the schematic |
+| Standing current of the slope detector into the pass gate, either sign, slow mode, mean + 3 sigma | at most 20 | -4.173 to 10.63 | 10.628 | tt temp=-40, 3sigma of 30 samples | nA | slope cell schematic alone | met on the schematic |
+| Highest output after the input falls to 0, 0.5, 1.0, 1.5 or 1.84 V (just above the lockout's highest trip) for 10 or 100 us with 10 us edges, slow mode at 1 mA | at most 1.89 | 1.803 to 2.042 | 2.087 | fast hold=10u vlow=1.84 | V | extracted core and loop, schematic rest | missed on the schematic |
+| R3 trim: smallest step between neighbouring codes, in % of the output at code 8 (every step upward) | at least 0.4 | 0.4804 | 0.47739 | fast | % | extracted core and loop, schematic rest | met on the schematic |
+| R3 trim: largest step between neighbouring codes, in % of the output at code 8 | at most 0.6 | 0.5312 | 0.53267 | fast | % | extracted core and loop, schematic rest | met on the schematic |
+| R3 trim: output at code 0 against code 8 | at most -3.5 | -3.963 | -3.949 | fast | % | extracted core and loop, schematic rest | met on the schematic |
+| R3 trim: output at code 15 against code 8 | at least 3 | 3.43 | 3.4155 | fast | % | extracted core and loop, schematic rest | met on the schematic |
+| Output error after the one-time trim at 27 C, slow mode at 1 mA, every mismatch sample | at most 0.3 | 0.0067 to 0.2722 | 0.2722 | tt sample 28 | % | extracted core and loop, schematic rest | met on the schematic |
+| Output ripple 120 to 200 us after the out-of-contract 1 mA release in slow mode (no limit cycle) | at most 5 | 0.011 | 0.032 | slow | mV | extracted core and loop, schematic rest | met on the schematic |
+| Outside the stated conditions: fast mode with the load released from 1 mA to none | at most 90 | 77.74 | 77.744 | tt | mV | extracted core and loop, schematic rest | met on the schematic (stretch) |
+| Outside the stated conditions: slow mode, 0 to 1 mA in 1 us, dip | at most 90 | 246.9 | 285.19 | fast | mV | extracted core and loop, schematic rest | missed on the schematic (stretch) |
+| Outside the stated conditions: slow mode, 1 mA to 0 in 1 us, overshoot | at most 90 | 223.3 | 255.73 | fast | mV | extracted core and loop, schematic rest | missed on the schematic (stretch) |
+| VDIG missing with the input up: the regulator is off, highest output | at most 0.1 | 7.088e-09 | 1.7863e-06 | fast | V | extracted core and loop, schematic rest | met on the schematic |
+| VDIG missing with the input up: the regulator is off, input current | at most 1000 | 0.3622 | 9.3427 | fast | nA | extracted core and loop, schematic rest | met on the schematic |
+| Wake-up from EN rising to the output within 5 % of its final level, slow mode at 0.1 mA | at most 400 | 210.1 | 261.35 | slow | us | extracted core and loop, schematic rest | met on the schematic |
+| Output 50 us after EN falls, at 0.1 mA in slow mode and at 10 mA in fast mode | at most 0.1 | 1.45e-09 to 2.858e-06 | 1.5449e-05 | fast temp=85 | V | extracted core and loop, schematic rest | met on the schematic |
+| Input current with EN low, before the first enable and after a turn-off | at most 1000 | 9.24 to 9.39 | 9.3905 | tt | nA | extracted core and loop, schematic rest | met on the schematic |
+| Output when PGOOD rises, with the input arriving 100 us after EN | at least 1.71 | 1.737 | 1.7303 | fast | V | extracted core and loop, schematic rest | met on the schematic |
+| Output 1 ms after EN returns from 1, 3 or 300 periods of 32.768 kHz low, every mismatch sample at the slow corner | at least 1.71, at most 1.89 | not run at tt | 1.8246 | slow offclocks=1 sample 14 | V | extracted core and loop, schematic rest | met on the schematic |
+| Input at which the brown-out lockout lets the regulator run, on a slow rise with EN high | at most 1.95 | 1.624 to 1.825 | 1.8636 | slow temp=-40 | V | extracted core and loop, schematic rest | met on the schematic |
+| Brown-out lockout's trip on a slow fall, above the input at which the core's current falls to half its value at 2.1 V | at least 50 | 93.41 to 123.8 | 80.708 | fast temp=-40 | mV | extracted core and loop, schematic rest | met on the schematic |
+| Power good's hysteresis at VOUT, rising trip less falling trip, the cell with its divider and an ideal reference | at least 15 | 23.66 to 31.51 | 22.848 | fast temp=-40 | mV | extracted divider, schematic power good | met on the schematic |
+| Lowest PGOOD, in % of VDIG, through a 1 to 10 mA step with 1 us edges in fast mode, settled and 2 us after MODE rises at 1 mA | at least 90 | not run at tt | 100 | slow temp=85 sample 1 | % | extracted core and loop, schematic rest | met on the schematic |
 
 
 Open rows of this run (the sign-off's verdict is SIGNOFF OPEN with only the first on the open
 list):
 
 - The brown-out row (ours, limit 1.89 V) misses for a dip to 1.84 V, just above the lockout's
-  highest trip: 1.992 V at tt and 2.023 V at fast after a 10 us dip (the slow corner, which
-  returns only to 2.1 V, peaks at 1.848 V). Near the trip the pass device regulates in triode,
+  highest trip: 2.042 V at tt and 2.087 V at fast after a 10 us dip (the slow corner, which
+  returns only to 2.1 V, peaks at 1.865 V). With the loop as schematic the same case gave
+  1.992 and 2.023 V; the drawn pass device's gate wiring and the larger slope capacitor that
+  the line step needed with it (see the design failures) add to it. Near the trip the pass device regulates in triode,
   and when the input comes back at 0.14 to 0.26 V/us the slow error amplifier takes about 2 us
   to move the gate the last 60 mV. Every dip to 1.5 V or lower trips the lockout and leaves
   the output at its level before the dip. Four attempts are recorded (records/brownout_peak.md).
   In use, an input that sags just above the lockout's trip should come back no faster than
   the line step's 1 V in 20 us in slow mode.
-- Stretch rows missed: supply rejection at 1 MHz (8.7 dB worst, at the slow corner, 85 °C and
-  2.1 V, against 16 dB) and the out-of-contract 1 us load steps in slow mode (dip up to 277 mV,
-  overshoot up to 245 mV).
+- Stretch rows missed: supply rejection at 1 MHz (8.2 dB worst, at the slow corner, 85 °C and
+  2.1 V, against 16 dB) and the out-of-contract 1 us load steps in slow mode (dip up to 285 mV,
+  overshoot up to 256 mV).
 
 ## Enable, power good and restart
 
-From the enable, turnoff, novdig and restart benches of the same run (extracted core,
-schematic rest):
+From the enable, turnoff, novdig and restart benches of the same run (extracted core and
+loop, schematic rest):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| wake-up, EN rising to VOUT within 5 %, slow mode at 0.1 mA | 209.2 us | 261.1 us | 165.3 us |
+| wake-up, EN rising to VOUT within 5 %, slow mode at 0.1 mA | 210.1 us | 261.4 us | 165.9 us |
 | VOUT 50 us after EN falls, worst of 0.1 and 10 mA, −40 and 85 °C | 2.9 uV | 0.70 uV | 15.4 uV |
-| VOUT when PGOOD rises, VIN arriving 100 us after EN | 1.736 V | 1.738 V | 1.730 V |
-| I(VIN) with EN low, before the first enable and after a turn-off | 8.4 to 8.8 nA | 2.8 to 3.8 nA | 46 to 47 nA |
+| VOUT when PGOOD rises, VIN arriving 100 us after EN | 1.737 V | 1.737 V | 1.730 V |
+| I(VIN) with EN low, before the first enable and after a turn-off | 9.2 to 9.4 nA | 3.3 to 4.3 nA | 47 to 48 nA |
 
 The off-state current is gated at tt only (row limit 1 uA). After EN low for 1, 3 or 300 clocks
 of 32.768 kHz, VOUT 1 ms after EN returns lies within the 1.71 to 1.89 V window in all 20
@@ -177,12 +183,12 @@ of the CI run (pgood_hysteresis, at least 15 mV, 22.9 mV at worst, every corner 
 mismatch. The filter's delay is from design runs of the same bench, which also ran at 27 °C. Through a 1 to 10 mA step with 1 us
 edges in fast mode, settled and 2 us after MODE rises, PGOOD stayed at 100 % of VDIG in every
 one of 30 mismatch samples at the slow corner and 85 °C (pgood_burst row, dips of up to
-30.5 mV). EN low and the brown-out lockout drop PGOOD without the filter.
+35.0 mV). EN low and the brown-out lockout drop PGOOD without the filter.
 
 In the function bench, ldo_ctrl's RTL (through ngspice's d_cosim and Icarus) drives the whole
 regulator from reset through a trim write, an ignored second write, EN, wake-up, sleep, MODE,
 a 10 mA burst and sleep again. Measured from the rise of ready to the end, the output stays
-within 1.23 % (tt), 1.02 % (slow) and 1.20 % (fast) of 1.8 V.
+within 1.30 % (tt), 1.08 % (slow) and 1.29 % (fast) of 1.8 V.
 
 ## Input steps and brown-outs
 
@@ -195,8 +201,8 @@ bench moves the input by 1 V in 20 us and back in slow mode:
 
 | output excursion | tt | slow | fast |
 |---|---|---|---|
-| no load | 80.8 mV | 84.5 mV | 74.3 mV |
-| 1 mA | 71.4 mV | 78.3 mV | 64.1 mV |
+| no load | 84.8 mV | 87.2 mV | 78.7 mV |
+| 1 mA | 75.4 mV | 81.6 mV | 67.9 mV |
 
 The brown-out lockout holds the regulator off, as EN low does but with the bandgap kept
 running, while VIN is too low for the reference, and it holds PGOOD low. Its thresholds rest
@@ -218,8 +224,8 @@ with low passives, −40 °C) and the margin at least 60 mV (ff with high passiv
 Mismatch of the lockout was not simulated. In the brownout bench (slow mode at 1 mA, 10 us
 edges) every dip to 0, 0.5, 1.0 or 1.5 V for 10 or 100 us trips the lockout and the output
 does not rise above its level before the dip, at every corner and crossing. A dip to 1.84 V,
-just above the highest trip, does not trip it, and the output then peaks at 1.992 V (tt),
-1.848 V (slow) and 2.023 V (fast), over the 1.89 V row (see the open rows above).
+just above the highest trip, does not trip it, and the output then peaks at 2.042 V (tt),
+1.865 V (slow) and 2.087 V (fast), over the 1.89 V row (see the open rows above).
 
 ## Trim
 
@@ -227,8 +233,8 @@ One step moves VOUT by 0.477 to 0.533 % over the codes and corners; code 0 gives
 −3.96 % and code 15 +3.42 to +3.43 % against code 8 (trim bench). The trim search bench runs
 30 fixed-seed mismatch samples at tt and 27 °C, slow mode at 1 mA, and trims as a tester
 would: it reads code 8, the code that a nominal step predicts and its neighbours, and walks on
-until the best code has both neighbours read. Untrimmed, VOUT lies −1.05 to +1.32 % from
-1.8 V; the nearest codes are 5 to 10, and the trimmed error is at most 0.249 % (row limit
+until the best code has both neighbours read. Untrimmed, VOUT lies −0.88 to +1.36 % from
+1.8 V; the nearest codes are 5 to 10, and the trimmed error is at most 0.272 % (row limit
 0.3 %).
 
 ## Model
@@ -236,7 +242,7 @@ until the best code has both neighbours read. Untrimmed, VOUT lies −1.05 to +1
 The Python model (model/, its notes in model/README.md) takes its parameters from block
 benches at the corner given and agrees with the transistor regulator at 1 mA over −40 to 85 °C
 within 0.92 mV (tt), 1.21 mV (slow) and 0.66 mV (fast), against 3 mV (model bench of the
-same run). The model has no terms for the lockout, the slope feed-forward or the power good's
+same run, with the loop extracted). The model has no terms for the lockout, the slope feed-forward or the power good's
 filter; with them in, its difference at tt grew from 0.08 to 0.92 mV. Its records (`make records`, records/, at commit 434dcd2, before those
 three blocks):
 
@@ -290,25 +296,38 @@ Wake-up from EN rising with VIN up, slow mode at 0.1 mA, with PGOOD:
 
 ## Layout
 
-The bandgap core is drawn in Magic, one Tcl script a cell (layout/), and passes DRC (Magic's
-and KLayout's decks, no errors) and LVS (match) in the bgr configuration of the same CI run.
-From left to right: bgr_core (173.8 × 136.0 um, with the common-centroid pnp array and the
-interleaved resistor strips with dummies), bgr_opamp (106.0 × 85.9 um) and bgr_startup
-(83.7 × 70.3 um).
+The bandgap core and the loop are drawn in Magic, one Tcl script a cell (layout/), and pass
+DRC (Magic's and KLayout's decks, no errors) and LVS (match) in the bgr, pass, ea and divider
+configurations of the same CI run. From left to right: bgr_core (173.8 × 136.0 um, with the
+common-centroid pnp array and the interleaved resistor strips with dummies), bgr_opamp
+(106.0 × 85.9 um) and bgr_startup (83.7 × 70.3 um).
 
 ![drawn bandgap core](bgr_layout.png)
+
+The loop, from left to right: the pass device with Cc (192.3 × 95.9 um, five rows of 100
+fingers on metal 3 and 4 buses), the error amplifier (196.4 × 87.4 um, the native pair as a
+quad with dummies in a guard ring) and the divider (216.6 × 118.6 um, T B T T B T strips with a
+dummy at each end, Cff below them). The three cells' own rows in the same run: the pass
+device's drop at 10 mA with its gate at VSS is at most 27.8 mV (limit 100 mV), the EA's
+offset sigma is 0.98 mV over 30 samples (limit 1.5 mV), and the divider's ratio error lies
+within −0.43 to +0.27 % as mean ∓ 3 sigma of 30 samples (limit ±0.5 %).
+
+![drawn loop](loop_layout.png)
 
 ldo_ctrl's routed layout stays in the flow's build folder (build/flow) and is not drawn here.
 
 ## What was not measured
 
 - No silicon. Every figure is a simulation.
-- Only the bandgap core is drawn. The error amplifier with its pass device, the divider, the
-  level shifters, the power good, the lockout, the slope feed-forward, the bgr header, the trim
-  cell and the 200 pF capacitor are schematics with estimated wire loads (0.1 fF/um of route plus 1 fF a pin, 25 mΩ/square on
-  the supply and output routes). There is no top-level layout, so no top-level DRC, LVS or
-  extraction, and no IR drop or electromigration check.
-- The extracted core carries capacitance only, not resistance.
+- Only the bandgap core and the loop (pass device with Cc, error amplifier, divider) are drawn.
+  The level shifters, the power good, the lockout, the slope feed-forward, the bgr header, the
+  trim cell and the 200 pF capacitor are schematics, and the routes between blocks carry
+  estimated wire loads (0.1 fF/um of route plus 1 fF a pin, 25 mΩ/square on the supply and
+  output routes). There is no top-level layout, so no top-level DRC, LVS or extraction, and no
+  IR drop check. The pass device's straps were sized by hand against the kit's DC current
+  density rules (design notes), which no tool checked.
+- The extracted cells carry capacitance only, not resistance. The pass device's drop through
+  its buses (a few millivolts at 10 mA by hand) is not in any figure.
 - ldo_ctrl is routed but not placed with the regulator. In the function bench it runs as RTL in
   Icarus behind ideal bridges with 1 kΩ outputs, not as gates with their delays.
 - Noise is from `.noise` only; ngspice has no transient noise of devices here.
@@ -319,9 +338,10 @@ ldo_ctrl's routed layout stays in the flow's build folder (build/flow) and is no
   and −40 °C only. The lockout's thresholds, the wake-up time, the line step and the load step
   were run without mismatch. The yield record draws the
   model, not the transistors.
-- Off-state current is gated at tt only; the enable bench printed 2.8 to 47 nA at the slow and
+- Off-state current is gated at tt only; the enable bench printed 3.3 to 48 nA at the slow and
   fast corners in the same run.
 - The corner crossings (slow and cold at both input ends, fast and hot at the low end, the
-  passives against the transistors) were run once outside CI at commit e707c8b
-  (records/crossings.md); only the brown-out dip to 1.84 V misses there, see the open rows.
+  passives against the transistors) were run once outside CI at commit 6360e18 with the loop
+  drawn (records/crossings.md); only the brown-out dip to 1.84 V misses there, see the open
+  rows.
 - Temperatures outside −40 to 85 °C, ESD, latch-up, ageing and packaging were not simulated.

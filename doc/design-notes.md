@@ -1087,15 +1087,54 @@ netlist that the regulator takes, and a planted layout fault that LVS catches: a
 pass device whose gate taps are left out, the EA's mirror diode without its via, and an Rtop
 strap landed on Rbot.
 
+### With the loop extracted
+
+The sign-off run with the loop drawn (`signoff run signoff/jinsupply.toml` at commit CICOMMIT,
+the three bandgap cells and the loop extracted, the rest schematic) against the last run with
+the loop as schematic (commit c2f685d), worst over every corner and case of each row:
+
+| row | loop schematic | loop extracted | where |
+|---|---|---|---|
+| vout_low (mean - 3 sigma) | 1.7585 V | 1.7596 V | fast, -40 C / tt, -40 C |
+| vout_high (mean + 3 sigma) | 1.8505 V | 1.8461 V | slow, -40 C |
+| dropout | 165.75 mV | 165.75 mV | slow, -40 C |
+| load_step_dip | 27.66 mV | 29.44 mV | slow, 85 C, 2.1 V |
+| psrr_100k | 27.53 dB | 27.07 dB | slow, 85 C, 2.1 V |
+| psrr_1meg (stretch) | 8.75 dB | 8.23 dB | slow, 85 C, 2.1 V |
+| pm_fast | 62.03° | 61.51° | fast, -40 C, 4.5 V |
+| pm_slow | 91.75° | 91.19° | fast, -40 C, 4.5 V |
+| iq_fast | 83.94 uA | 84.32 uA | tt, -40 C, 4.5 V |
+| iq_slow | 25.81 uA | 25.81 uA | tt, -40 C, 4.5 V |
+| noise_100k (stretch) | 97.6 nV/√Hz | 97.2 nV/√Hz | fast |
+| linestep_slow (ours) | 84.5 mV | 87.2 mV | slow |
+
+Magic finds 0.99 pF from PG to VOUT and 0.39 pF from PG to VIN in the pass device, and
+0.88 pF from FB to VOUT in the divider (metal 4 over Cff's bottom plates, 4 % of Cff). The
+first adds about 6 % to Cc, as the hand figures expected for 0.5 pF and more. About 0.7 pF of
+it is metal 4 over the MIMs' bottom plates next to the MIM devices themselves (0.175 pF for a
+45 × 45 um MIM drawn alone), which may count part of the plate capacitance twice; we keep it,
+which errs towards a larger Cc. GBW falls by those 6 %, and with it the supply rejection at
+100 kHz (0.46 dB, against 0.26 dB by hand for 0.5 pF), the fast margin (0.5°) and the load
+step's dip (1.8 mV, the loop's inductance growing with C1 + Cc). The slow-mode line step lost
+most, because the slope cell's copies were sized for Cc and Cgd alone, and CY was enlarged for
+it (design failures). Nothing else moved by more than its last digit or two.
+
+The drawn cells' own rows, on the merged netlists: the pass device drops at most 27.8 mV at
+10 mA with its gate at VSS (slow, 85 C), the EA's offset sigma is 0.98 mV over 30 samples at
+tt (1.10 mV on the schematic, the difference being the draws, since the merged devices keep
+the schematic's areas), and the divider's ratio error spans -0.43 to +0.27 % as mean ∓ 3 sigma
+of 30 samples (tt, -40 C).
+
 ## Corner crossings
 
 `make crossings` runs each block's shortest bench at the crossings outside the three sign-off
 corners (slow and cold at both input ends, fast and hot at 2.1 V, and the passives against the
-transistors), and `records/crossings.md` keeps the result, rerun at commit e707c8b with the
-lockout, the slope feed-forward and the power good's filter in. Every block works and meets its
-rows there, the lockout's two rows included, except the brownout row after the dip to 1.84 V
-just above the lockout's trip (2.068 V at worst, ss at 4.5 V and -40 C), which is on the open
-list as at the sign-off's tt and fast corners. Every deeper dip holds at every crossing.
+transistors), and `records/crossings.md` keeps the result, rerun at commit 6360e18 with the
+loop drawn and extracted. Every block works and meets its rows there, the lockout's two rows
+included, except the brownout row after the dip to 1.84 V just above the lockout's trip
+(2.127 V at worst, ss at 4.5 V and -40 C), which is on the open list as at the sign-off's tt
+and fast corners. Every deeper dip holds at every crossing. The fast margin's lowest point
+there is 59.1° (ss with low passives, -40 C; 60.2° with the loop as schematic).
 
 ## CI time
 

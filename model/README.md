@@ -38,7 +38,7 @@ different one from the long ones.
 ## Parameters and their benches
 
 The bench writes its decks into its own folder, each including the sign-off's header and netlist
-of the cells, so the drawn core is simulated as extracted. Five temperatures are used, from -40 to
+of the cells, so the drawn core and loop are simulated as extracted. Five temperatures are used, from -40 to
 85 C in equal steps, at the corner's process and input.
 
 | parameter | bench |
@@ -48,7 +48,7 @@ of the cells, so the drawn core is simulated as extracted. Five temperatures are
 | trim switch on-resistance Ron | the r3_trim cell at code 0 with 1 uA, solved for Ron |
 | offset gain k and mirror conductance lambda | the bandgap (core, start-up, trim at code 8, op-amp) with ±1 mV in series with the op-amp's INP, and two bias legs held at 0.5 and 0.8 V |
 | op-amp systematic offset Vos (INN - INP at balance) | bgr_opamp at the model's VA and leg current, its output held 1.2 V under VIN by a servo on INP |
-| EA offset Vos_EA, DC gain A, pass gm and gds | the ea cell (with its pass device) loading the divider cell, FB held by a servo at REF plus the output's distance from 1.8 V, at no load, 1 mA and 1 mA with the output 20 mV higher, in each mode |
+| EA offset Vos_EA, DC gain A, pass gm and gds | the ea cell driving the pass cell, loading the divider cell, FB held by a servo at REF plus the output's distance from 1.8 V, at no load, 1 mA and 1 mA with the output 20 mV higher, in each mode |
 
 The op-amp and EA benches run after the first fit, since they take their input level and bias
 current from it. gm is the secant from no load to 1 mA, which is what the load term needs.
