@@ -266,8 +266,8 @@ setup slack is about 18.3 us against the 30.5 us clock). It is 103 cells (30 of 
 
 Drawn by `tools/curves.py` from the runs of `curves/curves.toml` (`make curves`), at tt (3.3 V,
 27 °C), slow (ss, 2.1 V, −40 °C, high passives) and fast (ff, 4.5 V, 85 °C, low passives),
-with the bandgap core extracted and the rest schematic, on the circuit of the CI run above
-(drawn again after it). These runs are outside CI and gate nothing; the table above is what is
+with the bandgap core and the loop extracted and the rest schematic, on the circuit of the CI
+run above (drawn at commit 48cc2f2). These runs are outside CI and gate nothing; the table above is what is
 signed off.
 
 Output over temperature, slow mode at 1 mA and fast mode at 10 mA, trim code 8:
