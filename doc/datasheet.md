@@ -4,7 +4,7 @@
 low-power radio on SKY130 (sky130A).
 
 Every figure in this datasheet comes from simulation; no silicon has been measured. The
-electrical table is the sign-off run of `.ci/run` at commit CICOMMIT (`signoff run
+electrical table is the sign-off run of `.ci/run` at commit c7a8484 (`signoff run
 signoff/jinsupply.toml`, its `spec/table.md` and `spec/values.csv`), and each row says what it
 was simulated from: the bandgap core (start-up, core and op-amp) and the loop (pass device with
 Cc, error amplifier, divider with Cff) as their extracted layouts (capacitance only), the other
@@ -114,9 +114,9 @@ nothing.
 | Worst setup or hold slack of the routed logic at the slow corner, 5 % derate | at least 0 | 0.5759 | 0.5759 | tt | ns | routed logic (OpenROAD) | met |
 | Worst setup or hold slack of the routed logic at the fast corner, 5 % derate | at least 0 | 0.105 | 0.105 | tt | ns | routed logic (OpenROAD) | met |
 | Routing and antenna violations of the routed logic | at most 0 | 0 | 0 | tt |  | routed logic (OpenROAD) | met |
-| Highest output during start-up, every case of the startup bench, with 100 us and 10 ms input ramps | at most 1.89 | 1.803 to 1.804 | 1.8544 | fast ramp=10m | V | extracted core and loop, schematic rest | met on the schematic |
+| Highest output during start-up, every case of the startup bench, with 100 us and 10 ms input ramps | at most 1.89 | 1.803 to 1.804 | 1.8545 | fast ramp=10m | V | extracted core and loop, schematic rest | met on the schematic |
 | Dip on a 1 to 10 mA step with 1 us edge, 2 us after MODE rises from slow mode at 1 mA | at most 60 | 19.89 | 23.587 | fast | mV | extracted core and loop, schematic rest | met on the schematic |
-| Output excursion in slow mode at no load and at 1 mA when the input moves by 1 V in 20 us and back | at most 90 | 75.43 to 84.76 | 87.206 | slow | mV | extracted core and loop, schematic rest | met on the schematic |
+| Output excursion in slow mode at no load and at 1 mA when the input moves by 1 V in 20 us and back | at most 90 | 75.43 to 84.75 | 87.206 | slow | mV | extracted core and loop, schematic rest | met on the schematic |
 | Standing current of the slope detector into the pass gate, either sign, slow mode, mean + 3 sigma | at most 20 | -4.173 to 10.63 | 10.628 | tt temp=-40, 3sigma of 30 samples | nA | slope cell schematic alone | met on the schematic |
 | Highest output after the input falls to 0, 0.5, 1.0, 1.5 or 1.84 V (just above the lockout's highest trip) for 10 or 100 us with 10 us edges, slow mode at 1 mA | at most 1.89 | 1.803 to 2.042 | 2.087 | fast hold=10u vlow=1.84 | V | extracted core and loop, schematic rest | missed on the schematic |
 | R3 trim: smallest step between neighbouring codes, in % of the output at code 8 (every step upward) | at least 0.4 | 0.4804 | 0.47739 | fast | % | extracted core and loop, schematic rest | met on the schematic |
@@ -125,19 +125,19 @@ nothing.
 | R3 trim: output at code 15 against code 8 | at least 3 | 3.43 | 3.4155 | fast | % | extracted core and loop, schematic rest | met on the schematic |
 | Output error after the one-time trim at 27 C, slow mode at 1 mA, every mismatch sample | at most 0.3 | 0.0067 to 0.2722 | 0.2722 | tt sample 28 | % | extracted core and loop, schematic rest | met on the schematic |
 | Output ripple 120 to 200 us after the out-of-contract 1 mA release in slow mode (no limit cycle) | at most 5 | 0.011 | 0.032 | slow | mV | extracted core and loop, schematic rest | met on the schematic |
-| Outside the stated conditions: fast mode with the load released from 1 mA to none | at most 90 | 77.74 | 77.744 | tt | mV | extracted core and loop, schematic rest | met on the schematic (stretch) |
+| Outside the stated conditions: fast mode with the load released from 1 mA to none | at most 90 | 77.73 | 77.727 | tt | mV | extracted core and loop, schematic rest | met on the schematic (stretch) |
 | Outside the stated conditions: slow mode, 0 to 1 mA in 1 us, dip | at most 90 | 246.9 | 285.19 | fast | mV | extracted core and loop, schematic rest | missed on the schematic (stretch) |
 | Outside the stated conditions: slow mode, 1 mA to 0 in 1 us, overshoot | at most 90 | 223.3 | 255.73 | fast | mV | extracted core and loop, schematic rest | missed on the schematic (stretch) |
 | VDIG missing with the input up: the regulator is off, highest output | at most 0.1 | 7.088e-09 | 1.7863e-06 | fast | V | extracted core and loop, schematic rest | met on the schematic |
 | VDIG missing with the input up: the regulator is off, input current | at most 1000 | 0.3622 | 9.3427 | fast | nA | extracted core and loop, schematic rest | met on the schematic |
-| Wake-up from EN rising to the output within 5 % of its final level, slow mode at 0.1 mA | at most 400 | 210.1 | 261.35 | slow | us | extracted core and loop, schematic rest | met on the schematic |
+| Wake-up from EN rising to the output within 5 % of its final level, slow mode at 0.1 mA | at most 400 | 211.4 | 262.49 | slow | us | extracted core and loop, schematic rest | met on the schematic |
 | Output 50 us after EN falls, at 0.1 mA in slow mode and at 10 mA in fast mode | at most 0.1 | 1.45e-09 to 2.858e-06 | 1.5449e-05 | fast temp=85 | V | extracted core and loop, schematic rest | met on the schematic |
-| Input current with EN low, before the first enable and after a turn-off | at most 1000 | 9.24 to 9.39 | 9.3905 | tt | nA | extracted core and loop, schematic rest | met on the schematic |
-| Output when PGOOD rises, with the input arriving 100 us after EN | at least 1.71 | 1.737 | 1.7303 | fast | V | extracted core and loop, schematic rest | met on the schematic |
+| Input current with EN low, before the first enable and after a turn-off | at most 1000 | 9.24 to 9.393 | 9.3925 | tt | nA | extracted core and loop, schematic rest | met on the schematic |
+| Output when PGOOD rises, with the input arriving 100 us after EN | at least 1.71 | 1.737 | 1.732 | fast | V | extracted core and loop, schematic rest | met on the schematic |
 | Output 1 ms after EN returns from 1, 3 or 300 periods of 32.768 kHz low, every mismatch sample at the slow corner | at least 1.71, at most 1.89 | not run at tt | 1.8246 | slow offclocks=1 sample 14 | V | extracted core and loop, schematic rest | met on the schematic |
 | Input at which the brown-out lockout lets the regulator run, on a slow rise with EN high | at most 1.95 | 1.624 to 1.825 | 1.8636 | slow temp=-40 | V | extracted core and loop, schematic rest | met on the schematic |
 | Brown-out lockout's trip on a slow fall, above the input at which the core's current falls to half its value at 2.1 V | at least 50 | 93.41 to 123.8 | 80.708 | fast temp=-40 | mV | extracted core and loop, schematic rest | met on the schematic |
-| Power good's hysteresis at VOUT, rising trip less falling trip, the cell with its divider and an ideal reference | at least 15 | 23.66 to 31.51 | 22.848 | fast temp=-40 | mV | extracted divider, schematic power good | met on the schematic |
+| Power good's hysteresis at VOUT, rising trip less falling trip, the cell with its divider and an ideal reference | at least 15 | 23.59 to 31.51 | 22.848 | fast temp=-40 | mV | extracted divider, schematic power good | met on the schematic |
 | Lowest PGOOD, in % of VDIG, through a 1 to 10 mA step with 1 us edges in fast mode, settled and 2 us after MODE rises at 1 mA | at least 90 | not run at tt | 100 | slow temp=85 sample 1 | % | extracted core and loop, schematic rest | met on the schematic |
 
 
@@ -146,7 +146,7 @@ list):
 
 - The brown-out row (ours, limit 1.89 V) misses for a dip to 1.84 V, just above the lockout's
   highest trip: 2.042 V at tt and 2.087 V at fast after a 10 us dip (the slow corner, which
-  returns only to 2.1 V, peaks at 1.865 V). With the loop as schematic the same case gave
+  returns only to 2.1 V, peaks at 1.864 V). With the loop as schematic the same case gave
   1.992 and 2.023 V; the drawn pass device's gate wiring and the larger slope capacitor that
   the line step needed with it (see the design failures) add to it. Near the trip the pass device regulates in triode,
   and when the input comes back at 0.14 to 0.26 V/us the slow error amplifier takes about 2 us
@@ -165,9 +165,9 @@ loop, schematic rest):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| wake-up, EN rising to VOUT within 5 %, slow mode at 0.1 mA | 210.1 us | 261.4 us | 165.9 us |
+| wake-up, EN rising to VOUT within 5 %, slow mode at 0.1 mA | 211.4 us | 262.5 us | 166.3 us |
 | VOUT 50 us after EN falls, worst of 0.1 and 10 mA, −40 and 85 °C | 2.9 uV | 0.70 uV | 15.4 uV |
-| VOUT when PGOOD rises, VIN arriving 100 us after EN | 1.737 V | 1.737 V | 1.730 V |
+| VOUT when PGOOD rises, VIN arriving 100 us after EN | 1.737 V | 1.738 V | 1.732 V |
 | I(VIN) with EN low, before the first enable and after a turn-off | 9.2 to 9.4 nA | 3.3 to 4.3 nA | 47 to 48 nA |
 
 The off-state current is gated at tt only (row limit 1 uA). After EN low for 1, 3 or 300 clocks
@@ -225,7 +225,7 @@ Mismatch of the lockout was not simulated. In the brownout bench (slow mode at 1
 edges) every dip to 0, 0.5, 1.0 or 1.5 V for 10 or 100 us trips the lockout and the output
 does not rise above its level before the dip, at every corner and crossing. A dip to 1.84 V,
 just above the highest trip, does not trip it, and the output then peaks at 2.042 V (tt),
-1.865 V (slow) and 2.087 V (fast), over the 1.89 V row (see the open rows above).
+1.864 V (slow) and 2.087 V (fast), over the 1.89 V row (see the open rows above).
 
 ## Trim
 

@@ -1089,7 +1089,7 @@ strap landed on Rbot.
 
 ### With the loop extracted
 
-The sign-off run with the loop drawn (`signoff run signoff/jinsupply.toml` at commit CICOMMIT,
+The sign-off run with the loop drawn (`signoff run signoff/jinsupply.toml` at commit c7a8484,
 the three bandgap cells and the loop extracted, the rest schematic) against the last run with
 the loop as schematic (commit c2f685d), worst over every corner and case of each row:
 
@@ -1102,7 +1102,7 @@ the loop as schematic (commit c2f685d), worst over every corner and case of each
 | psrr_100k | 27.53 dB | 27.07 dB | slow, 85 C, 2.1 V |
 | psrr_1meg (stretch) | 8.75 dB | 8.23 dB | slow, 85 C, 2.1 V |
 | pm_fast | 62.03° | 61.51° | fast, -40 C, 4.5 V |
-| pm_slow | 91.75° | 91.19° | fast, -40 C, 4.5 V |
+| pm_slow | 91.75° | 91.18° | fast, -40 C, 4.5 V |
 | iq_fast | 83.94 uA | 84.32 uA | tt, -40 C, 4.5 V |
 | iq_slow | 25.81 uA | 25.81 uA | tt, -40 C, 4.5 V |
 | noise_100k (stretch) | 97.6 nV/√Hz | 97.2 nV/√Hz | fast |
@@ -1142,49 +1142,53 @@ The specification asks CI to take about 30 minutes. Wall time depends on the mac
 keep the budget in core-minutes: at most 150 for every run of the regulator's configuration,
 and no single run over 5 minutes. `make coretime` adds up a sign-off run's folders (each run
 is one single-threaded ngspice or command, timed from its command line to its log's last
-line). The table is the CI run of `.ci/run` on a clean clone at commit c2f685d with 8 jobs on
-8 cores, which took 1020 s of wall time for both configurations. The jinsupply configuration's
-runs took 129.0 core-minutes and the longest 102 s (ooc_fast at the slow corner). The same
-benches at commit 49b5181, all but the hysteresis row's, took 108.7 core-minutes and 868 s on
-the same machine, so the figures move by some 20 % with the machine's state. Before this
-round the plain decks alone took about 204 core-minutes.
+line). The table is the CI run of `.ci/run` on a clean clone at commit c7a8484 with 8 jobs on
+8 cores, with the loop drawn and extracted, which took 926 s of wall time for all five
+configurations. The jinsupply configuration's runs took 104.5 core-minutes and the longest
+89 s (linestep at tt). A `signoff run signoff/jinsupply.toml -j 8` of the same circuit in the
+working tree an hour earlier took 130.6 core-minutes, its longest run 160 s (linestep at the
+slow corner), and the last run with the loop as schematic (commit c2f685d) took 129.0, so the
+figures move by 20 % or more with the machine's state. The extracted loop made the transient
+benches slower (start-up, line step, the power good through a burst). Magic's netlists of
+the three cells list 658 MOS fingers, the merged ones 49 devices; we did not time a regulator
+run on Magic's netlists.
 
 | Bench | Runs | Core-minutes | Longest run (s) | Longest |
 | --- | --- | --- | --- | --- |
-| spec/dc | 180 | 56.0 | 27 | slow_temp_-40_sample_12 |
-| spec/startup | 29 | 18.2 | 52 | slow_sample_5 |
-| spec/restart | 60 | 8.7 | 14 | slow_offclocks_300_sample_14 |
-| spec/loop | 12 | 4.6 | 29 | slow_temp_-40_vdd_4.5 |
-| spec/pgood_burst | 30 | 4.4 | 11 | slow_temp_85_sample_3 |
-| spec/loadstep | 15 | 4.2 | 21 | slow_temp_-40_vdd_4.5 |
-| spec/ooc_fast | 3 | 4.0 | 102 | slow |
-| spec/linestep | 3 | 3.9 | 80 | slow |
-| spec/trim_search | 30 | 3.3 | 10 | tt_sample_29 |
-| spec/brownout | 30 | 3.3 | 8 | fast_hold_100u_vlow_1.0 |
-| spec/dropout | 2 | 2.3 | 73 | slow_temp_-40 |
-| faults | 4 | 2.1 | 56 | trim_group_short |
-| spec/iq | 4 | 1.4 | 26 | tt_temp_85_vdd_4.5 |
-| spec/flow | 1 | 1.3 | 76 | tt |
-| faults/trim_group_short/run/spec/model | 3 | 1.2 | 28 | fast |
-| spec/trim | 3 | 1.2 | 24 | slow |
-| faults/lockout_short_string/run/spec/lockout | 6 | 1.0 | 12 | tt_temp_-40 |
-| spec/model | 3 | 1.0 | 22 | tt |
-| spec/lockout | 6 | 1.0 | 12 | tt_temp_-40 |
-| spec/enable | 3 | 0.9 | 22 | slow |
-| spec/function | 3 | 0.9 | 17 | slow |
-| spec/turnoff | 6 | 0.8 | 11 | fast_temp_-40 |
-| faults/cff_across_rbot/run/spec/psrr | 12 | 0.8 | 5 | tt_temp_85_vdd_4.5 |
-| spec/psrr | 12 | 0.8 | 5 | slow_temp_-40_vdd_4.5 |
-| spec/bgr_loop | 12 | 0.4 | 2 | slow_temp_-40_vdd_4.5 |
-| spec/noise | 3 | 0.3 | 7 | tt |
-| spec/slope_idle | 60 | 0.3 | 1 | tt_temp_-40_sample_6 |
-| spec/ooc_slow | 3 | 0.3 | 6 | slow |
-| spec/pgood_trip | 6 | 0.2 | 3 | fast_temp_85 |
-| spec/offset | 30 | 0.1 | 0 | tt_sample_13 |
-| spec/novdig | 3 | 0.1 | 2 | tt |
-| faults/trim_rewrite/run/spec/logic | 1 | 0.0 | 0 | tt |
+| spec/dc | 180 | 36.9 | 16 | tt_temp_-40_sample_8 |
+| spec/startup | 29 | 24.5 | 74 | slow_sample_20 |
+| spec/restart | 60 | 6.2 | 10 | slow_offclocks_300_sample_20 |
+| spec/pgood_burst | 30 | 4.8 | 13 | slow_temp_85_sample_24 |
+| spec/linestep | 3 | 4.2 | 89 | tt |
+| spec/loadstep | 15 | 3.4 | 19 | tt_temp_-40_vdd_2.1 |
+| spec/loop | 12 | 3.2 | 19 | slow_temp_-40_vdd_4.5 |
+| spec/ooc_fast | 3 | 2.5 | 57 | tt |
+| spec/trim_search | 30 | 2.5 | 6 | tt_sample_27 |
+| spec/brownout | 30 | 2.1 | 5 | fast_hold_10u_vlow_1.0 |
+| spec/iq | 4 | 1.9 | 38 | tt_temp_-40_vdd_4.5 |
+| faults | 4 | 1.7 | 42 | trim_group_short |
+| spec/dropout | 2 | 1.3 | 39 | slow_temp_-40 |
+| spec/flow | 1 | 1.0 | 63 | tt |
+| spec/model | 3 | 0.9 | 18 | fast |
+| spec/trim | 3 | 0.9 | 18 | tt |
+| spec/enable | 3 | 0.8 | 20 | fast |
+| faults/trim_group_short/run/spec/model | 3 | 0.8 | 17 | tt |
+| spec/function | 3 | 0.8 | 16 | slow |
+| spec/lockout | 6 | 0.7 | 8 | fast_temp_85 |
+| faults/lockout_short_string/run/spec/lockout | 6 | 0.7 | 8 | fast_temp_-40 |
+| spec/turnoff | 6 | 0.6 | 8 | tt_temp_85 |
+| faults/cff_across_rbot/run/spec/psrr | 12 | 0.5 | 4 | fast_temp_-40_vdd_2.1 |
+| spec/psrr | 12 | 0.5 | 3 | slow_temp_85_vdd_4.5 |
+| spec/bgr_loop | 12 | 0.2 | 2 | fast_temp_-40_vdd_4.5 |
+| spec/noise | 3 | 0.2 | 5 | tt |
+| spec/ooc_slow | 3 | 0.2 | 4 | fast |
+| spec/slope_idle | 60 | 0.2 | 0 | tt_temp_85_sample_11 |
+| spec/pgood_trip | 6 | 0.1 | 2 | fast_temp_85 |
+| spec/novdig | 3 | 0.1 | 3 | slow |
+| spec/offset | 30 | 0.1 | 0 | tt_sample_5 |
 | spec/logic | 1 | 0.0 | 0 | tt |
-| all | 579 | 129.0 | 102 | |
+| faults/trim_rewrite/run/spec/logic | 1 | 0.0 | 0 | tt |
+| all | 579 | 104.5 | 89 | |
 
 The rows under faults are the planted faults' reruns of their rows. The flow and logic rows
 are the control logic's, and no transistor runs in them. What brought the time down:
