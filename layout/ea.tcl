@@ -1,4 +1,4 @@
-# ea layout: folded cascode error amplifier, with the pass device's cell on its right side
+# ea layout: folded cascode error amplifier, PG out on the right edge
 
 load ea
 units microns
@@ -369,7 +369,7 @@ hwire metal2 [lindex $line_y(bottom) 0] 0 $fb_x
 
 # Guard ring
 # A substrate ring on VSS closes round the quad, and an n-well bar on VIN stands between it
-# and the right edge, which faces the pass device.
+# and the right edge, where PG leaves for the pass device.
 set guard_left [expr {$quad_x - 2.0}]
 set guard_right [expr {$quad_right + 2.0}]
 set guard_bottom [expr {$quad_y - 2.6}]

@@ -984,7 +984,9 @@ with both.
 The pass device with Cc, the EA and the divider are drawn like the core, one Magic Tcl script a
 cell in `layout/`. The pass device and Cc are a leaf of their own (`pass`: VIN, VOUT, PG),
 because their layout is about current and the EA's about matching. In the schematic the split
-changes nothing, since the EA's VOUT pin only ever reached the pass device and Cc.
+changes nothing, since the EA's VOUT pin only ever reached the pass device and Cc. No estimated
+wire load sat inside these cells; the `Cw_` and `Rw_` parts of `ldo_open` stand for the routes
+between blocks (PG, FB, TAP, VIN and VOUT among them) and stay until a top level is drawn.
 
 ### Before the layout
 
@@ -1071,9 +1073,11 @@ input pair is a quad of two parts a device (five fingers each), AB over BA, with
 at both ends of each row, inside a substrate ring on VSS. Four parts a device (ABBA over BAAB)
 would need eight or sixteen fingers a device instead of ten, or a cell about 93 um tall. The
 folding sources are one 28-finger row whose drains alternate F1 and F2 every two fingers, with
-a dummy at each end, and the mirror is MN7 MN8 MN8 MN7 between dummies. The right edge faces
-the pass device; an n-well bar tied to VIN lies between the pair's ring and that edge, and PG
-leaves there on metal 2.
+a dummy at each end, and the mirror is MN7 MN8 MN8 MN7 between dummies. The pair's substrate
+ring closes round it, an n-well bar tied to VIN lies between the ring and the right edge, and
+PG leaves on that edge on metal 2. Stacked above the pass device, the EA's PG drops from its
+right edge to the metal 4 strap along the pass device's top edge; that route, like every route
+between blocks, keeps its estimated wire load until a top level is drawn.
 
 *Divider.* The eight strips lie along the top of the cell: a dummy, RT1, RB1, RT2, RT3, RB2,
 RT5 with RT4, and a dummy, each 200 um. RT4 and RT5 share a row with TAP taken from the 0.8 um
