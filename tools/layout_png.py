@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws drawn cells' layouts side by side into a PNG for the docs.
+"""Draws layouts side by side into a PNG for the docs.
 
 Usage: $PYTHON_EXE tools/layout_png.py OUT.png GDS [GDS ...]
 The picture is generated from build/layout/*.gds; it is committed only as an illustration.
