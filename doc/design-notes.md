@@ -934,6 +934,57 @@ and 1.8059 V at tt, and the twenty mismatch samples at tt and slow end at 1.7807
 With the enable bench the wake-up takes 211.0 us at tt and 261.3 us at the slow corner
 (-40 C), and PGOOD rises with VOUT at 1.738 and 1.739 V.
 
+### Release wait and wider hysteresis: hand figures
+
+A weak source undoes the lockout as it stands. With 10 Ohm in the source, 10 mA drops 100 mV,
+which is more than the 50 to 63 mV of hysteresis, so the regulator restarts as soon as the trip
+has removed its load. We widen the hysteresis and add a wait of about 1 ms after every trip of a
+running regulator.
+
+Near the threshold SENSE sits at the first inverter's threshold, which is a fraction a of VIN
+(about 0.45), and MNC's VGS (about 1.17 V) sets the tap. With R the string in mm above SENSE
+and Rb = 2.25 mm under TAP, the threshold is about
+
+    VIN = R * VGS / (Rb * (1 - a) + a * R)
+
+so a relative change of R moves VIN by only about a quarter as much (0.26 at R = 8 mm). The
+0.5 mm piece gives about 30 mV in DC, and the 1 V/ms ramp of the lockout bench adds the rest of
+the 42 to 63 mV. A 1.5 mm piece over the same 7.5 mm running string gives 7.5 to 9.0 mm, or
+1.626 to 1.702 in the formula above, so about 4.7 % (85 mV at 1.8 V) in DC. The trip keeps its
+string and so stays where it is (1.754 V at fast and -40 C), and the release rises by about
+55 mV, to about 1.92 V at slow and -40 C.
+
+Mismatch enters through MNC's VGS and the inverter's threshold. From the formula, 1 mV of VGS
+moves VIN by about 1.5 mV and 1 mV of the inverter's threshold by about 1.2 mV. With the kit's
+8.2 and 12 mV um for the 5 V NMOS and PMOS, MNC (1 x 20 um) gives 1.8 mV and the inverter
+(0.42 x 4 um) about 5.5 mV, so the inverter dominates (about 7 mV at VIN, against the 11 mV
+measured with the core's own share). Both get four times the area at the same W/L: MNC as two
+2 x 20 um devices in series, the inverter as 0.84 x 8 um. That gives about 3.6 mV at VIN.
+
+The wait is a node WAIT on a MIM capacitor to VSS. A trip of a running regulator (lockout
+asserted while VOUT is above an NMOS threshold and EN is high) pulls WAIT to VIN through a
+PMOS, and a copy of MNC's current drains it. The regulator runs only while the comparator is
+satisfied and WAIT is below an inverter threshold. The ready state is therefore WAIT at VSS,
+which is where every node starts on a power-up ramp, so the first start is not delayed. While
+EN is low, WAIT is held at VSS and MNS stops the copy, so no current flows.
+
+| item | value |
+|---|---|
+| CT | 40 x 40 um cap_mim_m3_1, about 3.2 pF |
+| string current at the release | about (1.85 - 0.8) V / 8.1 MOhm, 130 nA |
+| sink | 16 NMOS 0.42 x 20 um in series, W/L 0.0013 against MNC's 0.05, so 1/38 |
+| sink current | about 3.4 nA |
+| swing | from VIN (about 1.8 V) to the inverter threshold (about 0.8 V), 1.0 V |
+| wait | 3.2 pF x 1.0 V / 3.4 nA, about 0.95 ms |
+
+The sink follows the string, so the wait is longer while VIN sits below the release after a
+trip (less current) and shorter on a fast return to a high input, where the inverter's
+threshold also rises towards WAIT. The weak source moves at 0.5 V/ms, so within one wait VIN
+has moved by about 0.5 V and is far from the window.
+
+The lockout bench reads the comparator (OK) for both thresholds, since on its 1 V/ms ramp the
+wait could end after the comparator releases.
+
 ### Crossings
 
 The previous cell set its sense current with a 3.25 MΩ string, so the resistor corner moved
