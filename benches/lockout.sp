@@ -27,12 +27,13 @@ Rload vout 0 18k
 
 .control
 set num_threads=1
-save v(vin) v(xdut.x1.ona) v(xdut.x1.vref)
+save v(vin) v(xdut.x1.vref) v(xdut.x1.xlock.ok)
 tran 1u 2.7m
 
-* thresholds, read where the EA's enable (ONA) crosses 0.9 V
-meas tran trip_v find v(vin) when v(xdut.x1.ona)=0.9 fall=1 from=100u to=1.2m
-meas tran release_v find v(vin) when v(xdut.x1.ona)=0.9 rise=1 from=1.3m
+* thresholds, read where the comparator (OK) crosses 0.9 V, since on this ramp the regulator
+* itself releases only after the wait
+meas tran trip_v find v(vin) when v(xdut.x1.xlock.ok)=0.9 fall=1 from=100u to=1.2m
+meas tran release_v find v(vin) when v(xdut.x1.xlock.ok)=0.9 rise=1 from=1.3m
 
 * the core's current, seen as VREF across R3, against its value at 2.1 V
 meas tran vref_full find v(xdut.x1.vref) when v(vin)=2.1 fall=1 from=100u

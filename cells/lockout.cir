@@ -3,10 +3,12 @@
 * The threshold is set by the string's ratio and MNC's gate voltage at about 150 nA, so the
 * resistor corner moves the current but not the ratio. With ON low (EN low), MNS opens
 * the string's foot and every node of the string rests at VIN with no current.
-RH1 VIN H1 VSS res_high_po_0p35 W=0.35 L=250 ; shorted by MPH once running, for hysteresis
-RH2 H1 TOP VSS res_high_po_0p35 W=0.35 L=250
+RH1 VIN H1 VSS res_high_po_0p35 W=0.35 L=500 ; 2 mm shorted by MPH once running, for hysteresis
+RH2 H1 H2 VSS res_high_po_0p35 W=0.35 L=500
+RH3 H2 H3 VSS res_high_po_0p35 W=0.35 L=500
+RH4 H3 TOP VSS res_high_po_0p35 W=0.35 L=500
 MPH TOP LOCK VIN VIN pfet_g5v0d10v5 W=1 L=0.5
-RT1 TOP T1 VSS res_high_po_0p35 W=0.35 L=250 ; 5.25 mm above TAP and 2.25 mm below
+RT1 TOP T1 VSS res_high_po_0p35 W=0.35 L=300 ; 4.8 mm above TAP and 2.25 mm below
 RT2 T1 T2 VSS res_high_po_0p35 W=0.35 L=500
 RT3 T2 T3 VSS res_high_po_0p35 W=0.35 L=500
 RT4 T3 T4 VSS res_high_po_0p35 W=0.35 L=500
@@ -15,21 +17,91 @@ RT6 T5 T6 VSS res_high_po_0p35 W=0.35 L=500
 RT7 T6 T7 VSS res_high_po_0p35 W=0.35 L=500
 RT8 T7 T8 VSS res_high_po_0p35 W=0.35 L=500
 RT9 T8 T9 VSS res_high_po_0p35 W=0.35 L=500
-RT10 T9 T10 VSS res_high_po_0p35 W=0.35 L=500
-RT11 T10 TAP VSS res_high_po_0p35 W=0.35 L=500
+RT10 T9 TAP VSS res_high_po_0p35 W=0.35 L=500
 RB1 TAP B1 VSS res_high_po_0p35 W=0.35 L=500
 RB2 B1 B2 VSS res_high_po_0p35 W=0.35 L=500
 RB3 B2 B3 VSS res_high_po_0p35 W=0.35 L=500
 RB4 B3 B4 VSS res_high_po_0p35 W=0.35 L=500
 RB5 B4 SENSE VSS res_high_po_0p35 W=0.35 L=250
-MNC SENSE TAP NS VSS nfet_g5v0d10v5 W=1 L=20 ; moderate inversion, its VGS falls with temperature about as the core's limit does
+MNC1 SENSE TAP NC VSS nfet_g5v0d10v5 W=2 L=20 ; with MNC2 one 2/40 device, moderate inversion, four times the old area for its mismatch
+MNC2 NC TAP NS VSS nfet_g5v0d10v5 W=2 L=20
 MNS NS ON VSS VSS nfet_g5v0d10v5 W=1 L=1 ; no current while EN is low
 
-* decision
-MPI1 RUN SENSE VIN VIN pfet_g5v0d10v5 W=0.42 L=4 ; long, little crowbar current on a slow input
-MNI1 RUN SENSE VSS VSS nfet_g5v0d10v5 W=0.42 L=4
-MPI2 LOCK RUN VIN VIN pfet_g5v0d10v5 W=0.42 L=1
-MNI2 LOCK RUN VSS VSS nfet_g5v0d10v5 W=0.42 L=1
+* comparator decision
+MPI1 OK SENSE VIN VIN pfet_g5v0d10v5 W=0.84 L=8 ; long, little crowbar current on a slow input; large for its threshold's mismatch
+MNI1 OK SENSE VSS VSS nfet_g5v0d10v5 W=0.84 L=8
+
+* memory of a run since EN rose
+* RAN is set by DONEA, not by RUN, because on a fast power-up ramp RUN can pulse while the
+* core is still starting. It is cleared while EN is low, and its 50 fF and the stronger
+* pull-up on RANB make it come up low, so the first start does not wait.
+MPK1 RANB RAN VIN VIN pfet_g5v0d10v5 W=0.84 L=0.5
+MNK1 RANB RAN VSS VSS nfet_g5v0d10v5 W=0.42 L=1
+MPK2 RAN RANB VIN VIN pfet_g5v0d10v5 W=0.42 L=1
+MNK2 RAN RANB VSS VSS nfet_g5v0d10v5 W=0.42 L=1
+MNSET RANB DONEA VSS VSS nfet_g5v0d10v5 W=1 L=0.5 ; overrides MPK1
+MNRST RAN ONB VSS VSS nfet_g5v0d10v5 W=1 L=0.5 ; overrides MPK2
+CK RAN VSS cap_mim_m3_1 W=5 L=5 MF=1
+
+* release wait
+* Once the regulator has run, CT is held at VIN for as long as the comparator reads a low
+* input, and a copy of MNC's current drains it in about 1 ms after the comparator releases.
+MPB OKB OK VIN VIN pfet_g5v0d10v5 W=0.42 L=0.5
+MNB OKB OK VSS VSS nfet_g5v0d10v5 W=0.42 L=0.5
+MPT1 FILLB RAN VIN VIN pfet_g5v0d10v5 W=0.42 L=0.5
+MPT2 FILLB OKB VIN VIN pfet_g5v0d10v5 W=0.42 L=0.5
+MNT1 FILLB RAN NT VSS nfet_g5v0d10v5 W=0.42 L=0.5
+MNT2 NT OKB VSS VSS nfet_g5v0d10v5 W=0.42 L=0.5
+MPF WAIT FILLB VIN VIN pfet_g5v0d10v5 W=1 L=0.5
+CT WAIT VSS cap_mim_m3_1 W=52 L=52 MF=1 ; 5.4 pF, 1 to 2 ms with the sink
+MNW1 WAIT TAP W1 VSS nfet_g5v0d10v5 W=0.42 L=20 ; sixteen in series, 1/38 of MNC, about 3.4 nA
+MNW2 W1 TAP W2 VSS nfet_g5v0d10v5 W=0.42 L=20
+MNW3 W2 TAP W3 VSS nfet_g5v0d10v5 W=0.42 L=20
+MNW4 W3 TAP W4 VSS nfet_g5v0d10v5 W=0.42 L=20
+MNW5 W4 TAP W5 VSS nfet_g5v0d10v5 W=0.42 L=20
+MNW6 W5 TAP W6 VSS nfet_g5v0d10v5 W=0.42 L=20
+MNW7 W6 TAP W7 VSS nfet_g5v0d10v5 W=0.42 L=20
+MNW8 W7 TAP W8 VSS nfet_g5v0d10v5 W=0.42 L=20
+MNW9 W8 TAP W9 VSS nfet_g5v0d10v5 W=0.42 L=20
+MNW10 W9 TAP W10 VSS nfet_g5v0d10v5 W=0.42 L=20
+MNW11 W10 TAP W11 VSS nfet_g5v0d10v5 W=0.42 L=20
+MNW12 W11 TAP W12 VSS nfet_g5v0d10v5 W=0.42 L=20
+MNW13 W12 TAP W13 VSS nfet_g5v0d10v5 W=0.42 L=20
+MNW14 W13 TAP W14 VSS nfet_g5v0d10v5 W=0.42 L=20
+MNW15 W14 TAP W15 VSS nfet_g5v0d10v5 W=0.42 L=20
+MNW16 W15 TAP VSS VSS nfet_g5v0d10v5 W=0.42 L=20
+
+* CT empty while EN is low
+MPO ONB ON VIN VIN pfet_g5v0d10v5 W=0.42 L=0.5
+MNO ONB ON VSS VSS nfet_g5v0d10v5 W=0.42 L=0.5
+MNE WAIT ONB VSS VSS nfet_g5v0d10v5 W=1 L=0.5
+
+* drained
+MPR READY WAIT VIN VIN pfet_g5v0d10v5 W=0.42 L=4 ; long, WAIT falls at about 1 V/ms
+MNR READY WAIT VSS VSS nfet_g5v0d10v5 W=0.42 L=4
+MPE EMPTYB READY VIN VIN pfet_g5v0d10v5 W=0.42 L=0.5
+MNEM EMPTYB READY VSS VSS nfet_g5v0d10v5 W=0.42 L=0.5
+
+* hold latch, set by the fill and cleared once CT has drained
+* A trip can be a pulse of 100 ns, because the load's release lifts VIN through the source
+* before MPH has moved the string. HOLD latches it at once, and a READY that wavers with
+* VIN after the release cannot set it again.
+MPQ1 HOLD FILLB VIN VIN pfet_g5v0d10v5 W=0.42 L=0.5
+MPQ2 HOLD HOLDB VIN VIN pfet_g5v0d10v5 W=0.42 L=0.5
+MNQ1 HOLD FILLB NQ1 VSS nfet_g5v0d10v5 W=0.42 L=0.5
+MNQ2 NQ1 HOLDB VSS VSS nfet_g5v0d10v5 W=0.42 L=0.5
+MPQ3 HOLDB HOLD VIN VIN pfet_g5v0d10v5 W=0.42 L=0.5
+MPQ4 HOLDB EMPTYB VIN VIN pfet_g5v0d10v5 W=0.42 L=0.5
+MNQ3 HOLDB HOLD NQ2 VSS nfet_g5v0d10v5 W=0.42 L=0.5
+MNQ4 NQ2 EMPTYB VSS VSS nfet_g5v0d10v5 W=0.42 L=0.5
+
+* LOCK = not (OK and not HOLD), RUN its inverse
+MPL1 LOCK OK VIN VIN pfet_g5v0d10v5 W=0.42 L=1
+MPL2 LOCK HOLDB VIN VIN pfet_g5v0d10v5 W=0.42 L=1
+MNL1 LOCK OK NL VSS nfet_g5v0d10v5 W=0.42 L=1
+MNL2 NL HOLDB VSS VSS nfet_g5v0d10v5 W=0.42 L=1
+MPI2 RUN LOCK VIN VIN pfet_g5v0d10v5 W=0.42 L=1
+MNI2 RUN LOCK VSS VSS nfet_g5v0d10v5 W=0.42 L=1
 
 * OFFA = OFF or locked out
 MPA1 OFFA ON VIN VIN pfet_g5v0d10v5 W=2 L=0.5
