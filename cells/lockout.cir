@@ -23,12 +23,12 @@ RB2 B1 B2 VSS res_high_po_0p35 W=0.35 L=500
 RB3 B2 B3 VSS res_high_po_0p35 W=0.35 L=500
 RB4 B3 B4 VSS res_high_po_0p35 W=0.35 L=500
 RB5 B4 SENSE VSS res_high_po_0p35 W=0.35 L=250
-MNC1 SENSE TAP NC VSS nfet_g5v0d10v5 W=2 L=20 ; with MNC2 one 2/40 device, moderate inversion, four times the old area for its mismatch
+MNC1 SENSE TAP NC VSS nfet_g5v0d10v5 W=2 L=20 ; with MNC2 a 2/40 device in moderate inversion, four times the old area for less mismatch
 MNC2 NC TAP NS VSS nfet_g5v0d10v5 W=2 L=20
 MNS NS ON VSS VSS nfet_g5v0d10v5 W=1 L=1 ; no current while EN is low
 
 * comparator decision
-MPI1 OK SENSE VIN VIN pfet_g5v0d10v5 W=0.84 L=8 ; long, little crowbar current on a slow input; large for its threshold's mismatch
+MPI1 OK SENSE VIN VIN pfet_g5v0d10v5 W=0.84 L=8 ; long for little crowbar current on a slow input, large for its threshold's mismatch
 MNI1 OK SENSE VSS VSS nfet_g5v0d10v5 W=0.84 L=8
 
 * memory of a run since EN rose
@@ -45,7 +45,7 @@ CK RAN VSS cap_mim_m3_1 W=5 L=5 MF=1
 
 * release wait
 * Once the regulator has run, CT is held at VIN for as long as the comparator reads a low
-* input, and a copy of MNC's current drains it in about 1 ms after the comparator releases.
+* input, and a copy of MNC's current drains it in 0.9 to 1.7 ms once the comparator releases.
 MPB OKB OK VIN VIN pfet_g5v0d10v5 W=0.42 L=0.5
 MNB OKB OK VSS VSS nfet_g5v0d10v5 W=0.42 L=0.5
 MPT1 FILLB RAN VIN VIN pfet_g5v0d10v5 W=0.42 L=0.5
@@ -53,7 +53,7 @@ MPT2 FILLB OKB VIN VIN pfet_g5v0d10v5 W=0.42 L=0.5
 MNT1 FILLB RAN NT VSS nfet_g5v0d10v5 W=0.42 L=0.5
 MNT2 NT OKB VSS VSS nfet_g5v0d10v5 W=0.42 L=0.5
 MPF WAIT FILLB VIN VIN pfet_g5v0d10v5 W=1 L=0.5
-CT WAIT VSS cap_mim_m3_1 W=52 L=52 MF=1 ; 5.4 pF, 1 to 2 ms with the sink
+CT WAIT VSS cap_mim_m3_1 W=52 L=52 MF=1 ; 5.4 pF, 0.9 to 1.7 ms with the sink near the thresholds
 MNW1 WAIT TAP W1 VSS nfet_g5v0d10v5 W=0.42 L=20 ; sixteen in series, 1/38 of MNC, about 3.4 nA
 MNW2 W1 TAP W2 VSS nfet_g5v0d10v5 W=0.42 L=20
 MNW3 W2 TAP W3 VSS nfet_g5v0d10v5 W=0.42 L=20
@@ -79,8 +79,8 @@ MNE WAIT ONB VSS VSS nfet_g5v0d10v5 W=1 L=0.5
 * drained
 MPR READY WAIT VIN VIN pfet_g5v0d10v5 W=0.42 L=4 ; long, WAIT falls at about 1 V/ms
 MNR READY WAIT VSS VSS nfet_g5v0d10v5 W=0.42 L=4
-MPE EMPTYB READY VIN VIN pfet_g5v0d10v5 W=0.42 L=0.5
-MNEM EMPTYB READY VSS VSS nfet_g5v0d10v5 W=0.42 L=0.5
+MPEB EMPTYB READY VIN VIN pfet_g5v0d10v5 W=0.42 L=0.5
+MNEB EMPTYB READY VSS VSS nfet_g5v0d10v5 W=0.42 L=0.5
 
 * hold latch, set by the fill and cleared once CT has drained
 * A trip can be a pulse of 100 ns, because the load's release lifts VIN through the source

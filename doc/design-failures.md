@@ -387,6 +387,61 @@ the slip is on the second strip, which leaves 1 mm under TAP; the release is the
 2.184 V and lockout_release misses at five of the six corner and temperature cases (scratch
 copy of the tree).
 
+## Lockout hysteresis short of 100 mV
+
+The plan asked for 100 mV of hysteresis or more where the release's limit allows, and the
+lockout gives 84 to 98 mV at -40 C and 54 to 62 mV at 85 C (lockout bench, nominal, read at
+the comparator). The attempts, each with the lockout bench at fast and slow at -40 C and at
+the crossings (`signoff sim crossings/crossings.toml lockout --samples 0 -j 2`):
+
+| piece | top to TAP | hysteresis at -40 C | release, ss, low passives, -40 C | margin, ff, high passives, -40 C |
+|---|---|---|---|---|
+| 1.5 mm | 5.25 mm | 61 to 70 mV | not run | not run |
+| 2.5 mm | 5.0 mm | 91 to 103 mV | 1.961 V | 68.8 mV |
+| 2.25 mm | 4.75 mm | not run | 1.949 V | 55.5 mV |
+| 2 mm | 4.8 mm | 84 to 98 mV | 1.943 V | 57.9 mV |
+
+Cause: the first inverter's threshold follows VIN almost one for one, so a switched piece
+moves the threshold by only a few tens of millivolts per millimetre, and that figure scales with
+the inverter's distance from VIN, which falls with temperature. The trip also spreads by about
+160 mV between the two crossings above, against 96 mV for the core's limit, and the hysteresis
+must fit in what is left. We kept the 2 mm piece, which leaves 6.5 and 7.9 mV to the two
+limits, and the release wait keeps the weak source to one restart (design notes, "Brown-out
+lockout").
+
+## Lockout wait filled only while VOUT was up
+
+The first cut of the release wait filled CT on a trip only while VOUT was above an NMOS
+threshold, so that a power-up, with VOUT at 0, would not wait. On the weak_source bench at the
+fast corner the 180 Ω load emptied 200 pF in tens of nanoseconds once the pass device was off,
+and CT reached only 1.0 V of 1.68 V. The wait shrank to 0.6 ms, and after the release READY
+hovered at its threshold while each restart pulled VIN down through the source, so ONA rose 59
+times. Fix: a latch (RAN) set by DONEA records that the regulator has run since EN rose, and
+CT is held full for as long as the comparator reads a low input.
+
+## Lockout wait cleared by RUN during a chattering trip
+
+To stop READY hovering, the next cut snapped WAIT to VSS with an NMOS on RUN. With CT at 5.4 pF
+the weak_source bench then restarted 10 times at tt and 14 at fast: at the trip OK chattered in
+pulses of about 100 ns, because releasing the load lifts VIN before MPH has moved the string,
+and every RUN pulse emptied what the fill had put on CT. Fix: FILLB sets a HOLD latch that only
+a drained CT (EMPTYB) can clear, and the RUN switch is gone. One release at tt, slow and fast.
+
+## Lockout sink drew the string with EN low
+
+The sink's sixteen NMOS first had their source on NS, the foot of MNC. With EN low, MNS is off
+and WAIT is held at VSS, so the string's current found a path through MNC and the sink into
+WAIT. The enable bench read 221 nA with EN low at tt and 1759 nA at fast (row at 1000 nA).
+Fix: the sink's source is VSS (9.4 nA at tt, 49.8 nA at fast).
+
+## Lockout memory set on a fast power-up
+
+RAN was first set by RUN. At the fast corner, with VIN ramped in 100 us after EN (enable
+bench), RUN pulsed while the core was still starting, RAN was set, CT was filled, and the
+release came after the start-up had released DONE, and PGOOD rose with VOUT at 2 mV as the
+lockout let go. Fix: RAN is set by DONEA, so only a regulator that
+has started records a run (PGOOD then rose with VOUT at 1.731 V there).
+
 ## Power good hysteresis read at the first stage
 
 The first pgood_trip bench read the trips where CMP, the pair's output, crossed half of VIN.

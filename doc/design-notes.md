@@ -818,7 +818,9 @@ return of VIN is a cold start with the pass gate held at VIN. While it is locked
 exactly as EN low on the EA's bias and HOLD, on the pass gate, on the bleeder's bias and on the
 output discharge, and it holds the power good's DONE input low. The bandgap's header
 (bgr_switch) and mode_ls keep OFF and ON, so the core keeps its supply and restarts by itself
-as VIN comes back.
+as VIN comes back. After a trip of a regulator that has run, the release waits 0.9 to 1.7 ms
+once the input is back, so that a weak source restarts the regulator at most about once a
+millisecond and PGOOD reports each restart.
 
 | port | function |
 |---|---|
@@ -831,166 +833,190 @@ as VIN comes back.
 
 ### Sensing
 
-The thresholds must hold with the core dead, so they rest on one device threshold, and they
-must not follow the resistor corner, so they are set by a ratio of resistors. A string of
-res_high_po_0p35 strips runs from VIN down to SENSE: a 0.5 mm piece (RH1, RH2), 5.25 mm down
-to the tap TAP and 2.25 mm from TAP to SENSE. MNC (nfet_g5v0d10v5, W = 1 um, L = 20 um) is the
-string's foot: its gate is on TAP, its drain on SENSE, and MNS (gate on ON) takes its source
-to VSS. The string's current is MNC's own current, so the cell
-needs no load of its own, and its current grows only as VIN across about 7.3 MΩ.
+The thresholds must hold with the core dead, so they rest on device thresholds, and they must
+not follow the resistor corner, so they are set by a ratio of resistors. A string of
+res_high_po_0p35 strips runs from VIN down to SENSE: a 2 mm piece (RH1 to RH4), 4.8 mm down to
+the tap TAP and 2.25 mm from TAP to SENSE. MNC is the string's foot, two nfet_g5v0d10v5 of
+W = 2 um, L = 20 um in series (MNC1, MNC2, so W/L = 1/20 as before with four times the area).
+Its gate is on TAP, its drain on SENSE, and MNS (gate on ON) takes its source to VSS. The
+string's current is MNC's own current, so the cell needs no load of its own, and its current
+grows only as VIN across about 8.2 MΩ (6.4 MΩ once running).
 
 Below the threshold MNC cannot carry what the string would pass, so SENSE sits high. Above it,
 MNC takes the string's current at a VGS of about 1.1 V and SENSE settles near 0.75 V. The
-balance point is where MNC's VGS at about 150 nA equals the tap's share of VIN, so the resistor
-corner acts only through that current. In a DC sweep of the cell alone (ss, -40 C) the trip is
-62 mV higher with low passives than with high ones, in the same direction as the core's limit,
-which moves by 40 mV between them. At this current density MNC's VGS falls with temperature at
-about the rate of the core's limit (the trip by about -1.5 mV/K, the core's limit by about
--1.7 mV/K), so the margin changes little between -40 and 85 C. The transistor corner moves the
-thresholds by about ±55 mV, which the window between the core's limit and 1.95 V must absorb.
+first inverter (MPI1, MNI1, 0.84/8 um, long for little crowbar current on a slow input) makes
+the decision, so its threshold is part of the lockout's threshold. The resistor corner acts
+only through the string's current. MNC's VGS falls with temperature a little slower than the
+core's limit (at tt the trip moves by about -1.3 mV/K and the core's limit by -1.7 mV/K), so
+the margin is smallest at -40 C. The transistor corner moves the thresholds by about ±55 mV.
 
-Note that SENSE is not a hard comparator output. Near the threshold it moves only about 0.25 V
-per volt of VIN, and the first inverter (W/L = 0.42/4 um, little crowbar current on a slow
-input) makes the decision, so that inverter's threshold is part of the lockout's threshold.
+Once running, LOCK is low and MPH shorts the 2 mm piece, so the tap's share rises and the trip
+is lower than the release. With EN low, ON is low and MNS opens the string's foot. No current
+flows, every node of the string rests at VIN, SENSE reads locked out and MPH stays off.
 
-Once running, LOCK is low and MPH shorts RH1 and RH2, so the tap's share rises and the trip is
-lower than the release. A DC sweep of the cell alone gives 11 to 19 mV of hysteresis. On the
-lockout bench's 1 V/ms ramp the trip reads 8 to 20 mV lower and the release 4 to 24 mV
-higher than in that sweep, so the bench shows 23 to 62 mV.
+### Hysteresis and mismatch
 
-With EN low, ON is low and MNS opens the string's foot. No current flows, every node of the
-string rests at VIN, SENSE reads locked out and MPH stays off.
+Near the threshold the first inverter's threshold sits about a PMOS threshold under VIN, so it
+follows VIN almost one for one. In that regime the threshold is close to
+`VIN = VGS + c * (1 - Rb / R)`, with c the inverter's distance from VIN (about 1 V), Rb the
+string under TAP and R the whole string above SENSE. Shorting a piece at the top then moves VIN
+by only about c * Rb / R² per mm of piece, a few tens of millivolts (27 to 49 mV per mm with the
+2 mm piece), which is why the 0.5 mm piece of the previous cell gave only 23 to 63 mV on the
+lockout bench. The hand figures for this change assumed an inverter threshold that scales with
+VIN and promised about twice what the runs gave.
 
-The logic is static CMOS on VIN: RUN from an inverter on SENSE, LOCK from RUN, OFFA =
-NAND(ON, RUN), ONA its inverse, and DONEA = AND(DONE, RUN). OFFA and ONA drive their switches
-through 4/0.5 um devices, as mode_ls drives OFF and ON.
+The hysteresis also scales with c, which falls with temperature, so it is 84 to 98 mV at -40 C
+and 54 to 62 mV at 85 C. It cannot grow further without breaking a limit at a corner crossing.
+The trip spreads by about 160 mV between ff with high passives and ss with low passives at
+-40 C, while the core's limit spreads by 96 mV, and the window between the margin row at the
+first and the release row at the second is what is left for the hysteresis. The 2 mm piece and
+the 4.8 mm top leave 7.9 mV to the margin limit and 6.5 mV to the release limit there. The
+release wait, not the hysteresis, is what keeps a weak source from chattering.
+
+Mismatch enters through MNC's VGS and the inverter's threshold. One millivolt of either moves
+VIN by 1.2 to 1.5 mV, and by the kit's mismatch figures the old inverter (about 5.5 mV sigma at
+0.42 × 4 um) dominated. Both now have four times the area at the same W/L. At the fast corner
+and -40 C the margin's sigma over 30 samples fell from 11.7 to 5.1 mV, of which the core's limit
+contributes 2.6 mV, and the trip's own sigma is 4.4 mV.
+
+### Release wait
+
+The wait is a node WAIT on CT (52 × 52 um MIM, about 5.4 pF) to VSS, with these steps:
+
+1. RAN is a latch that is set by DONEA, so it records that the regulator has run since EN rose.
+   EN low clears it, and a 50 fF MIM on RAN with the stronger pull-up on RANB make it come up
+   low on a power-up ramp.
+2. While RAN is set and the comparator (OK) reads a low input, FILLB turns on MPF and WAIT is
+   held at VIN.
+3. FILLB also sets the HOLD latch, and HOLD holds the regulator off (LOCK = NAND(OK, HOLDB)).
+4. Once OK is back, sixteen NMOS of 0.42 × 20 um in series, with their gates on TAP, drain CT
+   with about 1/38 of MNC's current, a few nanoamperes.
+5. When WAIT falls under READY's threshold, EMPTYB clears HOLD and the regulator runs.
+
+The wait is CT times the swing from VIN to READY's threshold (about 1 V) over the sink current.
+The hand estimate was 0.95 ms with 3.2 pF. We took 5.4 pF because the sink follows the string
+and is largest at the fast corner (0.57 ms there with 3.2 pF). Near the thresholds, where a
+weak source sits, the wait is 0.86 to 1.7 ms (weak_source bench below). A return to a high
+input gives more sink current and a READY threshold that rises towards WAIT, so the wait is
+shorter there. After a dip that empties the cell altogether, RAN comes back low as on a
+power-up and there is no wait.
+
+Two details matter for the weak source. A trip can be an OK pulse of only 100 ns, because
+releasing the 10 mA load lifts VIN through the source before MPH has moved the string.
+FILLB sets HOLD at once, so that pulse is enough. And after the wait, READY wavers as the load
+pulls VIN down, because its threshold moves with VIN. HOLD is set only by FILLB, so that
+cannot lock the regulator out again.
+
+A power-up ramp finds RAN low, so the first start does not wait, and neither does an EN rise
+with VIN up. While EN is low MNE holds WAIT at VSS, MNS stops the string and the sink (whose
+source is VSS, so no path runs from the string into CT) carries nothing.
 
 ### Thresholds
 
 The lockout bench (`benches/lockout.sp`) starts the regulator at the corner's input in slow
 mode at 0.1 mA with EN high, takes VIN to 2.3 V and then ramps it at 1 V/ms down to 1.2 V and
-up to 2.6 V. It reads the trip and the release where ONA crosses 0.9 V, and reads the
-core's current as VREF across R3. The core limit in the table is the input at which VREF falls
-to half its value at 2.1 V on the way down. Figures are from `signoff sim
-signoff/jinsupply.toml lockout --corner tt,slow,fast` (both temperatures from the rows) and
-`signoff sim crossings/crossings.toml lockout --samples 0`, schematic with the extracted
-bandgap core.
+up to 2.6 V. It reads the trip and the release where the comparator's output OK crosses 0.9 V,
+because on this ramp the regulator itself releases only after the wait. It reads the core's
+current as VREF across R3, and the core limit below is the input at which VREF falls to half
+its value at 2.1 V on the way down. Figures are from `signoff sim signoff/jinsupply.toml lockout
+--corner tt,slow,fast --samples 0 --at temp=-40,85 -j 2` and `signoff sim crossings/crossings.toml
+lockout --samples 0 -j 2`, schematic with the extracted bandgap core.
 
-| corner | temperature | release | trip | core at half current | trip margin |
-|---|---|---|---|---|---|
-| tt | -40 C | 1.825 V | 1.774 V | 1.681 V | 93 mV |
-| tt | 85 C | 1.624 V | 1.598 V | 1.474 V | 124 mV |
-| slow (ss, 2.1 V, resistors high) | -40 C | 1.864 V | 1.801 V | 1.690 V | 111 mV |
-| slow | 85 C | 1.657 V | 1.628 V | 1.488 V | 140 mV |
-| fast (ff, 4.5 V, resistors low) | -40 C | 1.796 V | 1.754 V | 1.673 V | 81 mV |
-| fast | 85 C | 1.602 V | 1.579 V | 1.463 V | 116 mV |
+| corner | temperature | release | trip | hysteresis | core at half current | trip margin |
+|---|---|---|---|---|---|---|
+| tt | -40 C | 1.857 V | 1.767 V | 90 mV | 1.681 V | 86 mV |
+| tt | 85 C | 1.661 V | 1.603 V | 58 mV | 1.474 V | 129 mV |
+| slow (ss, 2.1 V, resistors high) | -40 C | 1.890 V | 1.793 V | 98 mV | 1.690 V | 102 mV |
+| slow | 85 C | 1.689 V | 1.627 V | 62 mV | 1.488 V | 139 mV |
+| fast (ff, 4.5 V, resistors low) | -40 C | 1.831 V | 1.747 V | 84 mV | 1.673 V | 74 mV |
+| fast | 85 C | 1.642 V | 1.588 V | 54 mV | 1.463 V | 126 mV |
 
 | crossing | release | trip | core at half current | trip margin |
 |---|---|---|---|---|
-| tt, 3.3 V, 27 C | 1.721 V | 1.688 V | 1.602 V | 86 mV |
-| ss, typical passives, 2.1 V, -40 C | 1.888 V | 1.831 V | 1.709 V | 123 mV |
-| ss, typical passives, 4.5 V, -40 C | 1.888 V | 1.831 V | 1.709 V | 123 mV |
-| ff, typical passives, 2.1 V, 85 C | 1.559 V | 1.534 V | 1.446 V | 88 mV |
-| ss, passives low, 2.1 V, -40 C | 1.921 V | 1.871 V | 1.730 V | 141 mV |
-| ss, passives low, 2.1 V, 85 C | 1.741 V | 1.717 V | 1.518 V | 198 mV |
-| ff, passives high, 4.5 V, -40 C | 1.744 V | 1.694 V | 1.634 V | 60 mV |
-| ff, passives high, 4.5 V, 85 C | 1.527 V | 1.501 V | 1.433 V | 68 mV |
+| tt, 3.3 V, 27 C | 1.757 V | 1.686 V | 1.602 V | 83 mV |
+| ss, typical passives, 2.1 V, -40 C | 1.913 V | 1.819 V | 1.709 V | 110 mV |
+| ss, typical passives, 4.5 V, -40 C | 1.913 V | 1.819 V | 1.709 V | 110 mV |
+| ff, typical passives, 2.1 V, 85 C | 1.600 V | 1.544 V | 1.446 V | 98 mV |
+| ss, passives low, 2.1 V, -40 C | 1.943 V | 1.853 V | 1.730 V | 123 mV |
+| ss, passives low, 2.1 V, 85 C | 1.769 V | 1.711 V | 1.518 V | 193 mV |
+| ff, passives high, 4.5 V, -40 C | 1.781 V | 1.692 V | 1.634 V | 58 mV |
+| ff, passives high, 4.5 V, 85 C | 1.569 V | 1.512 V | 1.433 V | 78 mV |
 
-Our rows hold the release at 1.95 V at most (lockout_release), so that 2.1 V always runs, and
-the trip at least 50 mV above the core's limit (lockout_margin), each at every corner and at
--40 and 85 C, and at every crossing. Both hold everywhere, but with little to spare at two
-crossings: the release with ss and low passives at -40 C (29 mV under the limit) and the
-margin with ff and high passives at -40 C (10 mV over it). Those two ends are set by the
-transistor corner, which moves the threshold by about ±55 mV, while the core's limit moves
-mostly with the passives. Mismatch samples were not run.
+With 30 mismatch samples at -40 C (`signoff sim signoff/jinsupply.toml lockout --corner
+tt,slow,fast --samples 30 --at temp=-40 -j 2`, 93 runs of about 8.8 s):
+
+| corner | release | release, mean + 3 sigma | trip margin | margin, mean - 3 sigma | margin sigma |
+|---|---|---|---|---|---|
+| tt | 1.850 to 1.866 V | 1.871 V | 77.0 to 92.9 mV | 70.4 mV | 5.0 mV |
+| slow | 1.883 to 1.899 V | 1.903 V | 93.4 to 109.1 mV | 86.8 mV | 4.9 mV |
+| fast | 1.823 to 1.840 V | 1.845 V | 64.4 to 80.7 mV | 57.7 mV | 5.1 mV |
+
+The nominal margin at fast and -40 C is 73.8 mV, under the 85 mV that a sigma of 11.7 mV would
+need, but with a sigma of 5.1 mV it keeps 7.7 mV above the row at 3 sigma.
+
+The rows lockout_release (at most 1.95 V) and lockout_margin (at least 50 mV) take mean ± 3
+sigma of 30 mismatch samples at -40 C at every corner, where the release is highest and the
+margin smallest, and lockout_release_hot and lockout_margin_hot hold the same limits at 85 C
+without mismatch. The highest trip without mismatch is now 1.793 V (slow, -40 C), against
+1.801 V before, so the brownout bench's dip to 1.84 V still does not trip the lockout.
+
+### Weak source
+
+The weak_source bench (`benches/weak_source.sp`) feeds the regulator from 10 Ω, with the
+source at 2.4 V sagging to 1.5 V at 0.5 V/ms and back, in fast mode with 180 Ω of load (10 mA),
+EN and MODE through 1 kΩ from VDIG. It starts from the operating point, runs 5.5 ms, and
+counts the rises of ONA (the lockout's releases) and of PGOOD. It prints nothing if VOUT was
+not up before the sag or after it, so that a lockout that never releases cannot pass. Each
+run takes under 30 s. Figures from `signoff sim signoff/jinsupply.toml weak_source --corner
+tt,slow,fast --samples 0 -j 2`:
+
+| corner | releases | PGOOD rises | wait, comparator to ONA |
+|---|---|---|---|
+| tt | 1 | 1 | 1135 us |
+| slow | 1 | 1 | 1696 us |
+| fast | 1 | 3 | 857 us |
+
+Before this change the same sag restarted the regulator 23, 11 and 52 times. At the fast
+corner two of the three PGOOD rises are not restarts. One comes before the trip, with VIN at
+1.63 V and VOUT at 1.60 V in dropout, and one is a 2 us pulse at the restart with VOUT still
+at 0, which we read as pgood's comparator and filter starting without bias (IFLAT is held at
+VSS while locked out) when DONEA rises. Both belong to pgood.
 
 ### Current
 
-With EN low, MNS is off and the string carries no current, so the cell draws leakage only
-(0.019 to 0.040 nA at 2.1 to 4.5 V, tt, 27 C, the cell alone in a scratch deck). The enable
-bench's off-state input current of the whole regulator is 4.6 and 6.8 nA at tt and 0.13 and
-1.5 nA at the slow corner. Enabled, the cell takes 0.19, 0.39 and 0.57 uA at 2.1, 3.3 and
-4.5 V (the same scratch deck), and a DC sweep of the cell alone gives 0.47 to 0.71 uA at 4.5 V
-over the corners and temperature ends. The iq bench at tt gives 24.0 to 25.7 uA in slow mode
-over 2.1 and 4.5 V and -40 and 85 C, against the row's 40 uA.
+With EN low, MNS is off and the string carries no current, so the cell draws leakage only.
+The enable bench gave an off-state input current of the whole regulator of 9.3 to 9.5 nA at tt,
+3.3 to 4.4 nA at slow and 48.7 to 49.8 nA at fast (`signoff sim signoff/jinsupply.toml enable
+--corner tt,slow,fast --samples 0 -j 2`), against 6.8 nA at tt before. Enabled, the running
+string is 7.05 mm against 7.5 mm before, and the wait's logic is static. The iq bench at tt
+(`--at vdd=2.1,4.5 --at temp=-40,85`) gives 24.19 to 25.85 uA in slow mode and 75.9 to
+84.4 uA in fast mode, against 24.0 to 25.7 uA in slow mode in the earlier run above.
 
 ### Brown-out and start-up with the lockout
 
-The brownout bench (slow mode at 1 mA, 10 us edges) was run at tt and slow. Every dip to 0,
-0.5, 1.0 or 1.5 V, for 10 or 100 us, trips the lockout, and VOUT does not rise above its level
-before the fall (1.8036 V at tt, 1.8021 V at slow). The time back within 5 % is 71 to 192 us
-at tt and 173 to 515 us at slow.
+The brownout bench (slow mode at 1 mA, 10 us edges, `signoff sim signoff/jinsupply.toml
+brownout --corner tt,slow,fast --samples 0 -j 2`) trips the lockout in every dip to 0, 0.5,
+1.0 or 1.5 V, and VOUT does not rise above its level before the fall (1.8030 V at tt,
+1.8022 V at slow, 1.8002 V at fast). The time back within 5 % now includes the wait. At tt it
+is 387 to 494 us, except 192 us for the 100 us dip to 0, after which the cell starts as from a
+power-up. At fast it is 53 to 152 us. At slow the dips to 0.5, 1.0 and 1.5 V are still off at
+the end of the 800 us window, which the bench prints as 720 and 630 us, and the dip to 0 is
+back after 172 and 236 us. The dip to 1.84 V does not trip. It peaks at 2.0425 V (tt, 10 us),
+1.9664 V (tt, 100 us), 2.0869 V (fast, 10 us), 2.0268 V (fast, 100 us) and 1.8649 V (slow,
+10 us), so brownout_peak stays on the open list with the figures of the CI run (2.042 and
+2.087 V).
 
-The dip just above the trip is now to 1.84 V: the highest trip on the lockout bench is 1.801 V
-(slow, -40 C), and a DC sweep of the cell alone puts that same trip at 1.821 V. At tt it peaks
-at 1.958 V (10 us) and 2.056 V (100 us), so brownout_peak is still missed in this case. At the
-slow corner it peaks at 1.841 V (10 us) and 1.802 V (100 us). At tt and 1.84 V the regulator
-still regulates, and the return is a slow-mode line step, the open linestep case (design failures,
-"Output overshoot after a dip that does not trip the lockout").
-
-The lockout does not delay a normal start. With the startup bench (100 us and 10 ms input
-ramps) every case ends at 1.8021 to 1.8040 V and peaks at 1.8035 V at most at the slow corner
-and 1.8059 V at tt, and the twenty mismatch samples at tt and slow end at 1.7807 to 1.8393 V.
-With the enable bench the wake-up takes 211.0 us at tt and 261.3 us at the slow corner
-(-40 C), and PGOOD rises with VOUT at 1.738 and 1.739 V.
-
-### Release wait and wider hysteresis: hand figures
-
-A weak source undoes the lockout as it stands. With 10 Ohm in the source, 10 mA drops 100 mV,
-which is more than the 50 to 63 mV of hysteresis, so the regulator restarts as soon as the trip
-has removed its load. We widen the hysteresis and add a wait of about 1 ms after every trip of a
-running regulator.
-
-Near the threshold SENSE sits at the first inverter's threshold, which is a fraction a of VIN
-(about 0.45), and MNC's VGS (about 1.17 V) sets the tap. With R the string in mm above SENSE
-and Rb = 2.25 mm under TAP, the threshold is about
-
-    VIN = R * VGS / (Rb * (1 - a) + a * R)
-
-so a relative change of R moves VIN by only about a quarter as much (0.26 at R = 8 mm). The
-0.5 mm piece gives about 30 mV in DC, and the 1 V/ms ramp of the lockout bench adds the rest of
-the 42 to 63 mV. A 1.5 mm piece over the same 7.5 mm running string gives 7.5 to 9.0 mm, or
-1.626 to 1.702 in the formula above, so about 4.7 % (85 mV at 1.8 V) in DC. The trip keeps its
-string and so stays where it is (1.754 V at fast and -40 C), and the release rises by about
-55 mV, to about 1.92 V at slow and -40 C.
-
-Mismatch enters through MNC's VGS and the inverter's threshold. From the formula, 1 mV of VGS
-moves VIN by about 1.5 mV and 1 mV of the inverter's threshold by about 1.2 mV. With the kit's
-8.2 and 12 mV um for the 5 V NMOS and PMOS, MNC (1 x 20 um) gives 1.8 mV and the inverter
-(0.42 x 4 um) about 5.5 mV, so the inverter dominates (about 7 mV at VIN, against the 11 mV
-measured with the core's own share). Both get four times the area at the same W/L: MNC as two
-2 x 20 um devices in series, the inverter as 0.84 x 8 um. That gives about 3.6 mV at VIN.
-
-The wait is a node WAIT on a MIM capacitor to VSS. A trip of a running regulator (lockout
-asserted while VOUT is above an NMOS threshold and EN is high) pulls WAIT to VIN through a
-PMOS, and a copy of MNC's current drains it. The regulator runs only while the comparator is
-satisfied and WAIT is below an inverter threshold. The ready state is therefore WAIT at VSS,
-which is where every node starts on a power-up ramp, so the first start is not delayed. While
-EN is low, WAIT is held at VSS and MNS stops the copy, so no current flows.
-
-| item | value |
-|---|---|
-| CT | 40 x 40 um cap_mim_m3_1, about 3.2 pF |
-| string current at the release | about (1.85 - 0.8) V / 8.1 MOhm, 130 nA |
-| sink | 16 NMOS 0.42 x 20 um in series, W/L 0.0013 against MNC's 0.05, so 1/38 |
-| sink current | about 3.4 nA |
-| swing | from VIN (about 1.8 V) to the inverter threshold (about 0.8 V), 1.0 V |
-| wait | 3.2 pF x 1.0 V / 3.4 nA, about 0.95 ms |
-
-The sink follows the string, so the wait is longer while VIN sits below the release after a
-trip (less current) and shorter on a fast return to a high input, where the inverter's
-threshold also rises towards WAIT. The weak source moves at 0.5 V/ms, so within one wait VIN
-has moved by about 0.5 V and is far from the window.
-
-The lockout bench reads the comparator (OK) for both thresholds, since on its 1 V/ms ramp the
-wait could end after the comparator releases.
+The lockout does not delay a normal start or a short EN low. The startup bench (`--at
+ramp=100u,10m` at tt, slow and fast) ends every case at 1.8002 to 1.8041 V and peaks at 1.8543 V at most (fast, 10 ms
+ramp, 1.8545 V before). The enable bench gives a wake-up of 211.9, 261.3 and 166.9 us at tt,
+slow and fast, and PGOOD rises with VOUT at 1.7306 to 1.7374 V. The restart bench at slow
+without mismatch (`--at offclocks=1,3,300`) ends at 1.8024 V in all three cases.
 
 ### Crossings
 
 The previous cell set its sense current with a 3.25 MΩ string, so the resistor corner moved
 its threshold by about 170 mV and the crossings missed (release up to 2.152 V, and a trip 12 mV
-under the core's limit). The thresholds above, at the crossings, are from the present cell, and
-so is the crossings run of the brownout bench in "Corner crossings" below.
+under the core's limit). The thresholds above, at the crossings, are from the present cell.
 
 ## Drawn bandgap core
 
