@@ -17,8 +17,9 @@ jinsupply weak_source: a 10 Ohm source sagging from 2.4 to 1.5 V at 0.5 V/ms and
 .param vdd=3.3 vdig=1.8
 .csparam vdig_level={vdig}
 
-* the source holds 2.4 V for 50 us, is at 1.5 V at 1.85 ms and back at 2.4 V at 3.65 ms
-Vsrc vin_src 0 PWL(0 2.4 50u 2.4 1.85m 1.5 3.65m 2.4)
+* every node at 0, the source up to 2.4 V in 100 us, at 1.5 V at 2.6 ms and back at 2.4 V at
+* 4.4 ms; the sag starts from a real power-up, so that the start-up's DONE is where it would be
+Vsrc vin_src 0 PWL(0 0 100u 2.4 800u 2.4 2.6m 1.5 4.4m 2.4)
 Rsrc vin_src vin 10
 Vdig vdig 0 dc {vdig}
 Ren vdig en 1k
@@ -30,10 +31,9 @@ Rload vout 0 180
 .control
 set num_threads=1
 save v(vin) v(vout) v(pgood) v(xdut.x1.ona) v(xdut.x1.xlock.ok)
-* from the operating point, on and settled
-tran 1u 5.5m 0 2u
-meas tran vout_start find v(vout) at=40u
-meas tran vout_stop find v(vout) at=5.5m
+tran 1u 6.2m 0 2u uic
+meas tran vout_start find v(vout) at=790u
+meas tran vout_stop find v(vout) at=6.2m
 
 * rising edges of the lockout's release (ONA) and of PGOOD, and the last wait from the
 * comparator's release to ONA
@@ -46,6 +46,9 @@ let pgood_rises = 0
 let ok_rise = 0
 let ona_rise = 0
 let k = 1
+while time[k] < 790u
+  let k = k + 1
+end
 while k < points
   if (ona_high[k - 1] < 0) & (ona_high[k] >= 0)
     let releases = releases + 1
