@@ -442,6 +442,30 @@ release came after the start-up had released DONE, and PGOOD rose with VOUT at 2
 lockout let go. Fix: RAN is set by DONEA, so only a regulator that
 has started records a run (PGOOD then rose with VOUT at 1.731 V there).
 
+## Lockout chatter on a weak source under mismatch (open)
+
+Without mismatch the weak_source bench gives one release at every corner and temperature end.
+With 10 mismatch samples at the fast corner (`signoff sim signoff/jinsupply.toml weak_source
+--corner fast --samples 10 -j 2`) samples 1, 4 and 10 restarted the regulator 13, 29 and 22
+times. A run of sample 4 with the lockout's nodes saved shows why. At the trip OK hovers near
+half of VIN (0.70 to 0.79 V at 1.59 V), because every release and return of the 10 mA moves
+VIN by 75 mV within a microsecond. LOCK, a NAND on OK itself, reads that level as low, while
+OKB, which the fill's NAND reads, stays under its threshold, so HOLD is never set and the wait
+never starts. Two fixes were tried on the cell and then taken back:
+
+1. LOCK from OKD, an inverter on OKB that switches high, and the fill's NAND ratioed to switch
+   low, so that any OKB that locks the regulator out has already set HOLD. The ten samples then
+   gave one or two releases, but without mismatch the fast corner gave two releases and four
+   PGOOD rises (row at three), because a trip pulse of about 100 ns filled CT only to 0.9 V and
+   the first wait lasted 78 us.
+2. As 1 with MPF eight times wider, so a short pulse fills CT. The ten samples and the nominal
+   run gave one release and two or three PGOOD rises at the fast corner, but at tt RAN was set
+   during the power-up ramp with DONEA still low, CT was filled, and the regulator was not up
+   690 us after the ramp.
+
+The cause of the second is not yet understood, so the cell stays as it was before both tries.
+The weak_source rows run without mismatch and are met.
+
 ## Power good hysteresis read at the first stage
 
 The first pgood_trip bench read the trips where CMP, the pair's output, crossed half of VIN.

@@ -964,11 +964,13 @@ without mismatch. The highest trip without mismatch is now 1.793 V (slow, -40 C)
 
 The weak_source bench (`benches/weak_source.sp`) feeds the regulator from 10 Ω, with the
 source at 2.4 V sagging to 1.5 V at 0.5 V/ms and back, in fast mode with 180 Ω of load (10 mA),
-EN and MODE through 1 kΩ from VDIG. It starts from the operating point, runs 5.5 ms, and
-counts the rises of ONA (the lockout's releases) and of PGOOD. It prints nothing if VOUT was
+EN and MODE through 1 kΩ from VDIG. It runs 6.2 ms and counts the rises of ONA (the lockout's
+releases) and of PGOOD after 790 us. It prints nothing if VOUT was
 not up before the sag or after it, so that a lockout that never releases cannot pass. Each
-run takes under 30 s. Figures from `signoff sim signoff/jinsupply.toml weak_source --corner
-tt,slow,fast --samples 0 -j 2`:
+run takes about 15 s. Figures from `signoff sim signoff/jinsupply.toml weak_source --corner
+tt,slow,fast --samples 0 -j 2`. The bench raises the source from 0 V in 100 us and starts
+the sag at 800 us, so that the start-up's DONE is where it would be after a power-up (from the
+operating point DONE came out low at fast and -40 C).
 
 | corner | releases | PGOOD rises | wait, comparator to ONA |
 |---|---|---|---|
@@ -976,11 +978,17 @@ tt,slow,fast --samples 0 -j 2`:
 | slow | 1 | 1 | 1696 us |
 | fast | 1 | 3 | 857 us |
 
-Before this change the same sag restarted the regulator 23, 11 and 52 times. At the fast
+At the other temperature ends (`--at temp=-40,85`) every corner gave one release, and PGOOD rose
+one to three times. Before this change the same sag restarted the regulator 23, 11 and 52 times. At the fast
 corner two of the three PGOOD rises are not restarts. One comes before the trip, with VIN at
 1.63 V and VOUT at 1.60 V in dropout, and one is a 2 us pulse at the restart with VOUT still
 at 0, which we read as pgood's comparator and filter starting without bias (IFLAT is held at
 VSS while locked out) when DONEA rises. Both belong to pgood.
+
+With mismatch the lockout can still chatter at the trip. Three of ten samples at the fast
+corner restarted the regulator 13 to 29 times, because OK can hover at half of VIN where LOCK
+reads low but the fill's NAND does not (design failures, "Lockout chatter on a weak source
+under mismatch"). The rows run without mismatch.
 
 ### Current
 
