@@ -526,6 +526,86 @@ lockout, whose OFFA also turns this cell off, every dip to 1.5 V or lower is a c
 stays at the level before the fall (CI run at commit c2f685d). Only the dip to 1.84 V, just
 above the lockout's trip, still misses, and it is on the open list.
 
+## Output window
+
+The slope feed-forward leaves two slow-mode cases open, and both are set by how fast the gate
+can be put right once VOUT has moved. The return from a dip to 1.84 V, just above the lockout's
+trip, comes back at 0.146 V/us (tt, to 3.3 V in 10 us) to 0.266 V/us (fast, to 4.5 V), and VOUT
+follows it from about +2 % (1.836 V) to 1.89 V in 370 ns at tt and 200 ns at fast. An input
+step from the corner's level to 2.2 V and back with 5 us edges moves VOUT by 0.24 to 0.69 V,
+because at 1 mA the load drains 200 pF at 5 V/us and the gate only needs to be a few tens of
+millivolts wrong for tens of microamps to go missing.
+
+### Hand calculation
+
+**Why not a held sense node.** A feed-forward whose sense node is held by a local loop removes
+the slope cell's lag of 0.12 V, and with it about 3·CY·0.12 V = 2.5 pC of missing gate charge.
+It does nothing for the triode exit on the return from 1.84 V. There the pass device carries
+1 mA at VSG = 0.998 V with about 50 mV across it, and once VIN pulls away it needs only
+0.932 V. The run in the design failures ("Return from a dip just above the trip") already
+shows the gate following VIN to within a few millivolts while VOUT still runs up to 1.99 V.
+The 66 mV has to come from something that sees VOUT, and the slow EA (0.75 uA into about
+20 pF, 37 mV/us) is an order of magnitude short of taking it in 200 ns. So we build the
+window.
+
+**What the window has to move.** The gate node carries Cc (16.4 pF), the pass device's Cgd
+(about 1.5 pF) and the drawn wiring (1.4 pF), about 19.3 pF. Taking 66 mV back is
+19.3 pF × 66 mV = 1.3 pC. If 100 ns of the 200 ns at fast go to the decision, the other
+100 ns need at least 13 uA. We give the pull-up 32 uA (1.3 pC in 40 ns, 1.7 V/us on the gate),
+which leaves room for the slope cell's own lag charge as well. A sink of 20 uA on VOUT pulls an
+overshoot at no load back at 0.1 V/us instead of the bleeder's 0.05 V/ms.
+
+The falling side pulls the gate down with 20 uA (1 V/us). At 1 mA and gmp of about 30 mS
+(weak inversion, I/(n·VT)), 1 V/us on the gate grows the pass current by e every 35 ns, so
+once the window acts the deficit is gone within about 50 ns.
+
+**Trip points.** Each comparator has a native pair as large as the EA's (sigma about 1 mV at
+the input, 3.3 mV at VOUT) and its own tap, and compares the tap with REF. The offset between
+the window's trip and the regulator's own set point, at VOUT:
+
+| term | sigma at VOUT |
+|---|---|
+| EA pair | 3.3 mV |
+| window pair | 3.3 mV |
+| main divider ratio (0.105 %) | 1.9 mV |
+| window tap ratio | 1.9 mV (taken equal to the divider's) |
+| sum | 5.4 mV, 16 mV at 3 sigma |
+
+The high trip is at +2.2 % (40 mV), so it sits at least 24 mV above each sample's set point at
+3 sigma, and the low trip at -3 % (54 mV). The tap is one res_high_po_0p35 string, VOUT to TL
+to TH to VSS, with TL = VOUT/(3 × 0.97) for the low side and TH = VOUT/(3 × 1.022) for the high
+side. At about 8.4 MΩ it draws 0.21 uA. As resistors alone its node would lag VOUT by
+2.6 MΩ × 0.1 pF of gate, about 260 ns, which is as long as the whole budget, so the string
+carries a capacitive divider from VOUT to TL (CA over CL, in the ratio of the resistors). TH
+hangs from TL through 0.15 MΩ, so it follows within about 15 ns.
+
+**Decision time.** The first stage's output node (the native drain, the mirror and the next
+gate, about 50 fF) must swing about 0.7 V before the second stage turns on. At a resting tail
+of 50 nA that takes 50 fF × 0.7 V / 50 nA = 700 ns, which is the reviewer's 200 to 450 ns and
+worse. So the tail is biased by the event. Two 0.5 pF capacitors, one from VOUT and one from
+VIN, feed an NMOS diode that is copied four times into the high side's tail, and two more feed
+the low side's tail directly, where a falling VOUT or VIN takes current out of the tail node
+itself. On the return at fast (both rising at 0.266 V/us) the high tail gets
+4 × 0.5 pF × 0.53 V/us = 1.06 uA:
+
+| step | at fast, 0.266 V/us | at tt, 0.146 V/us |
+|---|---|---|
+| tail from the event | 1.06 uA | 0.58 uA |
+| first stage, 50 fF through 0.7 V | 33 ns | 60 ns |
+| second stage, 10 fF through VIN | about 10 ns | about 10 ns |
+| limit mirror node, 60 fF through 0.9 V at 4 uA | 14 ns | 14 ns |
+| trip to 32 uA into PG | about 57 ns | about 84 ns |
+
+Both sit under the 100 ns target, and at tt the return gives 370 ns.
+
+**At rest.** The string (0.21 uA) and two 50 nA tails add about 0.3 uA in slow mode, within the
+0.5 uA we allow. Everything else carries current only while a comparator has tripped. In
+regulation the high pair sees 13 mV and the low pair 18 mV at its input against it, so the
+first stage's output sits a few tens of millivolts under VIN and the second stage is off. The
+window runs in slow mode only. In fast mode, and for about 5 us after MODE falls, a blanking
+node held at VIN keeps both second stages off, because a fast-mode load release overshoots by
+up to 33 mV and the next slow-mode window would otherwise see it.
+
 ## Divider and bleeder
 
 The divider is six res_high_po_0p69 units of L = 200 um (100 kΩ each at tt), four for Rtop and
