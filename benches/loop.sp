@@ -93,8 +93,12 @@ foreach case fast_1m fast_3m fast_10m slow_0m slow_100u slow_1m
     let pm = -999
   end
 
+  * p2 on the phase taken between -360 and 0. In fast mode the output window's pairs put a
+  * little of VOUT onto REF, a path the probe does not break, and at low frequency the EA's
+  * gain around it lifts the unwrapped phase by a turn.
   let p2 = -1
-  meas ac p2 when phase_deg=-135 fall=1
+  let phase_wrapped = phase_deg - 360 * ceil(phase_deg / 360)
+  meas ac p2 when phase_wrapped=-135 fall=1
   echo fc_{$case}_hz = $&fc
   echo p2_{$case}_hz = $&p2
   echo pm_{$case}_deg = $&pm

@@ -1,6 +1,6 @@
 .subckt window VIN VSS VOUT REF PG IFLAT FASTB OFF RISE FALL
 * tap, VOUT to TL to TH to VSS
-RA1 VOUT A1 VSS res_high_po_0p35 W=0.35 L=501.83 ; TL at VOUT/(3 x 0.975) for the low side, 16.5 MOhm in all
+RA1 VOUT A1 VSS res_high_po_0p35 W=0.35 L=501.83 ; TL at VOUT/(3 x 0.975) for the low side, about 18 MOhm in all
 RA2 A1 A2 VSS res_high_po_0p35 W=0.35 L=501.83
 RA3 A2 A3 VSS res_high_po_0p35 W=0.35 L=501.83
 RA4 A3 A4 VSS res_high_po_0p35 W=0.35 L=501.83
@@ -38,14 +38,15 @@ RC9 C8 C9 VSS res_high_po_0p35 W=0.35 L=497
 RC10 C9 C10 VSS res_high_po_0p35 W=0.35 L=497
 RC11 C10 C11 VSS res_high_po_0p35 W=0.35 L=497
 RC12 C11 VSS VSS res_high_po_0p35 W=0.35 L=497
-CA VOUT TL cap_mim_m3_1 W=45 L=45 MF=1 ; passes a fast move of VOUT to both taps nearly whole, three times what the ratio gives
+CA VOUT TL cap_mim_m3_1 W=45 L=45 MF=1 ; passes most of a fast move of VOUT to the taps, where the ratio passes a third, so a fast move trips sooner
 
 * high side, TH against REF
-MNTH TH_S IFLAT VSS VSS nfet_g5v0d10v5 W=0.42 L=4 ; 100 nA at rest
+MNTH TH_S IFLAT VSS VSS nfet_g5v0d10v5 W=0.42 L=5 ; 80 nA at rest
 MNEH TH_S EH VSS VSS nfet_g5v0d10v5 W=6.72 L=1 nf=16 ; sixteen times the event diode
 MNFH TH_S FALL VSS VSS nfet_g5v0d10v5 W=3 L=2 ; an eighth of the slope cell's MND, the input's fall
 MNED EH EH VSS VSS nfet_g5v0d10v5 W=0.42 L=1
-MPER EH RISE VIN VIN pfet_g5v0d10v5 W=2 L=1 ; a 24th of the slope cell's MPD, the input rising
+MPER EH RISE VIN VIN pfet_g5v0d10v5 W=2 L=1 ; a 24th of the slope cell's MPD, the input rising, and the idle that keeps EH near conduction
+CEHO VOUT EH cap_mim_m3_1 W=31 L=31 MF=1 ; 2 pF, VOUT rising
 MNH1 OH TH TH_S VSS nfet_05v0_nvt W=100 L=1 nf=10 ; as the EA's pair, 1 mV sigma
 MNH2 DH REF TH_S VSS nfet_05v0_nvt W=100 L=1 nf=10
 MPH2 DH DH VIN VIN pfet_g5v0d10v5 W=2 L=2
@@ -59,7 +60,7 @@ MNKD KD KD VSS VSS nfet_g5v0d10v5 W=1 L=1
 MNK VOUT KD VSS VSS nfet_g5v0d10v5 W=20 L=1 nf=20 ; 40 times the excess out of VOUT
 
 * low side, TL against REF
-MNTL TL_S IFLAT VSS VSS nfet_g5v0d10v5 W=0.42 L=4 ; 100 nA at rest
+MNTL TL_S IFLAT VSS VSS nfet_g5v0d10v5 W=0.42 L=5 ; 80 nA at rest
 MNEL TL_S FALL VSS VSS nfet_g5v0d10v5 W=3 L=2 ; an eighth of the slope cell's MND, the input's fall
 MNRL TL_S EH VSS VSS nfet_g5v0d10v5 W=6.72 L=1 nf=16 ; sixteen times the event diode, the input or VOUT rising
 CELO VOUT TL_S cap_mim_m3_1 W=31 L=31 MF=1 ; 2 pF, a falling VOUT takes current out of the tail
@@ -77,7 +78,6 @@ MNYC PG YD VSS VSS nfet_g5v0d10v5 W=4 L=1 nf=4 ; 32 times the excess out of the 
 * armed in slow mode, about 5 us after MODE falls
 MPBK BK FASTB VIN VIN pfet_g5v0d10v5 W=1 L=0.5
 MNBK BK IFLAT VSS VSS nfet_g5v0d10v5 W=0.42 L=8 ; 50 nA, BK falls in 3 to 8 us over the input range
-CEHO VOUT EH cap_mim_m3_1 W=31 L=31 MF=1 ; 2 pF, VOUT rising adds to the tail, the copy keeps EH up on a fall
 CBK BK VSS cap_mim_m3_1 W=7 L=7 MF=1
 MPEN ARMED BK AR VIN pfet_g5v0d10v5 W=8 L=0.5
 MPOF AR OFF VIN VIN pfet_g5v0d10v5 W=8 L=0.5

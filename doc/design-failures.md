@@ -555,3 +555,80 @@ stops:
 Up to 61 um the worst point is the dip early in the falling edge, and from 63 um on it is an
 overshoot just after the edge ends, where a gate pulled too far down meets an input that has
 stopped. We took 59 um to stay clear of that second mode.
+
+## Output window with fixed actions
+
+The first window followed the hand figures: each pair drove a second stage, which switched on
+32 uA into PG (and 20 uA out of VOUT) on the high side and 20 uA out of PG on the low side. The
+brownout bench at tt then peaked at 2.62 V after the dip to 1.84 V (2.04 V without the window),
+with VOUT swinging between 1.25 and 2.35 V through the dip and after it. Cause: a current into
+the gate moves VOUT at I/Cc, 1.2 V/us for 20 uA, and each decision took about 300 ns, so the two
+sides overshot each other in turn. A capacitor from VOUT into the low side's tail also starved
+that tail while VOUT rose, and the second stage's input then floated low and fired the low side
+with VOUT far above its set point. Fix: no second stage. The action is a copy of the pair's
+excess current (32 times), so it grows with the error, and the tails are biased by copies of the
+slope cell's currents and by capacitors whose wrong-way current can only switch a side off.
+
+## Window copies with unequal finger widths
+
+MPXU was first 32 um in four fingers, copying the 1 um diode MPX. In a DC sweep of the cell
+alone the current into PG was about a seventh of 32 times the diode's, because the kit's PMOS
+of 1 and 8 um fingers sit in different bins. Fix: every copy in the window uses the finger
+width of its diode.
+
+## Line step with 5 us edges and the return from 1.84 V
+
+With the window in, the line step with 5 us edges and the return from a dip to 1.84 V still
+miss at tt and fast (figures in the design notes, "Output window"). The worst point of the
+line step is now the start of each edge. At 1 mA the gate follows VIN to within 4 mV there,
+and VOUT still rises at up to 0.35 V/us at the fast corner, because the pass device's current
+grows with VDS at L = 0.5 um and Cc couples the moving gate into VOUT. The window needs about
+0.3 to 0.5 us to steer its output node through the 0.6 V below VIN at which MPX conducts, so
+VOUT has gone about 95 mV (tt) or 130 mV (fast) by then. Attempts, each at tt through
+`signoff sim` on copies of the linestep bench (edge=5u) and the brownout bench (vlow=1.84,
+hold 10 and 100 us) that also write their waveforms out, not kept:
+
+| change | line step 5 us (worst) | 1.84 V return, 10 / 100 us |
+|---|---|---|
+| proportional window, tap with CA and CL in the ratio, tails from RISE and FALL | 238 mV | 1.987 / 1.936 V |
+| CL left out, so the taps see most of a fast move, and 0.5 pF from VOUT into the low tail | 153 mV | 1.958 / 1.911 V |
+| RISE and FALL copies into both tails | 120 mV | 1.956 / 1.911 V |
+| 64 times the excess into PG | 165 mV | 1.952 / 1.918 V |
+| event diode copied 16 times instead of 4 | 115 mV | 1.921 / 1.885 V |
+| 2 pF from VOUT into the event diode instead of 1 pF | 115 mV | 1.912 / 1.886 V |
+| 1 pF from VIN into the event diode, clamped, and 1 pF from VIN into the low tail | 152 mV | 2.022 / 1.945 V |
+| 2 pF from VOUT into the low tail, MPER a 24th | 107 mV | 1.917 / 1.894 V |
+| low side's first 0.1 uA from -2.9 to -2.4 % | 104 mV | not run |
+| CA from 1.2 to 4 pF | 100 mV | 1.910 / 1.888 V |
+| string from 9 to 18 MΩ, to save 0.1 uA of quiescent current | 103 mV | 1.919 / 1.893 V |
+| resting tails from 50 to 100 nA | 98 mV | 1.912 / 1.887 V |
+| output diodes and their copies in 0.5 um fingers | 95 mV | 1.911 / 1.883 V |
+| 48 times into PG, not kept | 121 mV | 1.903 / 1.883 V |
+| slope cell's CY from 59 to 63 um (fast corner) | 126 mV, unchanged | 1.977 V (10 us), worse |
+| resting tails at 80 nA, to keep the quiescent current within 0.5 uA (kept) | 98.3 mV | 1.913 / 1.885 V |
+
+What is left is the decision time. A diode that conducts at rest would take it away, but its
+current times 32 lands on the gate as a standing current that mismatch does not cancel. The
+slope cell's own lag (the first 0.12 V on Y) is the other half, and a held sense node would
+remove it.
+
+## Window coupling VOUT into REF in fast mode
+
+With the window in, the loop bench stopped at every fast-mode case, because the phase of the
+loop gain no longer passed -135° on its way down (`signoff sim signoff/jinsupply.toml loop
+--corner tt`, all four cases). Between 10 Hz and 10 kHz the loop gain at 1 mA was up to 10 dB
+lower than without the window and its unwrapped phase started 52° higher, while the margin at
+the crossover was unchanged (64.17° against 64.19°). The window's REF-side gates were the path:
+a copy of the regulator with the window fed from an ideal buffer of REF gave the same curve as
+no window, and the window on VREF instead gave a peak of 104 dB near 300 Hz. The pairs' sources
+follow the taps, so those gates put a little of VOUT onto REF, which sits behind 2 MΩ, and the
+fast EA's gain from REF to VOUT closes a local loop around it that the probe at FB does not
+break. In the closed loop the term is tiny beside the divider's third.
+
+We first cut the window's REF in fast mode with a switch and held the actions' supply at VSS
+while blanked. The iq bench at tt, -40 C and 4.5 V then held VOUT at 4.48 V in fast mode: the
+floating REF-side gates sat at VSS, the high side read VOUT high, and its output PMOS conducted
+backwards from PG into the grounded supply and on into the pull-down copies. Fix: the window
+stays on REF, and the loop bench reads p2 where the phase, taken between -360° and 0°, falls
+through -135°. At tt, -40 C and 2.1 V it then gives 8.159 MHz for p2 at 1 mA against 8.166 MHz
+without the window, and 64.17° against 64.19° of margin.

@@ -37,7 +37,8 @@ function benches apply the step exactly 2 us after the MODE edge.
 | bgr_switch | xschem | VIN VSS OFF VBGR DONE |
 | r3_trim | xschem | R3B VSS VDIG TRIM0 TRIM1 TRIM2 TRIM3 |
 | ea | xschem | VIN VSS VOUT REF FB IFLAT FAST FASTB ON OFF PG |
-| slope | xschem | VIN VSS PG IFLAT FAST OFF |
+| slope | xschem | VIN VSS PG IFLAT FAST OFF Y ND |
+| window | xschem | VIN VSS VOUT REF PG IFLAT FASTB OFF RISE FALL |
 | divider | xschem | VOUT FB VSS IFLAT OFF TAP |
 | mode_ls | xschem | VIN VDIG VSS MODE EN FAST FASTB ON OFF |
 | pgood | xschem | VIN VSS VDIG TAP VREF DONE IFLAT PGOOD |
@@ -402,6 +403,7 @@ tens of nanoamps with mismatch.
 | IFLAT | the EA's bias diode, for a 22 nA copy |
 | FAST | high opens the source side's drain switch and drops the sink's cascode gate |
 | OFF | high drops the sink's cascode gate; IFLAT is already at VSS then |
+| Y, ND | the sense node and the sink's diode, brought out for the output window's tails |
 
 ### Circuit
 
@@ -524,7 +526,8 @@ The brown-out after a 10 us dip to 1.5 V at tt was missed in this design run, wh
 the lockout; the design failures have the mechanism and two fixes that were tried. With the
 lockout, whose OFFA also turns this cell off, every dip to 1.5 V or lower is a cold start and
 stays at the level before the fall (CI run at commit c2f685d). Only the dip to 1.84 V, just
-above the lockout's trip, still misses, and it is on the open list.
+above the lockout's trip, still misses, and it is on the open list. The output window below
+narrows that miss.
 
 ## Output window
 
@@ -605,6 +608,105 @@ first stage's output sits a few tens of millivolts under VIN and the second stag
 window runs in slow mode only. In fast mode, and for about 5 us after MODE falls, a blanking
 node held at VIN keeps both second stages off, because a fast-mode load release overshoots by
 up to 33 mV and the next slow-mode window would otherwise see it.
+
+### Circuit
+
+The window is a leaf of its own (`window`), on VOUT and PG beside the slope cell.
+
+| port | use |
+|---|---|
+| VIN, VSS | supply |
+| VOUT | the tap's top and the high side's sink |
+| REF | what both pairs compare their taps with |
+| PG | the pass gate, where both actions land |
+| IFLAT | the EA's bias diode, for the resting tails and the blanking current |
+| FASTB | low in fast mode, holds the blanking node at VIN |
+| OFF | OFFA, high with EN low or locked out, cuts the supply of the actions |
+| RISE | the slope cell's sense node Y, copied into the tails on a rising input |
+| FALL | the slope cell's sink diode ND, copied into the tails on a falling input |
+
+The tap is one res_high_po_0p35 string of about 18 MΩ (98 nA at 1.8 V), VOUT to TL to TH to
+VSS, with TL at VOUT/(3 × 0.975) for the low side and TH at VOUT/(3 × 1.022) for the high side.
+A DC sweep of the cell alone with REF at 0.6 V puts the high side's first 0.1 uA into PG at
++2.2 % and the low side's at -2.4 %. CA (4 pF) from VOUT to TL is the only capacitor on the
+string. It passes most of a fast move of VOUT to both taps, where the ratio passes a third, so
+by our estimate a fast move trips the high side after about 15 mV rather than 40 mV, while the
+string alone sets every slow or DC trip.
+
+Each side is a native pair as large as the EA's (W = 100 um, L = 1 um) with a PMOS mirror
+load. The mirror copies the side that stays larger in regulation, so the output node sits near
+VIN and a small PMOS diode on it (MPX, MPY) carries nothing. Once the pair passes balance, that
+diode takes the difference of the two drain currents, and a copy of it is the action:
+
+| side | trips | action device | current |
+|---|---|---|---|
+| high | VOUT above +2.2 % | MPXU, into PG | 32 times the pair's excess |
+| high | same | MNK, out of VOUT | 40 times the excess |
+| low | VOUT below -2.5 % | MNYC, out of PG (through MPYC and MNYD) | 32 times the excess |
+
+These three are the devices to print when a bench checks that the window stays silent. Each
+tail rests at about 80 nA from IFLAT, and three copies add to it while something moves: a
+24th of the slope cell's MPD (RISE, through the NMOS diode MNED and sixteen times into each
+tail), 2 pF from VOUT into the same diode, an eighth of the slope cell's MND (FALL) into each
+tail, and 2 pF from VOUT straight into the low tail, where a falling VOUT takes current out of
+it. MPER's idle keeps MNED just under conduction, so the capacitor's current reaches the tails
+after a few tens of millivolts rather than the 0.5 V that MNED's gate would otherwise have to
+climb.
+
+The action's supply ARMED comes from VIN through MPOF (off while OFF is high) and MPEN, whose
+gate is the blanking node BK. In fast mode FASTB holds BK at VIN. When MODE falls, a 50 nA copy
+of IFLAT discharges BK and CBK (about 0.1 pF), so by estimate the window arms 3 to 8 us later over
+the input range (not measured).
+
+Note that the pairs' sources follow the taps, so through the REF-side gates the window puts a
+little of VOUT onto REF, which sits behind the filter's 2 MΩ. In the closed loop this is a tiny
+term beside the divider's third. The loop bench's probe at FB does not break it, though, and in
+fast mode the EA's gain around it lifts the unwrapped phase of the measured loop gain by a turn
+below 10 kHz, so the bench now reads p2 on the phase taken between -360° and 0° (design
+failures). At tt, -40 C and 2.1 V the margins and p2 stay within 0.03° and 0.1 % of the regulator
+without the window.
+
+We did not build the comparator of the hand figures. A first cut with a second gain stage and
+fixed actions (32 uA into PG, 20 uA out of it) made the return from 1.84 V worse (2.62 V),
+because VOUT moves at I/Cc (about 1.2 V/us for 20 uA) while the comparator decides, so the two
+sides took turns in a relaxation cycle (design failures). The action is therefore proportional
+to the pair's excess, and the gain that the slow loop tolerates at no load limits it: 48
+instead of 32 into PG made the no-load line step 27 mV worse, by pulling the gate too far
+after the rising edge.
+
+### Results
+
+The figures are from `signoff sim signoff/jinsupply.toml BENCH --corner C --samples 0` on the
+window's schematic with the loop extracted, at the commit that adds the cell. The line step
+with 5 us edges takes the input from the corner's level to 2.2 V and back, or up by 1 V from
+the slow corner's 2.1 V. Before the window it went from 1.560 to 1.986 V at tt and down to
+1.109 V at fast.
+
+| corner | line step, 5 us edges | line step, 20 us edges | return from 1.84 V, 10 / 100 us |
+|---|---|---|---|
+| tt | 98.3 mV | 50.2 mV | 1.913 / 1.885 V |
+| slow | 96.5 mV | 54.7 mV | 1.818 / 1.802 V |
+| fast | 132.1 mV | 44.7 mV | 1.959 / 1.910 V |
+| before the window | 243 mV (tt) to 691 mV (fast) | 87.2 mV (slow) | 2.042 V (tt) and 2.087 V (fast), 10 us |
+
+The 20 us case now meets 90 mV with room at every corner. The 5 us case and the return from
+1.84 V still miss at tt and fast, and the design failures have why and what we tried. Every
+deeper dip is still a cold start. At tt the dips to 1.0 and 1.5 V now peak 22 to 23 mV above
+the level before the fall (1.825 and 1.826 V). We take this to be the low side pulling the gate
+down while the restarting output is still under -2.5 %, but we did not look at it further.
+
+Rows that must not move:
+
+| row | result | before the window | where |
+|---|---|---|---|
+| iq_slow | 26.27 uA | 25.81 uA | tt, -40 C, 4.5 V |
+| iq_fast | 84.83 uA | 84.32 uA | tt, -40 C, 4.5 V |
+| pm_fast | 61.49° | 61.51° | fast, -40 C, 4.5 V |
+| pm_slow | 90.64° | 91.18° | fast, -40 C, 4.5 V |
+| psrr_100k | 27.03 dB | 27.07 dB | slow, 85 C, 2.1 V |
+| load_step_dip | 29.48 mV | 29.44 mV | slow, 85 C, 2.1 V |
+| wake_dip | 23.67 mV | not compared | fast |
+| slope_idle (mean + 3 sigma, 30 samples) | 12.73 nA | 12.7 nA | fast, -40 C |
 
 ## Divider and bleeder
 

@@ -24,9 +24,15 @@ or 1.84 V (attempt 4), for a 10 us and a 100 us hold.
 | 2 | EA's lift limit MPBL four times wider (64 uA), as 1 | as 1 | 1.990 V (10 us) | 2.049 V (10 us) | line step unchanged |
 | 3 | a lift on a fast output rise in the EA, trip at 1.5 times a 44 nA idle | `signoff sim signoff/jinsupply.toml brownout --corner tt,slow,fast --samples 0` | 1.857 / 1.869 V | 1.899 / 1.913 V | `dc --corner fast`: two of 30 samples latched at 0 V, vout_low missed |
 | 4 | the lift of 3, trip at 3 times a 22 nA idle with larger ratio devices (`brownout_peak-lift.patch` against cells/ea.cir) | as 3, at vlow=1.84 | 1.934 / 1.926 V | 1.975 / 1.968 V | dc at tt, slow and fast and startup_mismatch met with their samples |
+| 5 | the output window (cells/window.cir, kept): VOUT above +2.2 % steers 32 times a native pair's excess into PG | `signoff sim signoff/jinsupply.toml brownout --corner tt,slow,fast --samples 0` | 1.913 / 1.885 V | 1.959 / 1.910 V | slow corner 1.818 / 1.802 V; line step with 5 us edges 98.3 mV (tt), 132.1 mV (fast) |
 
 The lift of attempt 4 is safe at rest with mismatch but still misses the row at tt and fast,
 so it is left out (design failures, "Lift on a fast output rise firing at rest under
 mismatch"). What is left to try: a lift that cannot hold itself on (released once VOUT has
 fallen, or limited in time), mirrors in strong inversion, or a slow-mode EA with more current
 to move the gate while the pass device leaves triode.
+
+Attempt 5 is kept, since it narrows the miss without a trip that mismatch can set at rest. Its
+remaining delay is the time its pair needs to pull its output node 0.6 V under VIN before the
+copy into PG conducts (design failures, "Line step with 5 us edges and the return from
+1.84 V").
