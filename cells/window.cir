@@ -45,7 +45,7 @@ MNTH TH_S IFLAT VSS VSS nfet_g5v0d10v5 W=0.42 L=5 ; 80 nA at rest
 MNEH TH_S EH VSS VSS nfet_g5v0d10v5 W=6.72 L=1 nf=16 ; sixteen times the event diode
 MNFH TH_S FALL VSS VSS nfet_g5v0d10v5 W=3 L=2 ; an eighth of the slope cell's MND, the input's fall
 MNED EH EH VSS VSS nfet_g5v0d10v5 W=0.42 L=1
-MPER EH RISE VIN VIN pfet_g5v0d10v5 W=2 L=1 ; a 24th of the slope cell's MPD, the input rising, and the idle that keeps EH near conduction
+MPER EH RISE AR VIN pfet_g5v0d10v5 W=2 L=1 ; a 24th of the slope cell's MPD, the input rising, and the idle that keeps EH near conduction; fed through MPOF, since Y starts at VSS and EN low must not let it draw
 CEHO VOUT EH cap_mim_m3_1 W=31 L=31 MF=1 ; 2 pF, VOUT rising
 MNH1 OH TH TH_S VSS nfet_05v0_nvt W=100 L=1 nf=10 ; as the EA's pair, 1 mV sigma
 MNH2 DH REF TH_S VSS nfet_05v0_nvt W=100 L=1 nf=10

@@ -632,3 +632,11 @@ backwards from PG into the grounded supply and on into the pull-down copies. Fix
 stays on REF, and the loop bench reads p2 where the phase, taken between -360° and 0°, falls
 through -135°. At tt, -40 C and 2.1 V it then gives 8.159 MHz for p2 at 1 mA against 8.166 MHz
 without the window, and 64.17° against 64.19° of margin.
+
+## Window drawing current with EN low
+
+With MPER fed from VIN, the enable bench at tt read 332 nA of input current with EN low before
+the first enable (10.4 nA after a turn-off). The slope cell's Y starts at VSS and only leaks
+up, so MPER was fully on and its copies ran both tails. Fix: MPER takes its supply through
+MPOF, which OFF opens. The same bench then reads 11.55 and 9.98 nA.
+

@@ -654,7 +654,7 @@ after a few tens of millivolts rather than the 0.5 V that MNED's gate would othe
 climb.
 
 The action's supply ARMED comes from VIN through MPOF (off while OFF is high) and MPEN, whose
-gate is the blanking node BK. In fast mode FASTB holds BK at VIN. When MODE falls, a 50 nA copy
+gate is the blanking node BK. MPER takes its supply from MPOF as well. In fast mode FASTB holds BK at VIN. When MODE falls, a 50 nA copy
 of IFLAT discharges BK and CBK (about 0.1 pF), so by estimate the window arms 3 to 8 us later over
 the input range (not measured).
 
@@ -695,7 +695,7 @@ deeper dip is still a cold start. At tt the dips to 1.0 and 1.5 V now peak 22 to
 the level before the fall (1.825 and 1.826 V). We take this to be the low side pulling the gate
 down while the restarting output is still under -2.5 %, but we did not look at it further.
 
-Rows that must not move:
+Rows that must not move, each still met (an empty cell was not compared):
 
 | row | result | before the window | where |
 |---|---|---|---|
@@ -705,8 +705,21 @@ Rows that must not move:
 | pm_slow | 90.64° | 91.18° | fast, -40 C, 4.5 V |
 | psrr_100k | 27.03 dB | 27.07 dB | slow, 85 C, 2.1 V |
 | load_step_dip | 29.48 mV | 29.44 mV | slow, 85 C, 2.1 V |
-| wake_dip | 23.67 mV | not compared | fast |
+| wake_dip | 23.67 mV | | fast |
 | slope_idle (mean + 3 sigma, 30 samples) | 12.73 nA | 12.7 nA | fast, -40 C |
+| vout_low (mean - 3 sigma, 30 samples) | 1.7623 V (fast), 1.7674 V (slow) | 1.7596 V | fast, -40 C; slow, 85 C |
+| vout_high (mean + 3 sigma, 30 samples) | 1.8312 V (fast), 1.8480 V (slow) | 1.8461 V | fast, 85 C; slow, -40 C |
+| pgood_burst (30 samples) | 100 % | | slow, 85 C |
+| turn_off | 0.08 mV | | slow, 85 C |
+| startup_peak | 1.8304 V | | fast, 10 ms ramp |
+| off_current | 11.55 nA | 8.8 nA | tt, before the first enable |
+| wake | 232.9 us | 211.0 us | tt |
+| restart (20 samples) | 1.7854 to 1.8259 V | | slow |
+
+The start-up at the fast corner with the 10 ms ramp peaks 30 mV over its final 1.8003 V, which
+we did not compare with a run without the window. The dc rows ran at the slow and fast
+corners only, and the lowest single sample there is 1.7723 V (fast, -40 C), so no sample
+latched.
 
 ## Divider and bleeder
 
