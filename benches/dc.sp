@@ -38,6 +38,7 @@ Cpgood pgood 0 20f
 set num_threads=1
 set lowest = 100
 set highest = 0
+let protect = 0
 
 * operating points rather than a .dc sweep, because under the sign-off's simulator settings
 * every sweep point falls back to gmin stepping and a sweep takes many minutes
@@ -55,6 +56,10 @@ foreach load 0 1e-3 1e-3 10e-3
     alter vin dc = $level
     op
     let here = v(vout)
+    let action = abs(@m.xdut.x1.xwindow.xmpxu.msky130_fd_pr__pfet_g5v0d10v5[id])
+    let action = max(action, abs(@m.xdut.x1.xwindow.xmnyc.msky130_fd_pr__nfet_g5v0d10v5[id]))
+    let action = max(action, abs(@m.xdut.x1.xwindow.xmnk.msky130_fd_pr__nfet_g5v0d10v5[id]))
+    let protect = max(protect, action)
     echo "$mode at $load A, $level V in: $&here V"
     if here < $lowest
       set lowest = "$&here"
@@ -68,5 +73,7 @@ end
 
 echo "vout_min_v = $lowest"
 echo "vout_max_v = $highest"
+let protect_na = 1e9 * protect
+print protect_na
 .endc
 .end
