@@ -38,6 +38,7 @@ function benches apply the step exactly 2 us after the MODE edge.
 | r3_trim | xschem | R3B VSS VDIG TRIM0 TRIM1 TRIM2 TRIM3 |
 | ea | xschem | VIN VSS VOUT REF FB IFLAT FAST FASTB ON OFF PG |
 | slope | xschem | VIN VSS PG IFLAT FAST OFF |
+| ilimit | xschem | VIN VSS VOUT PG IFLAT |
 | divider | xschem | VOUT FB VSS IFLAT OFF TAP |
 | mode_ls | xschem | VIN VDIG VSS MODE EN FAST FASTB ON OFF |
 | pgood | xschem | VIN VSS VDIG TAP VREF DONE IFLAT PGOOD |
@@ -525,6 +526,93 @@ the lockout; the design failures have the mechanism and two fixes that were trie
 lockout, whose OFFA also turns this cell off, every dip to 1.5 V or lower is a cold start and
 stays at the level before the fall (CI run at commit c2f685d). Only the dip to 1.84 V, just
 above the lockout's trip, still misses, and it is on the open list.
+
+## Current limit
+
+Without a limit, a short on VOUT takes whatever the pass device gives at full VSG (0.68 A at
+tt and 1.17 A at ff, 4.5 V, 85 C), while its straps are drawn for about 10 mA. The limit cell
+copies the pass device's current with a small replica that shares its gate and source, holds
+the replica's drain at VOUT, and compares the copy with a fixed current from IFLAT. The excess
+is mirrored up and lifts PG toward VIN. Below about 0.9 V at VOUT part of the fixed current is
+switched off, so a sustained short folds back to about 13 mA.
+
+| port | use |
+|---|---|
+| VIN, VSS | supply; VIN is vin_core, the pass device's source |
+| VOUT | vout_pass, the pass device's own drain, for the drain holder and the foldback |
+| PG | the pass gate, where MPO lifts it |
+| IFLAT | the EA's 1 uA bias diode (W = 2 um, L = 2 um) |
+
+### Hand calculation
+
+Replica. MPR is one pfet_g5v0d10v5 of W = 2.5 um, L = 0.5 um, 1/2000 of the pass device
+(W/L = 5000/0.5). At 10 mA it carries 5 uA, and that current ends in VSS, so iq_fast grows
+by about 5 uA at 10 mA and 0.5 uA at 1 mA. 1/1000 would cost 10 uA, a fifth of the room left
+under 130 uA. Its mismatch is 12 mV/√(2.5·0.5) = 10.7 mV of threshold. The pass device runs at
+gm/I of about 10 /V at 10 mA (99.7 mS) and about 6 /V at 30 mA, so this is a current error of
+about 6 % (1 sigma) at the limit.
+
+Drain holder. The replica's drain R feeds the source of a PMOS cascode MPC (W = 20 um,
+L = 1 um) whose gate VGC sits one VSG under VOUT: MPV (W = 1 um, L = 1 um) is a diode from
+VOUT carrying 0.25 uA from MNV (W = 0.5 um, L = 2 um on IFLAT). Both sit in wells of their own,
+tied to their sources, so body effect does not enter. The current densities match at 5 uA in
+MPC, which is 10 mA at the output and the dropout case, so there R is at VOUT. At 15 uA
+(30 mA) MPC's VSG is larger by some tens of millivolts, so the replica sees a little less
+VSD than the pass device. In saturation that does not matter, and in dropout it makes the copy
+read low, which moves the onset up, away from the loads we must serve. The 0.25 uA is drawn
+from VOUT in both modes.
+
+Reference. IFLAT gives 1 uA for W = 2 um, L = 2 um, so MNR0 (W = 13 um, L = 2 um) sinks
+6.5 uA from the comparison node C at all times and MNR1 (W = 17 um, L = 2 um) another 8.5 uA
+through MNFB, an NMOS whose gate is VOUT. The limit is then 2000 · 15 uA = 30 mA with VOUT up
+and 2000 · 6.5 uA = 13 mA in a short. MNFB (W = 4 um, L = 1 um) stops carrying 8.5 uA once
+VOUT falls to about one threshold plus 0.15 V, near 0.9 V at tt and about ±0.15 V over corners
+and temperature. A 1.8 kΩ load draws 0.5 mA at 0.9 V, far below 13 mA, so a resistive load of
+1 mA always starts.
+
+Comparator and output. While the copy is below the reference, MNR0 and MNR1 leave their
+saturation and C sits at a few tens of millivolts. At 10 mA the copy is a third of the
+reference and C is about 0.2·Vov, some 30 mV. The diode MNE (W = 1 um, L = 1 um) on C then
+conducts well under a picoamp, and so do its copy MNM (W = 4 um, L = 1 um), the PMOS diode MPD
+(W = 1 um, L = 1 um) and MPO (W = 10 um, L = 1 um), whose drain is PG. MPO is the device whose
+current is the limit's action. Above the reference the excess flows into MNE and reaches PG
+multiplied by k = 4 · 10 = 40.
+
+Error of the limit. In a short the EA pulls PG down with all it has. FB is at VSS, so the fold
+on the FB side sends its whole 26 uA into the mirror MN7/MN8, and F2 collapses and turns on the
+2 uA pull-down. MPO must deliver about 28 uA in fast mode, and the copy exceeds the reference
+by 28/40 = 0.7 uA, which is 1.4 mA at the output. The short current is then about 13 + 1.4 mA
+plus the quiescent current, about 14.5 mA, within the 12 to 15 mA asked. In slow mode the EA
+pulls about 2.5 uA and the excess is 0.1 mA. The replica also sees about 1 V less VSD than the
+pass device in a short (R sits one VSG above VGC, which is at VSS then), and at L = 0.5 um
+channel-length modulation may give the pass device some 10 % more than 2000 copies, about
+1.3 mA more. That leaves the short near the top of the window, and we trim MNR0 on the bench if
+needed.
+
+Loop. The limit closes a loop on PG alone: PG moves MPR, MPR moves C, and MPO moves PG. Its
+transconductance is k·gm_r, with gm_r = gm_pass/2000, about 57 uS at 13 mA (gm_pass about
+0.115 S). PG carries C1 and Cc to a VOUT that the short holds still, about 20 pF, so the loop
+crosses at 40 · 57 uS/(2π · 20 pF) = 18 MHz. The poles inside are C (MNE at 0.7 uA, about 19 uS
+against about 40 fF of gates and drains, 76 MHz) and D (MPD at 2.8 uA, about 50 uS against about
+40 fF, 200 MHz). That gives a margin of about 90 − 13 − 5 = 72°. With VOUT free, as at the
+onset, Cc's Miller effect makes PG's capacitance larger and the crossover lower.
+
+Onset. The limit acts at 30 mA at tt. The reference follows IFLAT, and the replica's ratio
+follows the pass device over process and temperature, so the spread is IFLAT's with the resistor
+corner plus mismatch, about 9 % (1 sigma) from MPR and the IFLAT diode. The onset sits between
+the 20 mA floor (slow, 85 C) and the 50 mA ceiling (fast, -40 C) with room for 3 sigma on each
+side. The 11.5 mA peak of the load step and the charge of 200 pF (at most 0.5 mA in fast mode)
+stay at less than half the reference, where C has not left the floor.
+
+Slow mode. The limit runs in both modes. At rest in slow mode the pass device carries about
+13 uA, so the replica takes 6.5 nA, and with the holder's 0.25 uA the slow quiescent current
+grows by about 0.26 uA, within the 0.5 uA allowed. A short in slow mode would otherwise let
+the EA's 2 uA pull-down take PG to VSS in about 10 us, and the output would then draw the full
+short current for as long as the short lasts. Switching the cell with FAST would save only
+the holder's 0.25 uA.
+
+With EN low or the lockout tripped, IFLAT sits at VSS and PG at VIN, so every device of the
+cell is off.
 
 ## Divider and bleeder
 
