@@ -12,6 +12,7 @@ jinsupply linestep: slow mode at no load and at 1 mA, input moved by 1 V in 20 u
 .include ../build/netlists/pgood.spice
 .include ../build/netlists/lockout.spice
 .include ../build/netlists/slope.spice
+.include ../build/netlists/ilimit.spice
 .include ../spice/bgr.spice
 .include ../spice/ldo.spice
 .param vdd=3.3 vdig=1.8

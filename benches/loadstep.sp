@@ -12,6 +12,7 @@ jinsupply loadstep: 1 to 10 to 1 mA with 1 us edges in fast mode, settled and ju
 .include ../build/netlists/pgood.spice
 .include ../build/netlists/lockout.spice
 .include ../build/netlists/slope.spice
+.include ../build/netlists/ilimit.spice
 .include ../spice/bgr.spice
 .include ../spice/ldo.spice
 .param vdd=3.3 vdig=1.8

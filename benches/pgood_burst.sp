@@ -12,6 +12,7 @@ jinsupply pgood_burst: PGOOD through the 1 to 10 mA fast-mode step, settled and 
 .include ../build/netlists/pgood.spice
 .include ../build/netlists/lockout.spice
 .include ../build/netlists/slope.spice
+.include ../build/netlists/ilimit.spice
 .include ../spice/bgr.spice
 .include ../spice/ldo.spice
 .param vdd=3.3 vdig=1.8
