@@ -555,3 +555,70 @@ stops:
 Up to 61 um the worst point is the dip early in the falling edge, and from 63 um on it is an
 overshoot just after the edge ends, where a gate pulled too far down meets an input that has
 stopped. We took 59 um to stay clear of that second mode.
+
+## Current-limit replica reading low in dropout
+
+The first drain holder matched MPC to MPV at 5 uA (20 fingers). At 2.1 V the pass device runs
+near triode at the limit, and R sat 100 to 180 mV above VOUT there, so the replica saw about
+half the VSD of the pass device and read low. The onset at the slow corner came out at 54 and
+57 mA against 30 mA at tt (`signoff sim signoff/jinsupply.toml onset --corner slow`). Fix: MPC
+of as many fingers of MPV's size as the limit current needs (60 at 1/2000, 120 at 1/1000), so
+R sits within a few millivolts of VOUT at the onset. The slow-corner onset became 27.9 and
+24.6 mA at that step.
+
+## Fold-back under a 10 mA load with mismatch
+
+With a 1/2000 replica (W = 2.5 um) the fold-back was 12.0 mA at tt and 85 C, and 30 mismatch
+samples of the short bench spread it from 9.7 to 14.7 mA (sigma 11 %). In the dc bench (tt,
+30 samples) one sample found an operating point at 0.255 V with its 10 mA load, because the
+load with its 0.3 V knee draws more than the fold-back allows, and vout_low fell to 0.77 V at
+3 sigma. The same state would hold a real 10 mA load at a restart. Fix: a 1/1000 replica,
+whose larger area brings the sigma to 8 % and whose process spread is half as large, and a
+fold-back floor of about 12 mA at its lowest corner. The dc bench at tt then gave 1.7599 V and
+1.8339 V with 30 samples and no sample off its set point.
+
+## Short current above 15 mA
+
+The fold-back was meant to hold a short at 12 to 15 mA. It spans 13.7 to 17.5 mA over the
+corners, both temperature ends and 2.1 to 4.5 V at tt, against the 25 mA row. Cause: in a short
+R cannot follow VOUT below one VSG of MPC (about 1 V), so the replica sees about 1 V less VSD
+than the pass device, whose channel-length modulation at L = 0.5 um then takes 7 to 25 % more
+than 1000 copies, more at 2.1 V and at -40 C. IFLAT falls about 8 % from -40 to 85 C as well.
+The nominal spread is about 1.27 : 1, and with 8 % of mismatch the floor must stay near 12 mA
+so that a 10 mA load cannot hold the output down (previous note), which puts the top above
+15 mA. What was tried, each with `signoff sim signoff/jinsupply.toml short` at tt, slow and
+fast:
+
+| change | short current | result |
+|---|---|---|
+| 1/2000 (W = 2.5 um), gain 33 | 13.8 to 18.9 mA | spread 1.37 : 1 |
+| 1/2000, gain 80, MPC of 60 fingers | 12.0 to 17.2 mA | floor under 10 mA at 3 sigma |
+| three W = 7 um devices in series | ratio 3470 to 4590 against 2140 | no better, dropped |
+| one W = 10 um replica (1/500) | ratio spread ±5 % | 20 uA more in iq_fast, dropped |
+| a native switch adding 2 uA from VOUT of a few hundred mV | floor up by 0.35 mA | dropped |
+| 1/1000 (W = 5 um), MNR0 of 24 um (kept) | 13.7 to 17.5 mA | |
+| 1/1000, MNR0 of 27 um, MNFB of 20 um | 16.0 to 19.0 mA | two of 720 operating points of the dc bench (tt, 30 samples, 85 C, 2.1 V) failed and fell back to a transient one that left REF at 0.49 V |
+| 1/1000, MNR0 of 27 um | 15.4 to 19.6 mA | floor 13.4 mA, but the dropout bench's first operating point at slow, -40 C fell into a state with REF at 0.02 V |
+
+A drain holder with its own amplifier could bring R to within a few tenths of a volt of VSS in
+a short, at the cost of a bias current that slow mode cannot afford.
+
+## Operating points lost with the limit in place
+
+With the limit cell on PG, single operating points of the sign-off's DC and AC benches now and
+then fail every stepping method and fall back to a transient one, which settles in a false
+state (REF at 0.02 to 0.49 V, the limit itself quiet). Which bench is hit moves with MNR0 alone,
+which acts only in a short:
+
+| MNR0 | dc, tt, 30 samples | dropout, slow | loop, fast |
+|---|---|---|---|
+| 24 um (kept) | met, no fall-back in 720 points | met, 165.75 mV | pm_fast -999 at -40 C, 2.1 V, 3 mA |
+| 25 um | not run | no crossing found at -40 C | met |
+| 26 um | not run | REF at 0.02 V at -40 C | met |
+| 27 um | met, no fall-back | REF at 0.02 V at -40 C | met |
+| 27 um, MNFB of 20 um, MNR1 of 36 um | two fall-backs at 85 C, 2.1 V, vout_low 1.22 V | met | met |
+
+Cause: not found. The states are the bandgap's, and the cell adds nodes (C, D, SF) that sit
+near a rail while the limit is quiet, which changes the stepping path. Open: a start-up aid
+for the operating point (a nodeset on REF in the benches) or a cell whose idle nodes are held
+firmly would be the next steps.

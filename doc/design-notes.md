@@ -534,85 +534,133 @@ tt and 1.17 A at ff, 4.5 V, 85 C), while its straps are drawn for about 10 mA. T
 copies the pass device's current with a small replica that shares its gate and source, holds
 the replica's drain at VOUT, and compares the copy with a fixed current from IFLAT. The excess
 is mirrored up and lifts PG toward VIN. Below about 0.9 V at VOUT part of the fixed current is
-switched off, so a sustained short folds back to about 13 mA.
+switched off, so a sustained short folds back.
 
-| port | use |
-|---|---|
-| VIN, VSS | supply; VIN is vin_core, the pass device's source |
-| VOUT | vout_pass, the pass device's own drain, for the drain holder and the foldback |
-| PG | the pass gate, where MPO lifts it |
-| IFLAT | the EA's 1 uA bias diode (W = 2 um, L = 2 um) |
+| port | net in ldo_open | use |
+|---|---|---|
+| VIN | vin_core | the pass device's source |
+| VSS | VSS | ground |
+| VOUT | vout_pass | the pass device's own drain, for the drain holder and the fold-back |
+| PG | PG | the pass gate, lifted by MPO |
+| IFLAT | IFLAT | the EA's 1 uA bias diode (W = 2 um, L = 2 um) |
+
+The cell is `Xlim vin_core VSS vout_pass PG IFLAT ilimit`, placed beside the pass device. MPO
+is the device whose current is the limit's action, so a bench that wants to see the limit act
+prints its drain current.
+
+### Circuit
+
+MPR (W = 5 um, L = 0.5 um) is 1/1000 of the pass device (W/L = 5000/0.5). Its drain R feeds the
+source of the PMOS cascode MPC, whose gate VGC sits one VSG under VOUT: MPV is a diode from VOUT
+carrying 0.25 uA from MNV. MPC is 120 fingers of MPV's size, so the two VSG match at 30 uA and
+R sits at VOUT near the limit. Both sit in wells of their own, tied to their sources.
+
+MPC's drain is the comparison node C. MNR0 sinks 12 uA from it at all times and MNR1 another
+25 uA through MNFB, whose gate is VOUT. While the copy is below the reference both sinks leave
+saturation and C sits at a few tens of millivolts, where the diode MNE carries nothing. Above
+it the excess flows into MNE, and MNM (×4), the PMOS diode MPD and MPO (×10) take it to PG with
+a gain of 40. The limit runs in both modes and uses neither FAST nor OFFA. With EN low or the
+lockout tripped, IFLAT sits at VSS and PG at VIN, so every device of the cell is off.
 
 ### Hand calculation
 
-Replica. MPR is one pfet_g5v0d10v5 of W = 2.5 um, L = 0.5 um, 1/2000 of the pass device
-(W/L = 5000/0.5). At 10 mA it carries 5 uA, and that current ends in VSS, so iq_fast grows
-by about 5 uA at 10 mA and 0.5 uA at 1 mA. 1/1000 would cost 10 uA, a fifth of the room left
-under 130 uA. Its mismatch is 12 mV/√(2.5·0.5) = 10.7 mV of threshold. The pass device runs at
-gm/I of about 10 /V at 10 mA (99.7 mS) and about 6 /V at 30 mA, so this is a current error of
-about 6 % (1 sigma) at the limit.
+These are the figures the cell was first sized with, at 1/2000 (W = 2.5 um). The sizing runs
+then moved it to 1/1000 and changed the references (see the design failures); the arithmetic
+is the same.
 
-Drain holder. The replica's drain R feeds the source of a PMOS cascode MPC (W = 20 um,
-L = 1 um) whose gate VGC sits one VSG under VOUT: MPV (W = 1 um, L = 1 um) is a diode from
-VOUT carrying 0.25 uA from MNV (W = 0.5 um, L = 2 um on IFLAT). Both sit in wells of their own,
-tied to their sources, so body effect does not enter. The current densities match at 5 uA in
-MPC, which is 10 mA at the output and the dropout case, so there R is at VOUT. At 15 uA
-(30 mA) MPC's VSG is larger by some tens of millivolts, so the replica sees a little less
-VSD than the pass device. In saturation that does not matter, and in dropout it makes the copy
-read low, which moves the onset up, away from the loads we must serve. The 0.25 uA is drawn
-from VOUT in both modes.
+- Cost. The replica's current ends in VSS. At 1/2000 that is 5 uA at 10 mA and 0.5 uA at
+  1 mA, against 10 uA for 1/1000. Its threshold mismatch is 12 mV/√(W·L), 10.7 mV at 1/2000,
+  and with gm/I of the pass device about 6 /V at 30 mA that is a 6 % current error.
+- Reference. IFLAT gives 1 uA for W = 2 um, L = 2 um, so 6.5 uA always and 8.5 uA through
+  MNFB made 13 mA in a short and 30 mA with VOUT up. MNFB stops carrying its share once VOUT
+  falls to a threshold plus about 0.15 V.
+- Silence. At 10 mA the copy is a third of the reference, the sinks sit at about 0.2·Vov
+  (30 mV) and MNE conducts well under a picoamp.
+- Error in a short. FB is at VSS, so the EA sends its whole 26 uA fold into MN7/MN8 and adds the
+  2 uA pull-down. MPO must deliver about 28 uA, and with a gain of 40 the copy exceeds the
+  reference by 0.7 uA, 1.4 mA at the output.
+- Loop. The loop is closed on PG alone, with a transconductance of 40·gm_r. At 13 mA gm_r is
+  about 57 uS at 1/2000, and PG carries about 20 pF (C1 and Cc to a VOUT held by the short), so
+  it crosses at 18 MHz. The poles at C (MNE at 0.7 uA against about 40 fF, 76 MHz) and D
+  (200 MHz) leave about 72° of margin. With VOUT free, as at the onset, Cc's Miller effect
+  makes PG slower still.
 
-Reference. IFLAT gives 1 uA for W = 2 um, L = 2 um, so MNR0 (W = 13 um, L = 2 um) sinks
-6.5 uA from the comparison node C at all times and MNR1 (W = 17 um, L = 2 um) another 8.5 uA
-through MNFB, an NMOS whose gate is VOUT. The limit is then 2000 · 15 uA = 30 mA with VOUT up
-and 2000 · 6.5 uA = 13 mA in a short. MNFB (W = 4 um, L = 1 um) stops carrying 8.5 uA once
-VOUT falls to about one threshold plus 0.15 V, near 0.9 V at tt and about ±0.15 V over corners
-and temperature. A 1.8 kΩ load draws 0.5 mA at 0.9 V, far below 13 mA, so a resistive load of
-1 mA always starts.
+### Slow mode
 
-Comparator and output. While the copy is below the reference, MNR0 and MNR1 leave their
-saturation and C sits at a few tens of millivolts. At 10 mA the copy is a third of the
-reference and C is about 0.2·Vov, some 30 mV. The diode MNE (W = 1 um, L = 1 um) on C then
-conducts well under a picoamp, and so do its copy MNM (W = 4 um, L = 1 um), the PMOS diode MPD
-(W = 1 um, L = 1 um) and MPO (W = 10 um, L = 1 um), whose drain is PG. MPO is the device whose
-current is the limit's action. Above the reference the excess flows into MNE and reaches PG
-multiplied by k = 4 · 10 = 40.
+The limit runs in slow mode as well, because there the EA's 2 uA pull-down would take PG to
+VSS within about 10 us of a short, and the output would then draw the full current of the
+pass device for as long as the short lasts. At rest the pass device carries about 13 uA, so
+the replica takes a few nanoamps and the cell costs the holder's 0.25 uA and little more.
+Switching the cell with FAST would save only that.
 
-Error of the limit. In a short the EA pulls PG down with all it has. FB is at VSS, so the fold
-on the FB side sends its whole 26 uA into the mirror MN7/MN8, and F2 collapses and turns on the
-2 uA pull-down. MPO must deliver about 28 uA in fast mode, and the copy exceeds the reference
-by 28/40 = 0.7 uA, which is 1.4 mA at the output. The short current is then about 13 + 1.4 mA
-plus the quiescent current, about 14.5 mA, within the 12 to 15 mA asked. In slow mode the EA
-pulls about 2.5 uA and the excess is 0.1 mA. The replica also sees about 1 V less VSD than the
-pass device in a short (R sits one VSG above VGC, which is at VSS then), and at L = 0.5 um
-channel-length modulation may give the pass device some 10 % more than 2000 copies, about
-1.3 mA more. That leaves the short near the top of the window, and we trim MNR0 on the bench if
-needed.
+### Results
 
-Loop. The limit closes a loop on PG alone: PG moves MPR, MPR moves C, and MPO moves PG. Its
-transconductance is k·gm_r, with gm_r = gm_pass/2000, about 57 uS at 13 mA (gm_pass about
-0.115 S). PG carries C1 and Cc to a VOUT that the short holds still, about 20 pF, so the loop
-crosses at 40 · 57 uS/(2π · 20 pF) = 18 MHz. The poles inside are C (MNE at 0.7 uA, about 19 uS
-against about 40 fF of gates and drains, 76 MHz) and D (MPD at 2.8 uA, about 50 uS against about
-40 fF, 200 MHz). That gives a margin of about 90 − 13 − 5 = 72°. With VOUT free, as at the
-onset, Cc's Miller effect makes PG's capacitance larger and the crossover lower.
+Figures are from `signoff sim signoff/jinsupply.toml BENCH --corner C --samples 0`, with the
+limit and the slope cell as schematic and the bandgap core, EA, pass device and divider
+extracted. The short bench settles fast mode at 1 mA (1.8 kΩ), shorts VOUT through 1 Ω for
+60 us and removes the short with 100 ns edges. The onset bench ramps a load from 10 to 80 mA
+in 100 us in fast mode.
 
-Onset. The limit acts at 30 mA at tt. The reference follows IFLAT, and the replica's ratio
-follows the pass device over process and temperature, so the spread is IFLAT's with the resistor
-corner plus mismatch, about 9 % (1 sigma) from MPR and the IFLAT diode. The onset sits between
-the 20 mA floor (slow, 85 C) and the 50 mA ceiling (fast, -40 C) with room for 3 sigma on each
-side. The 11.5 mA peak of the load step and the charge of 200 pF (at most 0.5 mA in fast mode)
-stay at less than half the reference, where C has not left the floor.
+| corner | temperature | short current | back within 5 % | highest after the short | onset |
+|---|---|---|---|---|---|
+| tt, 3.3 V | -40 C | 16.22 mA | 19.6 us | 1.800 V | 29.02 mA |
+| tt, 3.3 V | 85 C | 14.30 mA | 20.9 us | 1.805 V | 26.38 mA |
+| slow (ss, 2.1 V) | -40 C | 16.96 mA | 24.9 us | 1.804 V | 28.49 mA |
+| slow | 85 C | 14.45 mA | 26.5 us | 1.803 V | 25.20 mA |
+| fast (ff, 4.5 V) | -40 C | 16.24 mA | 14.9 us | 1.802 V | 29.63 mA |
+| fast | 85 C | 14.64 mA | 15.8 us | 1.806 V | 27.50 mA |
 
-Slow mode. The limit runs in both modes. At rest in slow mode the pass device carries about
-13 uA, so the replica takes 6.5 nA, and with the holder's 0.25 uA the slow quiescent current
-grows by about 0.26 uA, within the 0.5 uA allowed. A short in slow mode would otherwise let
-the EA's 2 uA pull-down take PG to VSS in about 10 us, and the output would then draw the full
-short current for as long as the short lasts. Switching the cell with FAST would save only
-the holder's 0.25 uA.
+At tt the short current is 17.45 and 15.11 mA at 2.1 V and 15.45 and 13.70 mA at 4.5 V (-40
+and 85 C), so over the corners and the input range it spans 13.7 to 17.5 mA. Our rows ask at
+most 25 mA, at most 200 us, at most 1.89 V and at least 20 mA, and the design aimed at 12 to
+15 mA in a short (see the design failures for why it sits higher). Thirty mismatch samples of
+a near-final cell at tt and 85 C gave a sigma of 8.0 % on the short current.
 
-With EN low or the lockout tripped, IFLAT sits at VSS and PG at VIN, so every device of the
-cell is off.
+The fold-back itself was mapped in a scratch deck that forces VOUT through 1 Ω and ramps it
+from 0 to 1.7 V. The limit falls slowly from VOUT = 0 to about 0.7 V (the pass device's
+channel-length modulation) and climbs from 0.8 V to its full value at about 1.6 V. Its lowest
+point over 0.3 to 0.9 V decides whether a 10 mA load can hold the output down. With MNR0 at
+27 um it was 13.4 mA (slow, 85 C, 4.5 V). With the 24 um that the cell keeps we expect about
+12 mA there (not run), which leaves a 10 mA load only about 2 sigma of margin.
+
+In a short the output first draws a spike of up to 0.28 A for about 0.2 us at the slow corner,
+because VOUT drops by 1.8 V in tens of nanoseconds and Cc drags PG down with
+it. MPO then returns PG within 0.3 us, and the current settles with no ringing. On removal the
+output climbs monotonically back in 15 to 26 us with no overshoot. Most of that time is the
+EA: the step of VOUT through Cff kicks FB above REF, the F1-collapse lift holds PG high, and the
+output rises only as fast as that settles.
+
+In regulation the cell stays quiet. A scratch copy of the loadstep bench printed MPO's drain current through
+the 1 to 10 mA step, the MODE rise with the wake step and the 10 mA level, at 2.1 and 4.5 V,
+-40 and 85 C and every corner. The largest current was 0.15 nA (fast, 85 C, 4.5 V), and
+0.23 nA over 10 mismatch samples at fast, 85 C, 2.1 V, where the pass device is near triode.
+The replica reads 11 to 12.4 uA at 10 mA and 1.3 to 1.7 uA at 1 mA.
+
+Other rows with the limit in place, against the same benches without it (tt unless shown):
+
+| row | with the limit | without | case |
+|---|---|---|---|
+| iq_fast | 96.29 uA | 84.32 uA | -40 C, 4.5 V, 10 mA |
+| iq_slow (worst of 0 and 1 mA) | 27.63 uA | 25.81 uA | -40 C, 4.5 V, 1 mA |
+| iq_slow at no load | 26.13 uA | 25.81 uA | -40 C, 4.5 V |
+| load_step_dip | 29.42 mV | 29.44 mV | slow, 85 C, 2.1 V |
+| psrr_100k | 27.067 dB | 27.068 dB | slow, 85 C, 2.1 V |
+| pm_fast | 61.51° (fast, -40 C, 2.1 V: see below) | 61.50° | fast, -40 C, 4.5 V |
+| pm_slow | 91.47° | 91.18° | fast, -40 C, 4.5 V |
+| dropout | 165.75 mV | 165.75 mV | slow, -40 C |
+| vout_low, vout_high (30 samples, 3 sigma) | 1.7599 V, 1.8339 V | | -40 C and 85 C |
+| startup, startup_peak (100 us ramp) | 1.8030 to 1.8041 V | | every case |
+
+The replica costs 11 to 12 uA at 10 mA in fast mode and about 1.4 uA at 1 mA, more than its
+1/1000 suggests, because the narrow replica and the 10 um fingers of the pass device fall in
+different bins of the model. At rest in slow mode the cell adds 0.32 uA, within the 0.5 uA
+that the slow budget allows.
+
+One case of a locked row fails in the run above. In the loop bench at the fast corner, -40 C
+and 2.1 V, the operating point of the 3 mA case failed every stepping method, fell back to a
+transient one and left the loop with no crossover, so pm_fast reads -999. The other fast-mode
+loads of that run give 62.45° and 79.55°. Nearby sizes of MNR0 move the same kind of failure
+to other benches (design failures).
 
 ## Divider and bleeder
 
