@@ -13,6 +13,7 @@ jinsupply dc: output over the input range, slow mode at 0 and 1 mA, fast mode at
 .include ../build/netlists/lockout.spice
 .include ../build/netlists/slope.spice
 .include ../build/netlists/window.spice
+.include ../build/netlists/ilimit.spice
 .include ../spice/bgr.spice
 .include ../spice/ldo.spice
 .param vdd=3.3 vdig=1.8
@@ -59,6 +60,7 @@ foreach load 0 1e-3 1e-3 10e-3
     let action = abs(@m.xdut.x1.xwindow.xmpxu.msky130_fd_pr__pfet_g5v0d10v5[id])
     let action = max(action, abs(@m.xdut.x1.xwindow.xmnyc.msky130_fd_pr__nfet_g5v0d10v5[id]))
     let action = max(action, abs(@m.xdut.x1.xwindow.xmnk.msky130_fd_pr__nfet_g5v0d10v5[id]))
+    let action = max(action, abs(@m.xdut.x1.xlim.xmpo.msky130_fd_pr__pfet_g5v0d10v5[id]))
     let protect = max(protect, action)
     echo "$mode at $load A, $level V in: $&here V"
     if here < $lowest

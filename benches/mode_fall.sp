@@ -13,6 +13,7 @@ jinsupply mode_fall: the end of a burst, the load falling from 10 to 1 mA in 1 u
 .include ../build/netlists/lockout.spice
 .include ../build/netlists/slope.spice
 .include ../build/netlists/window.spice
+.include ../build/netlists/ilimit.spice
 .include ../spice/bgr.spice
 .include ../spice/ldo.spice
 .param vdd=3.3 vdig=1.8
@@ -30,7 +31,7 @@ Bload vout 0 I = v(prog) * min(1, max(v(vout), 0) / 0.3)
 
 .control
 set num_threads=1
-save v(vout) @m.xdut.x1.xwindow.xmpxu.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.x1.xwindow.xmnyc.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.x1.xwindow.xmnk.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(vout) @m.xdut.x1.xwindow.xmpxu.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.x1.xwindow.xmnyc.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.x1.xwindow.xmnk.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.x1.xlim.xmpo.msky130_fd_pr__pfet_g5v0d10v5[id]
 tran 10n 90u 0 50n
 
 * the release's overshoot and whatever the MODE fall adds, against the level before
@@ -44,6 +45,7 @@ print mode_fall_dev_mv
 let protect = vecmax(abs(@m.xdut.x1.xwindow.xmpxu.msky130_fd_pr__pfet_g5v0d10v5[id]))
 let protect = max(protect, vecmax(abs(@m.xdut.x1.xwindow.xmnyc.msky130_fd_pr__nfet_g5v0d10v5[id])))
 let protect = max(protect, vecmax(abs(@m.xdut.x1.xwindow.xmnk.msky130_fd_pr__nfet_g5v0d10v5[id])))
+let protect = max(protect, vecmax(abs(@m.xdut.x1.xlim.xmpo.msky130_fd_pr__pfet_g5v0d10v5[id])))
 let protect_na = 1e9 * protect
 print protect_na
 .endc
