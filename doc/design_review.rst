@@ -7,7 +7,10 @@ specification added cases 12 and 13. Cases 14 to 21 come from the review of the 
 drawn core, the trim, the enable and the model, and cases 22 to 25 from runs of the first
 circuit outside the project. Cases 26 to 32 are the third round of the design review (line
 feed-forward, brown-out lockout, power good, CI time and the loop drawn), whose first two came
-from runs of the landed circuit on the extracted core with cases the project had not seen. Each row gives the failing case, its severity, what the
+from runs of the landed circuit on the extracted core with cases the project had not seen.
+Cases 33 to 42 are the fourth round (protection, supply rejection at 1 MHz, every block
+drawn): 33, 34, 41 and 42 came from runs of the landed regulator with cases the project had not
+seen, and 35 to 40 from one fresh reading of the specification and the plan. Each row gives the failing case, its severity, what the
 design does about it and the sign-off row or run that covers it. Rows are the names in
 ``signoff/jinsupply.limits.toml`` and ``signoff/jinsupply.toml``.
 
@@ -279,3 +282,89 @@ design does about it and the sign-off row or run that covers it. Rows are the na
      - Hysteresis of at least 15 mV at VOUT, with the filter of 26 for the dip.
      - ``pgood_hysteresis`` (every corner, -40 and 85 °C); ``pgood_burst``; ``pgood_vout`` for
        the rising threshold.
+
+   * - 33
+     - No current limit. VOUT shorted through 1 Ω after start-up in fast mode draws 0.68 A at
+       tt and 1.17 A at ff, 4.5 V, 85 °C, while the pass device's metal is drawn for about
+       10.5 mA.
+     - serious
+     - The ilimit cell: a 1/1000 replica of the pass device with its drain held at VOUT by a
+       cascode, compared with a current from IFLAT, whose excess lifts PG with a gain of 40.
+       Below about 0.9 V at VOUT part of the reference is switched off, so a short folds back.
+     - ``short_current`` (at most 25 mA, every corner, -40 and 85 °C), ``short_recovery`` and
+       ``short_recovery_peak`` after the short, ``limit_onset`` (20 to 50 mA); planted fault
+       ``ilimit_replica_drain``.
+   * - 34
+     - Lockout margin under mismatch. 30 samples at fast and -40 °C give 80.7 mV nominal with a
+       sigma of 11.7 mV, 45.6 mV at 3 sigma against the 50 mV row.
+     - minor
+     - Sense devices four times larger (sigma 5.1 mV); the nominal margin stays under 85 mV,
+       so the sigma is the route taken.
+     - ``lockout_release`` and ``lockout_margin`` with 30 samples at -40 °C at every corner (3
+       sigma); ``lockout_release_hot`` and ``lockout_margin_hot`` at 85 °C.
+   * - 35
+     - An output window at +2 % fires in fast mode, where the 10 to 1 mA release overshoots up
+       to 33 mV and the MODE edges are budgeted at 30 mV, and a trip from the power good's tap
+       moves with temperature.
+     - serious
+     - The window cell runs in slow mode only and is armed 3 to 8 us after MODE falls. It has
+       its own tap and native pairs the size of the EA's, and trips at +2.2 % and -2.5 %.
+     - ``protect_idle_dc`` (every mismatch sample of the dc bench), ``protect_idle_step``,
+       ``protect_idle_burst`` (30 samples), ``protect_idle_mode_fall`` and ``mode_fall_dev``
+       (load from 10 to 1 mA, then MODE falls).
+   * - 36
+     - A window idling at 0.5 uA is too slow: on a 0.26 V/us return VOUT passes from the trip
+       to 1.89 V in about 200 ns, and such a comparator takes 200 to 450 ns to act.
+     - serious
+     - The window's tails are biased by the event (copies of the slope cell's sensed currents
+       and 2 pF capacitors from VOUT), and its actions are proportional to the pairs' excess.
+       It still needs 0.3 to 0.5 us.
+     - ``brownout_peak`` at every corner and crossing. Still missed at tt and fast and on the
+       open list, with its attempts in ``records/brownout_peak.md``.
+   * - 37
+     - The 1 MHz feed-forward's pole rule gives about 4 dB, not the 7.25 dB needed. 16 dB needs
+       a delay sum of at most 69 ns over its poles.
+     - serious
+     - Not built yet: a fast-mode stage of its own, one common-gate device per direction and
+       no mirror.
+     - ``psrr_1meg`` (stretch) and ``psrr_100k``; on the open list.
+   * - 38
+     - A MODE fall dumps the fast feed-forward's charge on PG, 25 to 40 mV at VOUT against the
+       30 mV MODE-edge budget.
+     - serious
+     - Not built yet: outputs steered to VIN and VSS before the stage's bias goes, or a bias
+       ramp of 50 us or more.
+     - ``mode_fall_dev`` and ``wake_dip`` once the stage is in; on the open list.
+   * - 39
+     - A top drawn against ``ldo`` would join FB_DIV and FB_EA, so the loop bench could no
+       longer break the loop and ``pm_fast`` and ``pm_slow`` would lose their meaning.
+     - serious
+     - Not built yet: the top is to be drawn and checked as ``ldo_open`` with both pins.
+     - ``pm_fast`` and ``pm_slow`` on the extracted top; on the open list.
+   * - 40
+     - Smaller budget slips: a short row at 60 mA leaves no room for mismatch, a sustained
+       short at 20 to 60 mA is several times what the straps carry, the quiescent rows must
+       book the replica, and core-minutes differ up to twice between machines.
+     - minor
+     - The limit is designed for at most 50 mA at fast and -40 °C and folds back in a short;
+       the replica's current is booked in ``iq_fast`` and ``iq_slow``; the CI budget stays at
+       150 core-minutes.
+     - ``limit_onset`` (20 to 50 mA), ``short_current``, ``iq_fast``, ``iq_slow``; the CI time
+       table in the design notes.
+   * - 41
+     - Fast input steps inside the range in slow mode: from the corner's level to 2.2 V and
+       back with 5 us edges, VOUT went from 1.560 to 1.986 V at tt and down to 1.109 V at fast.
+     - serious
+     - The output window pulls the gate back once VOUT leaves +2.2 % or -2.5 %.
+     - ``linestep_fast_edge`` (5 us edges, at most 90 mV, every corner); still missed and on
+       the open list. ``linestep_slow`` keeps the 20 us case.
+   * - 42
+     - The lockout chatters under a weak source: a 10 Ω source sagging from 2.4 to 1.5 V under
+       10 mA in fast mode restarted the regulator 23 to 52 times, because the hysteresis was
+       smaller than the 100 mV the load drops across the source.
+     - serious
+     - Hysteresis from a 2 mm piece of the string (84 to 98 mV at -40 °C, capped by the
+       release and margin rows at the crossings), and a release that waits about 1 ms after a
+       trip, while an EN rise with VIN up is not delayed.
+     - ``weak_source_restarts`` and ``weak_source_pgood`` (at most 3 each, every corner);
+       ``wake``.
