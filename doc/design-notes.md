@@ -721,6 +721,95 @@ we did not compare with a run without the window. The dc rows ran at the slow an
 corners only, and the lowest single sample there is 1.7723 V (fast, -40 C), so no sample
 latched.
 
+## Held sense node
+
+The slope cell loses most of its line step to the time its sense node needs to move. We looked
+at holding Y with a local loop, a flipped voltage follower (FVF), so that Y moves by millivolts
+and the whole CY·dVIN/dt reaches the gate at once. This section is the hand calculation.
+
+### What a held node would buy
+
+In the line step with 5 us edges at tt the input moves 1.1 V in 5 us (0.22 V/us), so CY carries
+6.9 pF × 0.22 V/us = 1.5 uA and the gate wants 4.6 uA. In the sign-off run of that case the VSG
+of MPD went from 0.781 V to 0.557 V on the fall and to 0.982 V on the rise, about 0.22 V, which
+is nVT·ln(1.5 uA/22 nA) with n of about 2.2. That is about 1 us of the edge, and the gate misses
+3·CY·0.22 V = 4.6 pC, which it gets back after the edge as an overshoot.
+
+To see what removing the lag is worth we ran copies of the sign-off deck of that case (tt,
+`linestep --at edge=5u`) with the slope cell's output parked on a buffered copy of PG and an
+ideal 3·CY·dVIN/dt fed into PG instead, the window left as it is:
+
+| feed into PG | line step, no load | line step, 1 mA |
+|---|---|---|
+| slope cell (sign-off run) | 98.3 mV | 95.7 mV |
+| ideal, no lag | 34.9 mV | 32.0 mV |
+| ideal through a first-order lag of 0.3 us | 69.8 mV | 60.7 mV |
+| ideal through a first-order lag of 1 us | 79.8 mV | 87.7 mV |
+
+So a held node must bring the lag well under 1 us to matter, and 0.3 us would leave room.
+
+### The FVF at its idle
+
+The FVF turns MPD into the shunt device. Its gate X is a high-impedance node, and a narrow PMOS
+M1 from Y to X (gate VB) closes the loop, with a sink MNX at X. The output copies hang on X (MPO)
+and on the sink's gate. The numbers below are at tt with the present idle of 22 nA.
+
+- gm of every device at 22 nA is I/(n·VT) = 0.39 uS.
+- X carries the gates of MPD and MPO (192 um² at about 1.6 fF/um² in weak inversion) and a
+  little wiring, about 0.35 pF. Y carries CY, 6.9 pF.
+- The loop gain is gm2·ro at DC (about 50), and its two poles, Y and X, both sit below the
+  crossover. The closed loop has ω0 = sqrt(gm1·gm2/(CY·Cx)) = 250 krad/s (40 kHz) and a damping
+  of about 0.5·sqrt(Cx/CY) = 0.11, so at its idle the held node rings.
+- M1 must stay saturated with Y only about 0.15 V above X. With M1 a twelfth of MPD, Y sits
+  nVT·ln(12) = 0.14 V above the replica A.
+
+### Slew of X
+
+Y is held only once X has moved by the same 0.22 V that Y moves now, and what moves X is
+where the FVF falls short.
+
+- Rising input. M1 turns off and MNX alone pulls X down, at its idle of 22 nA. That is
+  63 mV/us on 0.35 pF, so X needs 3.5 us, three times the present lag. A capacitor from X to
+  VSS lets VIN itself open MPD, which is exactly the present cell's behaviour and no better.
+- Falling input. CY must be discharged through M1 into X, and M1 is a common-gate device with
+  a fixed gate, so Y must rise by nVT·ln(1.5 uA/22 nA) = 0.24 V before M1 carries it. A class-AB
+  sink (MNX's gate coupled to X through a capacitor and held at its bias by a near-off device)
+  takes the current away from X, but it cannot change what M1 needs on its source. The coupled
+  sink also loads X with k·gm3 (k about 0.85), which brings the loop gain down to
+  gm2/(k·gm3), about 1.2.
+
+A pull-down of X that grows with the error on Y would fix the rising side. It needs a sense
+device that idles from VIN. If its current grows as I_s·exp(ΔY/(n·VT)), the lag becomes
+ΔY = n·VT·ln(Cx·ΔVx·S/(I_s·n·VT)) with ΔVx = 0.22 V and S = 0.22 V/us. The falling side needs a
+second shunt from Y to VSS with its own gain node and sense device.
+
+The pull-down's own idle flows through MPD and M1, so the output copies carry three times it
+as well, and each side costs about 4·I_s of supply current:
+
+| pull-down idle I_s per side | lag on Y | supply current added |
+|---|---|---|
+| 0 (plain FVF) | slew-limited, 3.5 us | none |
+| 5 nA | 0.23 V | 40 nA |
+| 20 nA | 0.15 V | 160 nA |
+| 400 nA | 30 mV | about 3 uA |
+
+### Headroom
+
+At the slow corner (ss, 2.1 V, -40 C) VSG at 22 nA is about 0.99 V. X is then at 1.11 V and Y at
+1.26 V, so MPD keeps 0.84 V and M1 0.15 V (above the 4·VT it needs). VB stays at the replica's
+0.13 V, starved exactly as in the present cell. MNX has its gate near 0.7 V and 1.1 V across it.
+
+### Outcome
+
+iq_slow leaves us 40 nA at tt (26.27 against 26.31 uA). Within that budget (5 nA a side) the
+lag on Y stays at 0.23 V, and 20 nA a side (0.15 V, 0.7 us at 0.22 V/us) costs four times the
+budget. Going by the table of lags above, even that would give 80 to 90 mV at tt, and the fast
+corner, where the input moves at 0.46 V/us, would stay well over 90 mV. The
+sense node can only be held by moving the same 0.22 V of gate drive onto another node, and with
+tens of nanoamps nothing moves 0.35 pF through 0.22 V in much under a microsecond. So the FVF
+cannot beat the present cell within the quiescent current that is left. We build the plain
+class-AB FVF anyway, as the variant closest to a drop-in cell, and record what it does.
+
 ## Divider and bleeder
 
 The divider is six res_high_po_0p69 units of L = 200 um (100 kΩ each at tt), four for Rtop and
