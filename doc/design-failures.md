@@ -719,3 +719,28 @@ the first enable (10.4 nA after a turn-off). The slope cell's Y starts at VSS an
 up, so MPER was fully on and its copies ran both tails. Fix: MPER takes its supply through
 MPOF, which OFF opens. The same bench then reads 11.55 and 9.98 nA.
 
+## Held sense node with a capacitively coupled sink
+
+We tried the slope cell as a class-AB flipped voltage follower (FVF). MPD's gate X is a
+high-impedance node, a narrow PMOS from Y to X (gate VB) closes the loop, and the sink MNX at X
+has its gate G coupled to X through 2 pF and held at a bias GB between edges. The outputs copy
+X and G in place of Y and ND. Each run was `signoff sim signoff/jinsupply.toml BENCH --corner tt
+--samples 0` (linestep at edge=5u, brownout at vlow=1.84, slope_idle) on the schematic.
+
+First, G was held at GB by a 5 V NMOS at VGS = 0. In the operating point G sat at 0.20 V instead
+of 0.57 V, because the device's subthreshold current is smaller than the simulator's gmin
+across its junctions. The cell's idle was then near zero and the line step with 5 us edges came
+to 286.9 mV. Fix: a native device at VGS = 0 (W = 1 um, L = 20 um), which put G within 3 mV of
+GB and left 2.1 nA of standing current at PG.
+
+With that, the line step was 143.8 mV, against 98.3 mV for the present cell. On the falling
+edge Y did not follow VIN at all and ended 0.33 V above it, and it was still 0.18 V above VIN
+95 us later when the input rose again. Cause: the coupled sink works against VSS, while X has to
+rise relative to VIN. As VIN falls by 1.1 V, X falls with it in absolute terms, so G rose by only
+74 mV and then went below GB, and MNX carried a few nanoamps. The charge on CY then had no other
+way out. The return from 1.84 V came to 1.884 and 1.907 V (10 and 100 us hold), and power good
+fell during the dip, which it does not with the present cell.
+
+Not kept. A sink that follows a VIN-referred node needs a current to carry the signal down to
+VSS, and that current path is the common-gate path of the present cell, with its lag. The
+design notes ("Held sense node") have the numbers.

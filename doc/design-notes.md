@@ -735,18 +735,23 @@ of MPD went from 0.781 V to 0.557 V on the fall and to 0.982 V on the rise, abou
 is nVT·ln(1.5 uA/22 nA) with n of about 2.2. That is about 1 us of the edge, and the gate misses
 3·CY·0.22 V = 4.6 pC, which it gets back after the edge as an overshoot.
 
-To see what removing the lag is worth we ran copies of the sign-off deck of that case (tt,
-`linestep --at edge=5u`) with the slope cell's output parked on a buffered copy of PG and an
-ideal 3·CY·dVIN/dt fed into PG instead, the window left as it is:
+To see what removing the lag is worth we ran copies of the sign-off decks (`linestep --at
+edge=5u` and `brownout --at vlow=1.84`, `ngspice -b run.sp` in each run folder) with the slope
+cell's output parked on a buffered copy of PG and an ideal 3·CY·dVIN/dt fed into PG instead.
+The window and everything else were left as they are. The line step is given as no load / 1 mA,
+and the return from 1.84 V after the 10 us hold:
 
-| feed into PG | line step, no load | line step, 1 mA |
-|---|---|---|
-| slope cell (sign-off run) | 98.3 mV | 95.7 mV |
-| ideal, no lag | 34.9 mV | 32.0 mV |
-| ideal through a first-order lag of 0.3 us | 69.8 mV | 60.7 mV |
-| ideal through a first-order lag of 1 us | 79.8 mV | 87.7 mV |
+| feed into PG | line step, tt | line step, fast | 1.84 V return, tt | 1.84 V return, fast |
+|---|---|---|---|---|
+| slope cell (sign-off runs) | 98.3 / 95.7 mV | 132.1 / 129.2 mV | 1.913 V | 1.959 V |
+| ideal, no lag | 34.9 / 32.0 mV | 84.2 / 63.1 mV | 1.831 V | 1.850 V |
+| ideal through a first-order lag of 0.3 us | 69.8 / 60.7 mV | 110.0 / 97.3 mV | 1.874 V | not run |
+| ideal through a first-order lag of 1 us | 79.8 / 87.7 mV | not run | not run | not run |
 
-So a held node must bring the lag well under 1 us to matter, and 0.3 us would leave room.
+So a held node must bring the lag well under 1 us to matter, and 0.3 us would leave room at
+tt. At the fast corner even the ideal feed leaves 84 mV at no load, so most of that corner's
+miss is not the slope cell's. The return from 1.84 V needs the lag gone as much as the line step
+does. The ideal feed also holds it to 1.831 V after the 100 us hold.
 
 ### The FVF at its idle
 
@@ -809,6 +814,24 @@ sense node can only be held by moving the same 0.22 V of gate drive onto another
 tens of nanoamps nothing moves 0.35 pF through 0.22 V in much under a microsecond. So the FVF
 cannot beat the present cell within the quiescent current that is left. We build the plain
 class-AB FVF anyway, as the variant closest to a drop-in cell, and record what it does.
+
+### Results
+
+The FVF was built as a change to cells/slope.cir (`records/linestep_slow-fvf.patch`), with X
+and the sink's gate G brought out in place of Y and ND for the window. It was not kept. The
+figures are from `signoff sim signoff/jinsupply.toml BENCH --corner tt --samples 0` on the
+schematic of the slope cell and the window with the loop extracted:
+
+| variant | line step, 5 us edges | 1.84 V return, 10 / 100 us | standing current at PG |
+|---|---|---|---|
+| present cell | 98.3 mV | 1.913 / 1.885 V | not run |
+| FVF, G held by a 5 V NMOS at VGS = 0 | 286.9 mV | not run | 0.02 nA, idle collapsed |
+| FVF, G held by a native at VGS = 0 | 143.8 mV | 1.884 / 1.907 V | 2.11 nA |
+
+In the second FVF the operating point is as calculated (Y 0.126 V above X, G within 3 mV of GB),
+but on the falling edge Y does not follow VIN at all and is still above VIN when the input rises
+again 95 us later. The coupled sink cannot lift its gate while VIN, and X with it, falls (design
+failures, "Held sense node with a capacitively coupled sink"). Nothing else was run with it.
 
 ## Divider and bleeder
 
