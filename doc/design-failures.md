@@ -744,3 +744,20 @@ fell during the dip, which it does not with the present cell.
 Not kept. A sink that follows a VIN-referred node needs a current to carry the signal down to
 VSS, and that current path is the common-gate path of the present cell, with its lag. The
 design notes ("Held sense node") have the numbers.
+
+## Sink-side FVF winding up
+
+With MPD kept as a diode, we tried holding Y only on a falling input. A PMOS from Y (gate VB, a
+quarter of the replica's width) drives a high-impedance node GN that is pulled down by a quarter
+of the idle, and GN is the gate of a shunt MNY from Y to VSS and of its threefold output copy.
+The line step with 5 us edges came to 148.8 mV at tt (111.6 mV at 1 mA), against 98.3 mV, and the
+return from 1.84 V to 1.912 V for both holds (`signoff sim signoff/jinsupply.toml linestep
+--corner tt --samples 0 --at edge=5u`, likewise brownout at vlow=1.84). Cause: GN rises at the
+exponential current of the PMOS but falls only at its 5.5 nA pull-down. In the first microsecond
+of the fall GN went from 0.58 to 0.97 V and stayed there, so MNY pulled Y 0.27 V below its level
+and dumped about 3·CY·0.27 V = 5.6 pC too much out of the gate. The window and the sink then
+took turns on the gate for the rest of the edge, with VOUT between 1.75 and 1.94 V. A native
+device at VGS = 0 from GN to its bias (W = 1 um with L = 4 um, and W = 10 um with L = 1 um)
+changed nothing (148.7 and 149.0 mV). Not kept. GN needs a pull-down that grows as fast as its
+pull-up, and that is the second integrator that the design notes ("Held sense node") leave out of
+the budget.

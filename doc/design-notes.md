@@ -827,11 +827,20 @@ schematic of the slope cell and the window with the loop extracted:
 | present cell | 98.3 mV | 1.913 / 1.885 V | not run |
 | FVF, G held by a 5 V NMOS at VGS = 0 | 286.9 mV | not run | 0.02 nA, idle collapsed |
 | FVF, G held by a native at VGS = 0 | 143.8 mV | 1.884 / 1.907 V | 2.11 nA |
+| sink side only as an FVF, MPD kept as a diode | 148.8 mV | 1.912 / 1.912 V | 0.48 nA |
 
 In the second FVF the operating point is as calculated (Y 0.126 V above X, G within 3 mV of GB),
 but on the falling edge Y does not follow VIN at all and is still above VIN when the input rises
 again 95 us later. The coupled sink cannot lift its gate while VIN, and X with it, falls (design
-failures, "Held sense node with a capacitively coupled sink"). Nothing else was run with it.
+failures, "Held sense node with a capacitively coupled sink").
+
+The third variant (`records/linestep_slow-fvf-sink.patch`) holds Y only on a falling input. MPCG
+and MND give way to a PMOS a quarter of the replica's width, whose drain GN is pulled down by a
+quarter of the idle and drives the shunt MNY from Y to VSS. GN has one unknown to settle, so the
+operating point is well defined. It turns the sink on quickly but off only at 5.5 nA, so GN
+overshoots to 0.97 V and Y ends up 0.27 V below its level, with the window and the sink then
+taking turns on the gate (design failures, "Sink-side FVF winding up"). Nothing else was run with
+any of the three.
 
 ## Divider and bleeder
 
