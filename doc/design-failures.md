@@ -758,6 +758,12 @@ of the fall GN went from 0.58 to 0.97 V and stayed there, so MNY pulled Y 0.27 V
 and dumped about 3·CY·0.27 V = 5.6 pC too much out of the gate. The window and the sink then
 took turns on the gate for the rest of the edge, with VOUT between 1.75 and 1.94 V. A native
 device at VGS = 0 from GN to its bias (W = 1 um with L = 4 um, and W = 10 um with L = 1 um)
-changed nothing (148.7 and 149.0 mV). Not kept. GN needs a pull-down that grows as fast as its
-pull-up, and that is the second integrator that the design notes ("Held sense node") leave out of
-the budget.
+changed nothing (148.7 and 149.0 mV).
+
+We then pulled GN down with a quarter of MPD's current (a PMOS copy of MPD into an NMOS diode,
+copied onto GN and three times out of the gate), so that the pull-down grows when Y falls below
+its level. The line step got worse, 184.6 mV at tt (112.8 mV at 1 mA). GN swung between VSS and
+1.08 V with a period of about 3 us through the whole falling edge, and the gate with it. Cause:
+the loop around Y has a damping of about 0.13 at its idle (design notes, "Held sense node"), and
+the window adds its own delay to it. Not kept. A damped loop needs GN's capacitance near twice
+CY's for the same currents, and then GN is as slow as Y is now.

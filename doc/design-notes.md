@@ -828,6 +828,7 @@ schematic of the slope cell and the window with the loop extracted:
 | FVF, G held by a 5 V NMOS at VGS = 0 | 286.9 mV | not run | 0.02 nA, idle collapsed |
 | FVF, G held by a native at VGS = 0 | 143.8 mV | 1.884 / 1.907 V | 2.11 nA |
 | sink side only as an FVF, MPD kept as a diode | 148.8 mV | 1.912 / 1.912 V | 0.48 nA |
+| as the third, GN pulled down by a quarter of MPD's current | 184.6 mV | not run | 0.48 nA |
 
 In the second FVF the operating point is as calculated (Y 0.126 V above X, G within 3 mV of GB),
 but on the falling edge Y does not follow VIN at all and is still above VIN when the input rises
@@ -839,8 +840,11 @@ and MND give way to a PMOS a quarter of the replica's width, whose drain GN is p
 quarter of the idle and drives the shunt MNY from Y to VSS. GN has one unknown to settle, so the
 operating point is well defined. It turns the sink on quickly but off only at 5.5 nA, so GN
 overshoots to 0.97 V and Y ends up 0.27 V below its level, with the window and the sink then
-taking turns on the gate (design failures, "Sink-side FVF winding up"). Nothing else was run with
-any of the three.
+taking turns on the gate (design failures, "Sink-side FVF winding up"). The fourth variant
+(`records/linestep_slow-fvf-sink-ab.patch`) pulls GN down with a quarter of MPD's current, so the
+sink winds down as fast as it winds up. Its operating point is again unique, but the loop around
+Y is as lightly damped as the hand calculation says (about 0.13), and in the line step GN swung
+between VSS and 1.08 V with a period of about 3 us. Nothing else was run with any of the four.
 
 ## Divider and bleeder
 

@@ -27,6 +27,7 @@ or 1.84 V (attempt 4), for a 10 us and a 100 us hold.
 | 5 | the output window (cells/window.cir, kept): VOUT above +2.2 % steers 32 times a native pair's excess into PG | `signoff sim signoff/jinsupply.toml brownout --corner tt,slow,fast --samples 0` | 1.913 / 1.885 V | 1.959 / 1.910 V | slow corner 1.818 / 1.802 V; line step with 5 us edges 98.3 mV (tt), 132.1 mV (fast) |
 | 6 | the slope cell as a class-AB FVF, sink gate held by a native at VGS = 0 (`linestep_slow-fvf.patch` against cells/slope.cir) | `signoff sim signoff/jinsupply.toml brownout --corner tt --samples 0 --at vlow=1.84` | 1.884 / 1.907 V | not run | power good fell during the dip; line step with 5 us edges 143.8 mV (tt) |
 | 6b | only the sink side of the slope cell as an FVF, MPD kept as a diode (`linestep_slow-fvf-sink.patch` against cells/slope.cir) | as 6 | 1.912 / 1.912 V | not run | line step with 5 us edges 148.8 mV (tt) |
+| 6c | as 6b, the sink's gate pulled down by a quarter of MPD's current (`linestep_slow-fvf-sink-ab.patch`) | not run | not run | not run | line step with 5 us edges 184.6 mV (tt), the sink's gate oscillates |
 | 7 | not a design: ideal 3·CY·dVIN/dt into PG instead of the slope cell's output | `ngspice -b run.sp` in copies of the run folders of 5 and of `--corner fast` | 1.831 / 1.831 V | 1.850 V (10 us) | with a first-order lag of 0.3 us, 1.874 V at tt (10 us) |
 
 The lift of attempt 4 is safe at rest with mismatch but still misses the row at tt and fast,
@@ -40,7 +41,7 @@ remaining delay is the time its pair needs to pull its output node 0.6 V under V
 copy into PG conducts (design failures, "Line step with 5 us edges and the return from
 1.84 V").
 
-Attempts 6 and 6b are left out. In 6 the sense node sticks above VIN after the fall (design
-failures, "Held sense node with a capacitively coupled sink"), and in 6b the sink's gate winds up
-(design failures, "Sink-side FVF winding up"). Row 7 shows that a feed-forward without lag would
+Attempts 6, 6b and 6c are left out. In 6 the sense node sticks above VIN after the fall (design
+failures, "Held sense node with a capacitively coupled sink"), and in 6b and 6c the sink's gate winds
+up or oscillates (design failures, "Sink-side FVF winding up"). Row 7 shows that a feed-forward without lag would
 meet the row at tt and at the fast corner, and that a lag of 0.3 us would still meet it at tt.
