@@ -843,7 +843,7 @@ overshoots to 0.97 V and Y ends up 0.27 V below its level, with the window and t
 taking turns on the gate (design failures, "Sink-side FVF winding up"). The fourth variant
 (`records/linestep_slow-fvf-sink-ab.patch`) pulls GN down with a quarter of MPD's current, so the
 sink winds down as fast as it winds up. Its operating point is again unique, but the loop around
-Y is as lightly damped as the hand calculation says (about 0.13), and in the line step GN swung
+Y is lightly damped (about 0.13 at its idle, estimated as above), and in the line step GN swung
 between VSS and 1.08 V with a period of about 3 us. Nothing else was run with any of the four.
 
 ## Divider and bleeder
