@@ -550,6 +550,8 @@ shows the gate following VIN to within a few millivolts while VOUT still runs up
 The 66 mV has to come from something that sees VOUT, and the slow EA (0.75 uA into about
 20 pF, 37 mV/us) is an order of magnitude short of taking it in 200 ns. So we build the
 window.
+An ideal feed-forward without lag, tried later, brought this return to 1.831 V at tt (see
+"Held sense node"), so the slope cell's lag does count here.
 
 **What the window has to move.** The gate node carries Cc (16.4 pF), the pass device's Cgd
 (about 1.5 pF) and the drawn wiring (1.4 pF), about 19.3 pF. Taking 66 mV back is
@@ -725,7 +727,7 @@ latched.
 
 The slope cell loses most of its line step to the time its sense node needs to move. We looked
 at holding Y with a local loop, a flipped voltage follower (FVF), so that Y moves by millivolts
-and the whole CY·dVIN/dt reaches the gate at once. This section is the hand calculation.
+and the whole CY·dVIN/dt reaches the gate at once.
 
 ### What a held node would buy
 
