@@ -43,6 +43,6 @@ copy into PG conducts (design failures, "Line step with 5 us edges and the retur
 
 Attempts 6, 6b and 6c are left out. In 6 the sense node sticks above VIN after the fall (design
 failures, "Held sense node with a capacitively coupled sink"), and in 6b and 6c the sink's gate
-winds up or oscillates (design failures, "Sink-side FVF winding up"). Row 7 shows that a feed-
-forward without lag would meet the row at tt and at the fast corner, and that a lag of 0.3 us
-would still meet it at tt.
+winds up or oscillates (design failures, "Sink-side FVF winding up"). Row 7 shows that a
+feed-forward without lag would meet the row at tt and at the fast corner, and that a lag of 0.3
+us would still meet it at tt.
