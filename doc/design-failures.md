@@ -786,3 +786,52 @@ Cause: not found. The states are the bandgap's, and the cell adds nodes (C, D, S
 near a rail while the limit is quiet, which changes the stepping path. Open: a start-up aid
 for the operating point (a nodeset on REF in the benches) or a cell whose idle nodes are held
 firmly would be the next steps.
+
+## Held sense node with a capacitively coupled sink
+
+We tried the slope cell as a class-AB flipped voltage follower (FVF). MPD's gate X is a
+high-impedance node, a narrow PMOS from Y to X (gate VB) closes the loop, and the sink MNX at X
+has its gate G coupled to X through 2 pF and held at a bias GB between edges. The outputs copy
+X and G in place of Y and ND. Each run was `signoff sim signoff/jinsupply.toml BENCH --corner tt
+--samples 0` (linestep at edge=5u, brownout at vlow=1.84, slope_idle) on the schematic.
+
+First, G was held at GB by a 5 V NMOS at VGS = 0. In the operating point G sat at 0.20 V instead
+of 0.57 V, because the device's subthreshold current is smaller than the simulator's gmin
+across its junctions. The cell's idle was then near zero and the line step with 5 us edges came
+to 286.9 mV. Fix: a native device at VGS = 0 (W = 1 um, L = 20 um), which put G within 3 mV of
+GB and left 2.1 nA of standing current at PG.
+
+With that, the line step was 143.8 mV, against 98.3 mV for the present cell. On the falling
+edge Y did not follow VIN at all and ended 0.33 V above it, and it was still 0.18 V above VIN
+95 us later when the input rose again. Cause: the coupled sink works against VSS, while X has to
+rise relative to VIN. As VIN falls by 1.1 V, X falls with it in absolute terms, so G rose by only
+74 mV and then went below GB, and MNX carried a few nanoamps. The charge on CY then had no other
+way out. The return from 1.84 V came to 1.884 and 1.907 V (10 and 100 us hold), and power good
+fell during the dip, which it does not with the present cell.
+
+Not kept. A sink that follows a VIN-referred node needs a current to carry the signal down to
+VSS, and that current path is the common-gate path of the present cell, with its lag. The
+design notes ("Held sense node") have the numbers.
+
+## Sink-side FVF winding up
+
+With MPD kept as a diode, we tried holding Y only on a falling input. A PMOS from Y (gate VB, a
+quarter of the replica's width) drives a high-impedance node GN that is pulled down by a quarter
+of the idle, and GN is the gate of a shunt MNY from Y to VSS and of its threefold output copy.
+The line step with 5 us edges came to 148.8 mV at tt (111.6 mV at 1 mA), against 98.3 mV, and the
+return from 1.84 V to 1.912 V for both holds (`signoff sim signoff/jinsupply.toml linestep
+--corner tt --samples 0 --at edge=5u`, likewise brownout at vlow=1.84). Cause: GN rises at the
+exponential current of the PMOS but falls only at its 5.5 nA pull-down. In the first microsecond
+of the fall GN went from 0.58 to 0.97 V and stayed there, so MNY pulled Y 0.27 V below its level
+and dumped about 3·CY·0.27 V = 5.6 pC too much out of the gate. The window and the sink then
+took turns on the gate for the rest of the edge, with VOUT between 1.75 and 1.94 V. A native
+device at VGS = 0 from GN to its bias (W = 1 um with L = 4 um, and W = 10 um with L = 1 um)
+changed nothing (148.7 and 149.0 mV).
+
+We then pulled GN down with a quarter of MPD's current (a PMOS copy of MPD into an NMOS diode,
+copied onto GN and three times out of the gate), so that the pull-down grows when Y falls below
+its level. The line step got worse, 184.6 mV at tt (112.8 mV at 1 mA). GN swung between VSS and
+1.08 V with a period of about 3 us through the whole falling edge, and the gate with it. Cause:
+the loop around Y has a damping of about 0.13 at its idle (design notes, "Held sense node"), and
+the window adds its own delay to it. Not kept. A damped loop needs GN's capacitance near twice
+CY's for the same currents, and then GN is as slow as Y is now.
