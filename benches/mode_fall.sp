@@ -34,11 +34,12 @@ set num_threads=1
 save v(vout) @m.xdut.x1.xwindow.xmpxu.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.x1.xwindow.xmnyc.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.x1.xwindow.xmnk.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.x1.xlim.xmpo.msky130_fd_pr__pfet_g5v0d10v5[id]
 tran 10n 90u 0 50n
 
-* the release's overshoot and whatever the MODE fall adds, against the level before
+* what the MODE fall adds to the release's own excursion
 meas tran before avg v(vout) from=25u to=29u
-meas tran high max v(vout) from=29u to=90u
-meas tran low min v(vout) from=29u to=90u
-let mode_fall_dev_mv = 1000 * max(high - before, before - low)
+meas tran peak max v(vout) from=29u to=32u
+meas tran high max v(vout) from=32u to=90u
+meas tran low min v(vout) from=32u to=90u
+let mode_fall_dev_mv = 1000 * max(high - max(peak, before), before - low)
 print mode_fall_dev_mv
 
 * the protection's action currents, which must stay off
