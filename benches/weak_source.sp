@@ -45,6 +45,18 @@ let releases = 0
 let pgood_rises = 0
 let ok_rise = 0
 let ona_rise = 0
+
+* PGOOD high with the output under 1.71 V, over the whole run
+let vout = v(vout)
+let pgood_low_vout = 0
+let k = 1
+while k < points
+  if (pgood_high[k] >= 0) & (vout[k] < 1.71) & ((pgood_high[k - 1] < 0) | (vout[k - 1] >= 1.71))
+    let pgood_low_vout = pgood_low_vout + 1
+  end
+  let k = k + 1
+end
+
 let k = 1
 while time[k] < 790u
   let k = k + 1
@@ -70,6 +82,7 @@ else
   let wait_us = 1e6 * (ona_rise - ok_rise)
   print releases
   print pgood_rises
+  print pgood_low_vout
   print wait_us
 end
 .endc

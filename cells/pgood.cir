@@ -24,13 +24,29 @@ CF GOODF VIN cap_mim_m3_1 W=7 L=7 MF=1
 MPB BAD GOODF VIN VIN pfet_g5v0d10v5 W=2 L=0.5 ; trips about a threshold under VIN
 MNB BAD IFLAT VSS VSS nfet_g5v0d10v5 W=0.5 L=2 ; 0.25 uA, only while PGOOD is low
 
-* not BAD and DONE, in the VIN domain
-MPDI NOTDONE DONE VIN VIN pfet_g5v0d10v5 W=1 L=0.5
-MNDI NOTDONE DONE VSS VSS nfet_g5v0d10v5 W=1 L=0.5
+* rising-edge delay
+* PGOOD rises only once the filtered result has been good, with DONE high, for about 40 us,
+* counted by a current from IFLAT on CA. Without bias the comparator cannot be trusted, and
+* on a restart VOUT rises in under 20 us while Cff makes TAP lead it.
+MPBI BADB BAD VIN VIN pfet_g5v0d10v5 W=0.42 L=0.5
+MNBI BADB BAD VSS VSS nfet_g5v0d10v5 W=0.42 L=0.5
+MPAD ARM DONE VIN VIN pfet_g5v0d10v5 W=1 L=0.5 ; resets CA in tens of ns
+MPAB ARM BADB VIN VIN pfet_g5v0d10v5 W=1 L=0.5
+MNAD ARM DONE AS1 VSS nfet_g5v0d10v5 W=1 L=0.5
+MNAB AS1 BADB AS2 VSS nfet_g5v0d10v5 W=1 L=0.5
+MNAI1 AS2 IFLAT AS3 VSS nfet_g5v0d10v5 W=1 L=20 ; two in series, half of MNFI, about 25 nA
+MNAI2 AS3 IFLAT VSS VSS nfet_g5v0d10v5 W=1 L=20
+CA ARM VIN cap_mim_m3_1 W=20 L=20 MF=1 ; to VIN as CF
+MPAM ARMED ARM VIN VIN pfet_g5v0d10v5 W=0.42 L=2 ; long, ARM falls slowly
+MNAM ARMED ARM VSS VSS nfet_g5v0d10v5 W=0.42 L=2
+MPAW WAITING ARMED VIN VIN pfet_g5v0d10v5 W=0.42 L=0.5
+MNAW WAITING ARMED VSS VSS nfet_g5v0d10v5 W=0.42 L=0.5
+
+* GOOD = not BAD and not WAITING, in the VIN domain
 MPR1 GR BAD VIN VIN pfet_g5v0d10v5 W=1 L=0.5
-MPR2 GOOD NOTDONE GR VIN pfet_g5v0d10v5 W=1 L=0.5
+MPR2 GOOD WAITING GR VIN pfet_g5v0d10v5 W=1 L=0.5
 MNR1 GOOD BAD VSS VSS nfet_g5v0d10v5 W=1 L=0.5
-MNR2 GOOD NOTDONE VSS VSS nfet_g5v0d10v5 W=1 L=0.5 ; GOOD low until the start-up releases
+MNR2 GOOD WAITING VSS VSS nfet_g5v0d10v5 W=1 L=0.5 ; GOOD low until the start-up releases and the delay has run
 
 * to VDIG
 * A plain VDIG inverter takes the VIN-level GOOD. GOOD rests at 0 while VIN is absent, so

@@ -886,12 +886,16 @@ The wait is a node WAIT on CT (52 × 52 um MIM, about 5.4 pF) to VSS, with these
 1. RAN is a latch that is set by DONEA, so it records that the regulator has run since EN rose.
    EN low clears it, and a 50 fF MIM on RAN with the stronger pull-up on RANB make it come up
    low on a power-up ramp.
-2. While RAN is set and the comparator (OK) reads a low input, FILLB turns on MPF and WAIT is
-   held at VIN.
-3. FILLB also sets the HOLD latch, and HOLD holds the regulator off (LOCK = NAND(OK, HOLDB)).
-4. Once OK is back, sixteen NMOS of 0.42 × 20 um in series, with their gates on TAP, drain CT
-   with about 1/38 of MNC's current, a few nanoamperes.
-5. When WAIT falls under READY's threshold, EMPTYB clears HOLD and the regulator runs.
+2. The comparator's output OK goes through a Schmitt trigger to OKB. Every later gate reads
+   OKB (or OKD, its inverse), never OK itself.
+3. Once RAN is set, MPF keeps WAIT at VIN while the regulator runs and while OKB reads a low
+   input (KEEPB = NAND(RAN, HOLDB or OKB)).
+4. OKB high with RAN set pulls FILLB low and sets the HOLD latch, and HOLD holds the regulator
+   off (LOCK = NAND(OKD, HOLDB)).
+5. Once HOLD is set and OKB is back low, MPF lets go, and sixteen NMOS of 0.42 × 20 um in
+   series, with their gates on TAP, drain CT with about 1/38 of MNC's current, a few nanoamperes.
+6. When WAIT falls under READY's threshold, EMPTYB clears HOLD, the regulator runs and MPF
+   fills CT again within a microsecond.
 
 The wait is CT times the swing from VIN to READY's threshold (about 1 V) over the sink current.
 The hand estimate was 0.95 ms with 3.2 pF. We took 5.4 pF because the sink follows the string
@@ -901,11 +905,18 @@ input gives more sink current and a READY threshold that rises towards WAIT, so 
 shorter there. After a dip that empties the cell altogether, RAN comes back low as on a
 power-up and there is no wait.
 
-Two details matter for the weak source. A trip can be an OK pulse of only 100 ns, because
-releasing the 10 mA load lifts VIN through the source before MPH has moved the string.
-FILLB sets HOLD at once, so that pulse is enough. And after the wait, READY wavers as the load
-pulls VIN down, because its threshold moves with VIN. HOLD is set only by FILLB, so that
-cannot lock the regulator out again.
+Three details matter for the weak source. A trip can be an OK pulse of only 100 ns, because
+releasing the 10 mA load lifts VIN through the source before MPH has moved the string. CT is
+already full when that pulse comes, and FILLB sets HOLD at once, so the pulse starts a full
+wait. Near the trip OK can also hover at about half of VIN for tens of microseconds, and two
+gates that read it directly can disagree (one locks the regulator out while the other does
+not set HOLD). The Schmitt trigger gives one clean decision, and the lockout and the hold
+latch both take it. Finally, after the wait READY wavers as the load pulls VIN down, because
+its threshold moves with VIN. HOLD is set only by FILLB, so that cannot lock the regulator out
+again.
+
+Keeping CT full while the regulator runs costs the sink's few nanoamperes from VIN. The
+Schmitt trigger's own hysteresis (in OK) does not move the thresholds, which are read at OK.
 
 A power-up ramp finds RAN low, so the first start does not wait, and neither does an EN rise
 with VIN up. While EN is low MNE holds WAIT at VSS, MNS stops the string and the sink (whose
