@@ -46,13 +46,13 @@ let pgood_rises = 0
 let ok_rise = 0
 let ona_rise = 0
 
-* PGOOD high with the output under 1.71 V, over the whole run
+* PGOOD rises with the output under 1.71 V, over the whole run
 let vout = v(vout)
-let pgood_low_vout = 0
+let pgood_low_rises = 0
 let k = 1
 while k < points
-  if (pgood_high[k] >= 0) & (vout[k] < 1.71) & ((pgood_high[k - 1] < 0) | (vout[k - 1] >= 1.71))
-    let pgood_low_vout = pgood_low_vout + 1
+  if (pgood_high[k - 1] < 0) & (pgood_high[k] >= 0) & (vout[k] < 1.71)
+    let pgood_low_rises = pgood_low_rises + 1
   end
   let k = k + 1
 end
@@ -82,7 +82,7 @@ else
   let wait_us = 1e6 * (ona_rise - ok_rise)
   print releases
   print pgood_rises
-  print pgood_low_vout
+  print pgood_low_rises
   print wait_us
 end
 .endc

@@ -34,8 +34,9 @@ MNI1 OK SENSE VSS VSS nfet_g5v0d10v5 W=0.84 L=8
 
 * memory of a run since EN rose
 * RAN is set by DONER, not by RUN, because on a fast power-up ramp RUN can pulse while the
-* core is still starting. It is cleared while EN is low, and its 50 fF and the stronger
-* pull-up on RANB make it come up low, so the first start does not wait.
+* core is still starting. It is cleared while EN is low, and its 50 fF to VSS, 50 fF on RANB
+* to VIN and the stronger pull-up on RANB make it come up low, so the first start does not
+* wait. At the fast corner and 4.5 V, without CKB, RAN flipped by itself as DONE rose.
 MPK1 RANB RAN VIN VIN pfet_g5v0d10v5 W=0.84 L=0.5
 MNK1 RANB RAN VSS VSS nfet_g5v0d10v5 W=0.42 L=1
 MPK2 RAN RANB VIN VIN pfet_g5v0d10v5 W=0.42 L=1
@@ -43,6 +44,7 @@ MNK2 RAN RANB VSS VSS nfet_g5v0d10v5 W=0.42 L=1
 MNSET RANB DONER VSS VSS nfet_g5v0d10v5 W=1 L=0.5 ; overrides MPK1
 MNRST RAN ONB VSS VSS nfet_g5v0d10v5 W=1 L=0.5 ; overrides MPK2
 CK RAN VSS cap_mim_m3_1 W=5 L=5 MF=1
+CKB RANB VIN cap_mim_m3_1 W=5 L=5 MF=1
 
 * decision with hysteresis
 * OK can hover near half of VIN at a trip, because each release and return of the load moves
@@ -80,7 +82,7 @@ MNG2 FILL HOLD NG2 VSS nfet_g5v0d10v5 W=0.42 L=0.5
 MNG3 NG2 OKD VSS VSS nfet_g5v0d10v5 W=0.42 L=0.5
 MPG4 KEEPB FILL VIN VIN pfet_g5v0d10v5 W=0.42 L=0.5
 MNG4 KEEPB FILL VSS VSS nfet_g5v0d10v5 W=0.42 L=0.5
-MPF WAIT KEEPB VIN VIN pfet_g5v0d10v5 W=1 L=0.5
+MPF WAIT KEEPB VIN VIN pfet_g5v0d10v5 W=0.42 L=2 ; fills CT in about 1 us without a current step that upsets the latches
 CT WAIT VSS cap_mim_m3_1 W=52 L=52 MF=1 ; 5.4 pF, 0.9 to 1.7 ms with the sink near the thresholds
 MNW1 WAIT TAP W1 VSS nfet_g5v0d10v5 W=0.42 L=20 ; sixteen in series, 1/38 of MNC, about 3.4 nA
 MNW2 W1 TAP W2 VSS nfet_g5v0d10v5 W=0.42 L=20
@@ -113,7 +115,8 @@ MNEB EMPTYB READY VSS VSS nfet_g5v0d10v5 W=0.42 L=0.5
 * hold latch, set by FILLB and cleared once CT has drained
 * A trip can be a pulse of 100 ns, because the load's release lifts VIN through the source
 * before MPH has moved the string. HOLD latches it at once, and a READY that wavers with
-* VIN after the release cannot set it again.
+* VIN after the release cannot set it again. CQ and CQB hold its state through the first
+* fill of CT and make it come up clear.
 MPQ1 HOLD FILLB VIN VIN pfet_g5v0d10v5 W=0.42 L=0.5
 MPQ2 HOLD HOLDB VIN VIN pfet_g5v0d10v5 W=0.42 L=0.5
 MNQ1 HOLD FILLB NQ1 VSS nfet_g5v0d10v5 W=0.42 L=0.5
@@ -122,6 +125,8 @@ MPQ3 HOLDB HOLD VIN VIN pfet_g5v0d10v5 W=0.42 L=0.5
 MPQ4 HOLDB EMPTYB VIN VIN pfet_g5v0d10v5 W=0.42 L=0.5
 MNQ3 HOLDB HOLD NQ2 VSS nfet_g5v0d10v5 W=0.42 L=0.5
 MNQ4 NQ2 EMPTYB VSS VSS nfet_g5v0d10v5 W=0.42 L=0.5
+CQ HOLD VSS cap_mim_m3_1 W=5 L=5 MF=1
+CQB HOLDB VIN cap_mim_m3_1 W=5 L=5 MF=1
 
 * LOCK = not (OKD and not HOLD), RUN its inverse
 MPL1 LOCK OKD VIN VIN pfet_g5v0d10v5 W=0.42 L=1

@@ -23,6 +23,7 @@ MNFI FS IFLAT VSS VSS nfet_g5v0d10v5 W=1 L=20 ; a twentieth of the EA's diode, a
 CF GOODF VIN cap_mim_m3_1 W=7 L=7 MF=1
 MPB BAD GOODF VIN VIN pfet_g5v0d10v5 W=2 L=0.5 ; trips about a threshold under VIN
 MNB BAD IFLAT VSS VSS nfet_g5v0d10v5 W=0.5 L=2 ; 0.25 uA, only while PGOOD is low
+MPBD BAD DONE VIN VIN pfet_g5v0d10v5 W=0.42 L=0.5 ; BAD high while DONE is low, since nothing else drives it without bias
 
 * rising-edge delay
 * PGOOD rises only once the filtered result has been good, with DONE high, for about 40 us,
