@@ -19,11 +19,12 @@ Xdiv1 vout1 fb1 0 0 0 tap1 divider
 Xpg1 vin1 0 vdig tap1 vref vin1 iflat1 pgood1 pgood
 Cpgood1 pgood1 0 20f
 
-* VOUT 1.80 to 1.65 V in 10 ns, back at 30 us, then a 1 us dip at 50 us
+* VOUT 1.80 to 1.65 V in 10 ns, back at 30 us, then a 1 us dip at 300 us, once the rising
+* edge delay has let PGOOD up
 Vin2 vin2 0 dc {vdd}
 Iflat2 vin2 iflat2 1u
 Xdiode2 iflat2 iflat2 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Vout2 vout2 0 PWL(0 1.8 10u 1.8 10.01u 1.65 30u 1.65 30.01u 1.8 50u 1.8 50.01u 1.65 51u 1.65 51.01u 1.8)
+Vout2 vout2 0 PWL(0 1.8 10u 1.8 10.01u 1.65 30u 1.65 30.01u 1.8 300u 1.8 300.01u 1.65 301u 1.65 301.01u 1.8)
 Xdiv2 vout2 fb2 0 0 0 tap2 divider
 Xpg2 vin2 0 vdig tap2 vref vin2 iflat2 pgood2 pgood
 Cpgood2 pgood2 0 20f
@@ -45,7 +46,7 @@ meas tran pgood_fall when v(pgood2)=$&pgood_half fall=1
 meas tran pgood_rise when v(pgood2)=$&pgood_half rise=1
 let fall_delay_us = 1e6 * (pgood_fall - 10.01e-6)
 let rise_delay_us = 1e6 * (pgood_rise - 30.01e-6)
-meas tran dip_low min v(pgood2) from=50u to=70u
+meas tran dip_low min v(pgood2) from=300u to=320u
 let dip_pgood_pct = 100 * dip_low / $&vdig_level
 print fall_delay_us rise_delay_us dip_pgood_pct
 

@@ -36,7 +36,7 @@ MNI1 OK SENSE VSS VSS nfet_g5v0d10v5 W=0.84 L=8
 * RAN is set by DONER, not by RUN, because on a fast power-up ramp RUN can pulse while the
 * core is still starting. It is cleared while EN is low, and its 50 fF to VSS, 50 fF on RANB
 * to VIN and the stronger pull-up on RANB make it come up low, so the first start does not
-* wait. At the fast corner and 4.5 V, without CKB, RAN flipped by itself as DONE rose.
+* wait. Without CKB, and with a fast first fill of CT, RAN flipped as DONE rose at 4.5 V.
 MPK1 RANB RAN VIN VIN pfet_g5v0d10v5 W=0.84 L=0.5
 MNK1 RANB RAN VSS VSS nfet_g5v0d10v5 W=0.42 L=1
 MPK2 RAN RANB VIN VIN pfet_g5v0d10v5 W=0.42 L=1
@@ -82,7 +82,7 @@ MNG2 FILL HOLD NG2 VSS nfet_g5v0d10v5 W=0.42 L=0.5
 MNG3 NG2 OKD VSS VSS nfet_g5v0d10v5 W=0.42 L=0.5
 MPG4 KEEPB FILL VIN VIN pfet_g5v0d10v5 W=0.42 L=0.5
 MNG4 KEEPB FILL VSS VSS nfet_g5v0d10v5 W=0.42 L=0.5
-MPF WAIT KEEPB VIN VIN pfet_g5v0d10v5 W=0.42 L=2 ; fills CT in about 1 us without a current step that upsets the latches
+MPF WAIT KEEPB VIN VIN pfet_g5v0d10v5 W=0.42 L=2 ; about 1 us to fill CT, a gentler step for the latches
 CT WAIT VSS cap_mim_m3_1 W=52 L=52 MF=1 ; 5.4 pF, 0.9 to 1.7 ms with the sink near the thresholds
 MNW1 WAIT TAP W1 VSS nfet_g5v0d10v5 W=0.42 L=20 ; sixteen in series, 1/38 of MNC, about 3.4 nA
 MNW2 W1 TAP W2 VSS nfet_g5v0d10v5 W=0.42 L=20

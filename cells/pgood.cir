@@ -26,7 +26,7 @@ MNB BAD IFLAT VSS VSS nfet_g5v0d10v5 W=0.5 L=2 ; 0.25 uA, only while PGOOD is lo
 MPBD BAD DONE VIN VIN pfet_g5v0d10v5 W=0.42 L=0.5 ; BAD high while DONE is low, since nothing else drives it without bias
 
 * rising-edge delay
-* PGOOD rises only once the filtered result has been good, with DONE high, for about 40 us,
+* PGOOD rises only once the filtered result has been good, with DONE high, for 50 to 120 us,
 * counted by a current from IFLAT on CA. Without bias the comparator cannot be trusted, and
 * on a restart VOUT rises in under 20 us while Cff makes TAP lead it.
 MPBI BADB BAD VIN VIN pfet_g5v0d10v5 W=0.42 L=0.5

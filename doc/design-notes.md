@@ -710,8 +710,8 @@ unit of Rtop is split (190.4 um and 9.6 um) for the tap, so the divider's total 
 
 The pair is native (nfet_05v0_nvt, 10/1) for the 0.6 V common mode, with a 0.5 uA tail from
 IFLAT and PMOS mirror loads; a second stage at 0.25 uA gives a rail-to-rail decision (LOW).
-LOW passes a filter on its falling edge, described below, and the filtered result (BAD) is
-ANDed in the VIN domain with DONE, so PGOOD stays low until the start-up has released. A VDIG
+LOW passes a filter on its falling edge, described below, and the filtered result (BAD) must
+then stay low, with DONE high, for a rising-edge delay of 50 to 120 us before GOOD rises. A VDIG
 inverter pair takes the VIN-level result to the pin (GOOD at 0 while VIN is absent reads as
 PGOOD low). With EN low IFLAT and DONE are at VSS, so PGOOD is low.
 
@@ -811,6 +811,30 @@ an input current with EN low of 4.6 to 6.8 nA at tt. The iq bench at tt over its
 input and temperature gave 23.84 to 25.08 uA in slow mode. The function bench at tt, with
 ldo_ctrl reading PGOOD, raised ready at 1114 us and gave a worst error of 1.23 %, as before.
 
+### Rising-edge delay
+
+Two things made PGOOD rise with VOUT far under its threshold after a lockout restart. When
+DONEA rises, IFLAT has only just come back, so the comparator and the filter start without
+bias, and BAD, which nothing drives then, read as good for about 2 us with VOUT at 0. Then, with
+the reference already settled, VOUT comes back from 0 to 1.71 V in about 18 us, and Cff makes
+TAP lead it, so the comparator reported good with VOUT at 1.12 V.
+
+GOOD therefore waits until BAD has been low, with DONE high, for a fixed time. A node ARM on
+CA (20 × 20 um MIM to VIN, about 0.8 pF) is held at VIN by a 1/0.5 PMOS while DONE is low and
+by another while BAD is high. Otherwise two nfet_g5v0d10v5 of 1/20 in series from IFLAT (about
+25 nA, half of MNFI) discharge it, and an inverter pair on ARM (ARMED, then WAITING) holds GOOD
+low until ARM has fallen to about half of VIN. By hand the delay is 0.8 pF × VIN/2 / 25 nA,
+about 30 us at 2 V and 50 us at 3.3 V. The pgood_trip bench gives 52 to 61 us at slow
+(2.1 V), 77 to 94 us at tt and 97 to 122 us at fast (4.5 V), because ARMED's inverter, with
+equal devices, switches under half of VIN. Without bias nothing discharges ARM, and a 0.42/0.5
+PMOS holds BAD high while DONE is low, so PGOOD stays low. The falling edge keeps its filter
+and no delay, and DONE low resets ARM in tens of nanoseconds, so EN low or a lockout still
+drops PGOOD at once. The pgood_trip bench's 1 us dip now comes at 300 us, after PGOOD is up, and PGOOD stays at
+99.9 % of VDIG or more through it at every corner and temperature end.
+The hysteresis and the fall delay are unchanged (22.8 to 32.0 mV and 1.55 to 3.24 us over the
+three corners at -40 and 85 C), and the enable bench now sees PGOOD rise with VOUT at
+1.784 V (tt), 1.774 V (slow) and 1.787 V (fast), against 1.730 to 1.739 V before.
+
 ## Brown-out lockout
 
 The lockout keeps the regulator off while VIN is too low for the bandgap core, so that every
@@ -829,7 +853,7 @@ millisecond and PGOOD reports each restart.
 | DONE | the start-up's release |
 | OFFA | OFF or locked out, to the EA (MNOI, MNOH) and the divider (MNOB, MNOD) |
 | ONA | ON and not locked out, to the EA's gate pull-up MPOG |
-| DONEA | DONE and not locked out, to pgood |
+| DONEA | DONE, not locked out and the input above the early warning, to pgood |
 
 ### Sensing
 
@@ -895,7 +919,7 @@ The wait is a node WAIT on CT (52 × 52 um MIM, about 5.4 pF) to VSS, with these
 5. Once HOLD is set and OKB is back low, MPF lets go, and sixteen NMOS of 0.42 × 20 um in
    series, with their gates on TAP, drain CT with about 1/38 of MNC's current, a few nanoamperes.
 6. When WAIT falls under READY's threshold, EMPTYB clears HOLD, the regulator runs and MPF
-   fills CT again within a microsecond.
+   fills CT again in about a microsecond.
 
 The wait is CT times the swing from VIN to READY's threshold (about 1 V) over the sink current.
 The hand estimate was 0.95 ms with 3.2 pF. We took 5.4 pF because the sink follows the string
@@ -917,10 +941,29 @@ again.
 
 Keeping CT full while the regulator runs costs the sink's few nanoamperes from VIN. The
 Schmitt trigger's own hysteresis (in OK) does not move the thresholds, which are read at OK.
+MPF is a weak 0.42/2 device, and RANB, HOLD and HOLDB carry 50 fF MIM capacitors as RAN does,
+because a fill of CT in 20 ns at 4.5 V flipped both latches at the fast corner (design
+failures, "Lockout latches flipped by the first fill at 4.5 V").
 
 A power-up ramp finds RAN low, so the first start does not wait, and neither does an EN rise
 with VIN up. While EN is low MNE holds WAIT at VSS, MNS stops the string and the sink (whose
 source is VSS, so no path runs from the string into CT) carries nothing.
+
+### Early warning
+
+The core's reference sags well before the lockout trips. On the weak_source bench at the fast
+corner VREF was 1 % low at 1.70 V of input and 0.548 V (8.6 % low) at 1.63 V, with the trip at
+1.59 V. In dropout TAP follows VIN, so as VREF fell faster the power good read the falling VOUT
+as good, and PGOOD rose again with VOUT at 1.60 V. The same happens at the slow corner, where
+VREF was 0.558 V at 1.89 V of input.
+
+A second inverter (MPIW, MNIW, the same 0.84/8 as the first) reads BW, a tap 0.45 mm above
+SENSE made by splitting RB4 into 0.3 and 0.2 mm, so the string's total is unchanged. BW sits
+above SENSE by the string current times 0.45 mm, so this inverter flips about 100 mV of input
+above the trip, and its output OKW takes DONEA low through a NAND. RAN is set by DONER, the
+signal without the warning, so a start at a low input still records a run. On the weak_source
+bench the warning switched at 1.690 V (fast, trip 1.590 V) and 1.895 V (slow, trip 1.800 V),
+both under the specified 2.1 V. It acts only on PGOOD.
 
 ### Thresholds
 
@@ -978,28 +1021,33 @@ source at 2.4 V sagging to 1.5 V at 0.5 V/ms and back, in fast mode with 180 Ω 
 EN and MODE through 1 kΩ from VDIG. It runs 6.2 ms and counts the rises of ONA (the lockout's
 releases) and of PGOOD after 790 us. It prints nothing if VOUT was
 not up before the sag or after it, so that a lockout that never releases cannot pass. Each
-run takes about 15 s. Figures from `signoff sim signoff/jinsupply.toml weak_source --corner
-tt,slow,fast --samples 0 -j 2`. The bench raises the source from 0 V in 100 us and starts
+run takes about 15 s. The bench raises the source from 0 V in 100 us and starts
 the sag at 800 us, so that the start-up's DONE is where it would be after a power-up (from the
 operating point DONE came out low at fast and -40 C).
 
-| corner | releases | PGOOD rises | wait, comparator to ONA |
-|---|---|---|---|
-| tt | 1 | 1 | 1135 us |
-| slow | 1 | 1 | 1696 us |
-| fast | 1 | 3 | 857 us |
+It also counts PGOOD rises with VOUT under 1.71 V over the whole run, from the power-up on
+(row weak_source_pgood_low, none allowed). Figures from `signoff sim signoff/jinsupply.toml
+weak_source --corner C --samples N -j 2`, schematic with the extracted bandgap core, with 30
+mismatch samples at fast and 10 at tt and slow:
 
-At the other temperature ends (`--at temp=-40,85`) every corner gave one release, and PGOOD rose
-one to three times. Before this change the same sag restarted the regulator 23, 11 and 52 times. At the fast
-corner two of the three PGOOD rises are not restarts. One comes before the trip, with VIN at
-1.63 V and VOUT at 1.60 V in dropout, and one is a 2 us pulse at the restart with VOUT still
-at 0, which we read as pgood's comparator and filter starting without bias (IFLAT is held at
-VSS while locked out) when DONEA rises. Both belong to pgood.
+| corner | releases | PGOOD rises | PGOOD rises under 1.71 V | wait, comparator to ONA |
+|---|---|---|---|---|
+| tt | 1 | 1 | 0 | 1137 us |
+| tt, 10 samples | 1 | 1 | 0 | 1123 to 1150 us |
+| slow | 1 | 1 | 0 | 1700 us |
+| slow, 10 samples | 1 | 1 | 0 | 1669 to 1723 us |
+| fast | 2 | 1 | 0 | 858 us |
+| fast, 30 samples | 1 (2 in sample 19) | 1 | 0 | 477 to 868 us |
 
-With mismatch the lockout can still chatter at the trip. Three of ten samples at the fast
-corner restarted the regulator 13 to 29 times, because OK can hover at half of VIN where LOCK
-reads low but the fill's NAND does not (design failures, "Lockout chatter on a weak source
-under mismatch"). The rows run without mismatch.
+Before the Schmitt trigger and the kept-full CT, three of ten samples at the fast corner
+restarted the regulator 13 to 29 times (design failures, "Lockout chatter on a weak source
+under mismatch"), and PGOOD rose three times at the fast corner without mismatch. The fast
+corner gave one release with the 1/0.5 fill device and gives two with the present 0.42/2, and
+the shortest wait (477 us) comes from one of those runs. We take this to be a second trip while
+CT was still refilling after the first wait, but have not looked at the waveforms. In slow
+sample 2 the printed wait is 0 with one release. The bench reads the wait from the last rise
+of OK, so a late dip of OK that did not switch the Schmitt trigger would give that figure, but
+this was not checked either.
 
 ### Current
 
@@ -1010,6 +1058,9 @@ The enable bench gave an off-state input current of the whole regulator of 9.3 t
 string is 7.05 mm against 7.5 mm before, and the wait's logic is static. The iq bench at tt
 (`--at vdd=2.1,4.5 --at temp=-40,85`) gives 24.19 to 25.85 uA in slow mode and 75.9 to
 84.4 uA in fast mode, against 24.0 to 25.7 uA in slow mode in the earlier run above.
+With the Schmitt trigger, the early warning's inverter and CT kept at VIN while running, the
+same run gives 24.20 to 25.88 uA in slow mode and 75.9 to 84.4 uA in fast mode, and the enable
+bench 9.4 to 9.5 nA with EN low at tt (50 nA at fast).
 
 ### Brown-out and start-up with the lockout
 
@@ -1024,6 +1075,22 @@ back after 172 and 236 us. The dip to 1.84 V does not trip. It peaks at 2.0425 V
 1.9664 V (tt, 100 us), 2.0869 V (fast, 10 us), 2.0268 V (fast, 100 us) and 1.8649 V (slow,
 10 us), so brownout_peak stays on the open list with the figures of the CI run (2.042 and
 2.087 V).
+
+With the Schmitt trigger, the kept-full CT and the early warning, the brownout bench at tt
+(`signoff sim signoff/jinsupply.toml brownout --corner tt -j 2`) still holds every dip to 1.5 V
+or lower at 1.803 V, the level before the fall, and the dip to 1.84 V peaks at 2.0419 V
+(10 us) and 1.9663 V (100 us). The time back is shorter than above: 115 to 120 us after the
+10 us dips to 0 and 0.5 V, 191 to 193 us after the 100 us ones, 240 us after the dips to
+1.0 V and 301 to 302 us after those to 1.5 V. We have not looked at these waveforms. CT
+follows VIN down in the dip, and our guess is that the weak 0.42/2 fill device lets it lag the
+10 us return, so the wait starts lower, and that after a 10 us dip to 0 V RAN now comes back
+low (CKB pulls RANB up with VIN), so that return is a cold start. PGOOD fell 2.52 to 2.66 us
+after VIN started down.
+
+The startup bench at slow with this change (`signoff sim signoff/jinsupply.toml startup
+--corner slow --at ramp=100u,10m -j 2`) ended at 1.8022 to 1.8025 V with both ramps and
+peaked at 1.8025 V, and its 20 mismatch samples with the 100 us ramp ended at 1.774 to
+1.830 V. The 10 ms ramp's mismatch samples were stopped after the first, for time.
 
 The lockout does not delay a normal start or a short EN low. The startup bench (`--at
 ramp=100u,10m` at tt, slow and fast) ends every case at 1.8002 to 1.8041 V and peaks at 1.8543 V at most (fast, 10 ms
