@@ -12,7 +12,6 @@ jinsupply dc: output over the input range, slow mode at 0 and 1 mA, fast mode at
 .include ../build/netlists/pgood.spice
 .include ../build/netlists/lockout.spice
 .include ../build/netlists/slope.spice
-.include ../build/netlists/window.spice
 .include ../build/netlists/ilimit.spice
 .include ../spice/bgr.spice
 .include ../spice/ldo.spice
@@ -57,10 +56,7 @@ foreach load 0 1e-3 1e-3 10e-3
     alter vin dc = $level
     op
     let here = v(vout)
-    let action = abs(@m.xdut.x1.xwindow.xmpxu.msky130_fd_pr__pfet_g5v0d10v5[id])
-    let action = max(action, abs(@m.xdut.x1.xwindow.xmnyc.msky130_fd_pr__nfet_g5v0d10v5[id]))
-    let action = max(action, abs(@m.xdut.x1.xwindow.xmnk.msky130_fd_pr__nfet_g5v0d10v5[id]))
-    let action = max(action, abs(@m.xdut.x1.xlim.xmpo.msky130_fd_pr__pfet_g5v0d10v5[id]))
+    let action = abs(@m.xdut.x1.xlim.xmpo.msky130_fd_pr__pfet_g5v0d10v5[id])
     let protect = max(protect, action)
     echo "$mode at $load A, $level V in: $&here V"
     if here < $lowest

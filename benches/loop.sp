@@ -12,7 +12,6 @@ jinsupply loop: regulation loop gain by a Tian probe between FB_DIV and FB_EA, b
 .include ../build/netlists/pgood.spice
 .include ../build/netlists/lockout.spice
 .include ../build/netlists/slope.spice
-.include ../build/netlists/window.spice
 .include ../build/netlists/ilimit.spice
 .include ../spice/bgr.spice
 .include ../spice/ldo.spice
@@ -94,12 +93,8 @@ foreach case fast_1m fast_3m fast_10m slow_0m slow_100u slow_1m
     let pm = -999
   end
 
-  * p2 on the phase taken between -360 and 0. In fast mode the output window's pairs put a
-  * little of VOUT onto REF, a path the probe does not break, and at low frequency the EA's
-  * gain around it lifts the unwrapped phase by a turn.
   let p2 = -1
-  let phase_wrapped = phase_deg - 360 * ceil(phase_deg / 360)
-  meas ac p2 when phase_wrapped=-135 fall=1
+  meas ac p2 when phase_deg=-135 fall=1
   echo fc_{$case}_hz = $&fc
   echo p2_{$case}_hz = $&p2
   echo pm_{$case}_deg = $&pm

@@ -12,7 +12,6 @@ jinsupply onset: fast mode, the load ramped from 10 to 80 mA in 100 us
 .include ../build/netlists/pgood.spice
 .include ../build/netlists/lockout.spice
 .include ../build/netlists/slope.spice
-.include ../build/netlists/window.spice
 .include ../build/netlists/ilimit.spice
 .include ../spice/bgr.spice
 .include ../spice/ldo.spice

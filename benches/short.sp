@@ -12,7 +12,6 @@ jinsupply short: fast mode at 1 mA (1.8 kOhm), VOUT shorted through 1 Ohm, then 
 .include ../build/netlists/pgood.spice
 .include ../build/netlists/lockout.spice
 .include ../build/netlists/slope.spice
-.include ../build/netlists/window.spice
 .include ../build/netlists/ilimit.spice
 .include ../spice/bgr.spice
 .include ../spice/ldo.spice

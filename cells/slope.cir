@@ -1,4 +1,4 @@
-.subckt slope VIN VSS PG IFLAT FAST OFF Y ND
+.subckt slope VIN VSS PG IFLAT FAST OFF
 * bias
 MNB VB IFLAT VSS VSS nfet_g5v0d10v5 W=0.42 L=20 ; 22 nA at tt, sets the idle of the whole cell
 MPR1 A A VIN VIN pfet_g5v0d10v5 W=48 L=1 ; replica of MPD

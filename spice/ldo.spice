@@ -11,8 +11,7 @@ Xbgr VBGR VSS REF VREF IFLAT IBLEED VGO VGO DONE VDIG TRIM0 TRIM1 TRIM2 TRIM3 bg
 Xlock vin_core VSS ON DONE OFFA ONA DONEA lockout
 Xea vin_core VSS REF FB_EA IFLAT FAST FASTB ONA OFFA PG ea
 Xpass vin_core vout_pass PG pass
-Xslope vin_core VSS PG IFLAT FAST OFFA SLOPE_RISE SLOPE_FALL slope
-Xwindow vin_core VSS VOUT REF PG IFLAT FASTB OFFA SLOPE_RISE SLOPE_FALL window
+Xslope vin_core VSS PG IFLAT FAST OFFA slope
 Xlim vin_core VSS vout_pass PG IFLAT ilimit
 Xdiv VOUT FB_DIV VSS IBLEED OFFA TAP divider
 Xpgood vin_core VSS VDIG TAP VREF DONEA IFLAT PGOOD pgood

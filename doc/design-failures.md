@@ -885,3 +885,33 @@ its level. The line step got worse, 184.6 mV at tt (112.8 mV at 1 mA). GN swung 
 the loop around Y has a damping of about 0.13 at its idle (design notes, "Held sense node"), and
 the window adds its own delay to it. Not kept. A damped loop needs GN's capacitance near twice
 CY's for the same currents, and then GN is as slow as Y is now.
+
+## Operating points lost with the window and the limit together
+
+Each of the two new cells passed its own runs with the other absent: the window with the dc
+bench's 30 samples at the fast corner and the dropout bench at 165.75 mV, the limit with the dc
+bench's 30 samples at tt and the same dropout. With both on the pass gate, the sign-off run of
+the merged tree (`signoff run signoff/jinsupply.toml -j 4`) missed vout_low (-1.52 V at 3 sigma,
+tt, -40 C; single samples at 0 V and near 1.1 V in every corner), dropout (588.6 and 591.1 mV at
+the slow corner) and protect_idle_dc (up to 38 uA). The dropout bench's coarse sweep showed
+the cause: every point fell back to gmin stepping, as before, but now the stepping ended in a
+different state at almost every point (VOUT at 1.80, 1.03 and 0 V on neighbouring input
+levels, REF at 0.02 V in some of them), where the tree without either cell follows one branch.
+
+What was tried on copies of the merged tree, dropout at the slow corner and -40 C:
+
+| change | dropout | dc, 3 samples | time |
+|---|---|---|---|
+| none | 588.6 mV | not run | 106 s |
+| window actions' supply held at VSS while blanked, and a pull-up on the limit's D node | 1.37 V, no crossing | not run | not kept |
+| ngspice itl1 = itl2 = 300 | 165.75 mV, 164.0 mV in one sample | met | 180 s a dropout run |
+| itl1 = itl2 = 1000 | 165.75 mV, 841.7 mV in one sample | met | up to 577 s, dc 168 s a run |
+| gmin stepping off (source stepping only) | 1467 mV | VOUT at 0 V in every sample | |
+| window taken out, defaults | 165.75 mV, 158.6 to 159.9 mV in three samples | met, limit quiet | 69 s |
+
+More Newton iterations made the operating points right in most cases but not all, and took the
+dc and dropout benches several times over the CI budget. The window was therefore taken out of
+the regulator (its cell and the slope cell's two extra ports are kept as
+records/output-window.patch), and the limit stays. Open: the window needs nodes that are held
+firmly while it is quiet, or the operating-point benches need a start from a transient, before
+it can come back.

@@ -24,9 +24,9 @@ or 1.84 V (attempt 4), for a 10 us and a 100 us hold.
 | 2 | EA's lift limit MPBL four times wider (64 uA), as 1 | as 1 | 1.990 V (10 us) | 2.049 V (10 us) | line step unchanged |
 | 3 | a lift on a fast output rise in the EA, trip at 1.5 times a 44 nA idle | `signoff sim signoff/jinsupply.toml brownout --corner tt,slow,fast --samples 0` | 1.857 / 1.869 V | 1.899 / 1.913 V | `dc --corner fast`: two of 30 samples latched at 0 V, vout_low missed |
 | 4 | the lift of 3, trip at 3 times a 22 nA idle with larger ratio devices (`brownout_peak-lift.patch` against cells/ea.cir) | as 3, at vlow=1.84 | 1.934 / 1.926 V | 1.975 / 1.968 V | dc at tt, slow and fast and startup_mismatch met with their samples |
-| 5 | the output window (cells/window.cir, kept): VOUT above +2.2 % steers 32 times a native pair's excess into PG | `signoff sim signoff/jinsupply.toml brownout --corner tt,slow,fast --samples 0` | 1.913 / 1.885 V | 1.959 / 1.910 V | slow corner 1.818 / 1.802 V; line step with 5 us edges 98.3 mV (tt), 132.1 mV (fast) |
-| 6 | the slope cell as a class-AB FVF, sink gate held by a native at VGS = 0 (`linestep_slow-fvf.patch` against cells/slope.cir) | `signoff sim signoff/jinsupply.toml brownout --corner tt --samples 0 --at vlow=1.84` | 1.884 / 1.907 V | not run | power good fell during the dip; line step with 5 us edges 143.8 mV (tt) |
-| 6b | only the sink side of the slope cell as an FVF, MPD kept as a diode (`linestep_slow-fvf-sink.patch` against cells/slope.cir) | as 6 | 1.912 / 1.912 V | not run | line step with 5 us edges 148.8 mV (tt) |
+| 5 | the output window (`output-window.patch`, cells/window.cir and the slope cell's two new ports; taken out): VOUT above +2.2 % steers 32 times a native pair's excess into PG | `signoff sim signoff/jinsupply.toml brownout --corner tt,slow,fast --samples 0` | 1.913 / 1.885 V | 1.959 / 1.910 V | slow corner 1.818 / 1.802 V; line step with 5 us edges 98.3 mV (tt), 132.1 mV (fast) |
+| 6 | the slope cell as a class-AB FVF, sink gate held by a native at VGS = 0 (`linestep_slow-fvf.patch` against cells/slope.cir with the window patch applied) | `signoff sim signoff/jinsupply.toml brownout --corner tt --samples 0 --at vlow=1.84` | 1.884 / 1.907 V | not run | power good fell during the dip; line step with 5 us edges 143.8 mV (tt) |
+| 6b | only the sink side of the slope cell as an FVF, MPD kept as a diode (`linestep_slow-fvf-sink.patch` against cells/slope.cir with the window patch applied) | as 6 | 1.912 / 1.912 V | not run | line step with 5 us edges 148.8 mV (tt) |
 | 6c | as 6b, the sink's gate pulled down by a quarter of MPD's current (`linestep_slow-fvf-sink-ab.patch`) | not run | not run | not run | line step with 5 us edges 184.6 mV (tt), the sink's gate oscillates |
 | 7 | not a design: ideal 3·CY·dVIN/dt into PG instead of the slope cell's output | `ngspice -b run.sp` in copies of the run folders of 5 and of `--corner fast` | 1.831 / 1.831 V | 1.850 V (10 us) | with a first-order lag of 0.3 us, 1.874 V at tt (10 us) |
 
@@ -36,8 +36,11 @@ mismatch"). What is left to try: a lift that cannot hold itself on (released onc
 fallen, or limited in time), mirrors in strong inversion, or a slow-mode EA with more current
 to move the gate while the pass device leaves triode.
 
-Attempt 5 is kept, since it narrows the miss without a trip that mismatch can set at rest. Its
-remaining delay is the time its pair needs to pull its output node 0.6 V under VIN before the
+Attempt 5 narrowed the miss without a trip that mismatch can set at rest, but it was taken out
+again: with the window and the current limit both on the pass gate, the operating points of
+the dc, dropout and loop benches fell into the reference's off state or jumped between
+solutions (design failures, "Operating points lost with the window and the limit together").
+Its remaining delay is the time its pair needs to pull its output node 0.6 V under VIN before the
 copy into PG conducts (design failures, "Line step with 5 us edges and the return from
 1.84 V").
 
