@@ -1,5 +1,5 @@
 # jinsupply build: leaf schematics to SPICE, and the runs of the README
-CELLS := bgr_startup bgr_core bgr_opamp bgr_switch r3_trim ea pass divider mode_ls pgood lockout slope ilimit
+CELLS := bgr_startup bgr_core bgr_opamp bgr_switch r3_trim ea pass divider mode_ls pgood lockout slope
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 

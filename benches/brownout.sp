@@ -12,7 +12,6 @@ jinsupply brownout: slow mode at 1 mA, the input falls to vlow for hold and come
 .include ../build/netlists/pgood.spice
 .include ../build/netlists/lockout.spice
 .include ../build/netlists/slope.spice
-.include ../build/netlists/ilimit.spice
 .include ../spice/bgr.spice
 .include ../spice/ldo.spice
 .param vdd=3.3 vdig=1.8 vlow=0.5 hold=100u

@@ -12,7 +12,6 @@ jinsupply dc: output over the input range, slow mode at 0 and 1 mA, fast mode at
 .include ../build/netlists/pgood.spice
 .include ../build/netlists/lockout.spice
 .include ../build/netlists/slope.spice
-.include ../build/netlists/ilimit.spice
 .include ../spice/bgr.spice
 .include ../spice/ldo.spice
 .param vdd=3.3 vdig=1.8
@@ -38,7 +37,6 @@ Cpgood pgood 0 20f
 set num_threads=1
 set lowest = 100
 set highest = 0
-let protect = 0
 
 * operating points rather than a .dc sweep, because under the sign-off's simulator settings
 * every sweep point falls back to gmin stepping and a sweep takes many minutes
@@ -56,8 +54,6 @@ foreach load 0 1e-3 1e-3 10e-3
     alter vin dc = $level
     op
     let here = v(vout)
-    let action = abs(@m.xdut.x1.xlim.xmpo.msky130_fd_pr__pfet_g5v0d10v5[id])
-    let protect = max(protect, action)
     echo "$mode at $load A, $level V in: $&here V"
     if here < $lowest
       set lowest = "$&here"
@@ -71,7 +67,5 @@ end
 
 echo "vout_min_v = $lowest"
 echo "vout_max_v = $highest"
-let protect_na = 1e9 * protect
-print protect_na
 .endc
 .end

@@ -12,7 +12,6 @@ jinsupply dropout: fast mode at 10 mA, input swept down from 2.5 V
 .include ../build/netlists/pgood.spice
 .include ../build/netlists/lockout.spice
 .include ../build/netlists/slope.spice
-.include ../build/netlists/ilimit.spice
 .include ../spice/bgr.spice
 .include ../spice/ldo.spice
 .param vdd=2.5 vdig=1.8

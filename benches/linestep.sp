@@ -12,7 +12,6 @@ jinsupply linestep: slow mode at no load and at 1 mA, input stepped with 20 or 5
 .include ../build/netlists/pgood.spice
 .include ../build/netlists/lockout.spice
 .include ../build/netlists/slope.spice
-.include ../build/netlists/ilimit.spice
 .include ../spice/bgr.spice
 .include ../spice/ldo.spice
 .param vdd=3.3 vdig=1.8 edge=20u

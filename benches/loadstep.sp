@@ -12,7 +12,6 @@ jinsupply loadstep: 1 to 10 to 1 mA with 1 us edges in fast mode, settled and ju
 .include ../build/netlists/pgood.spice
 .include ../build/netlists/lockout.spice
 .include ../build/netlists/slope.spice
-.include ../build/netlists/ilimit.spice
 .include ../spice/bgr.spice
 .include ../spice/ldo.spice
 .param vdd=3.3 vdig=1.8
@@ -44,7 +43,7 @@ Bload2 vout2 0 I = v(prog2) * min(1, max(v(vout2), 0) / 0.3)
 
 .control
 set num_threads=1
-save v(vout1) v(vout2) @m.x1.x1.xlim.xmpo.msky130_fd_pr__pfet_g5v0d10v5[id] @m.x2.x1.xlim.xmpo.msky130_fd_pr__pfet_g5v0d10v5[id]
+save v(vout1) v(vout2)
 tran 10n 90u 0 50n
 meas tran before1 avg v(vout1) from=25u to=30u
 meas tran low1 min v(vout1) from=30u to=60u
@@ -57,11 +56,5 @@ meas tran before2 avg v(vout2) from=15u to=20u
 meas tran low2 min v(vout2) from=20u to=60u
 let wake_dip_mv = 1000 * (before2 - low2)
 print wake_dip_mv
-* the current limit's action, which must stay off in regulation
-let protect = 0
-let protect = max(protect, vecmax(abs(@m.x1.x1.xlim.xmpo.msky130_fd_pr__pfet_g5v0d10v5[id])))
-let protect = max(protect, vecmax(abs(@m.x2.x1.xlim.xmpo.msky130_fd_pr__pfet_g5v0d10v5[id])))
-let protect_na = 1e9 * protect
-print protect_na
 .endc
 .end

@@ -12,7 +12,6 @@ jinsupply loop: regulation loop gain by a Tian probe between FB_DIV and FB_EA, b
 .include ../build/netlists/pgood.spice
 .include ../build/netlists/lockout.spice
 .include ../build/netlists/slope.spice
-.include ../build/netlists/ilimit.spice
 .include ../spice/bgr.spice
 .include ../spice/ldo.spice
 .param vdd=3.3 vdig=1.8

@@ -12,7 +12,6 @@ jinsupply mode_fall: the end of a burst, the load falling from 10 to 1 mA in 1 u
 .include ../build/netlists/pgood.spice
 .include ../build/netlists/lockout.spice
 .include ../build/netlists/slope.spice
-.include ../build/netlists/ilimit.spice
 .include ../spice/bgr.spice
 .include ../spice/ldo.spice
 .param vdd=3.3 vdig=1.8
@@ -30,7 +29,7 @@ Bload vout 0 I = v(prog) * min(1, max(v(vout), 0) / 0.3)
 
 .control
 set num_threads=1
-save v(vout) @m.xdut.x1.xlim.xmpo.msky130_fd_pr__pfet_g5v0d10v5[id]
+save v(vout)
 tran 10n 90u 0 50n
 
 * what the MODE fall adds to the release's own excursion
@@ -41,9 +40,5 @@ meas tran low min v(vout) from=32u to=90u
 let mode_fall_dev_mv = 1000 * max(high - max(peak, before), before - low)
 print mode_fall_dev_mv
 
-* the current limit's action, which must stay off
-let protect = vecmax(abs(@m.xdut.x1.xlim.xmpo.msky130_fd_pr__pfet_g5v0d10v5[id]))
-let protect_na = 1e9 * protect
-print protect_na
 .endc
 .end

@@ -12,7 +12,6 @@ jinsupply ooc_slow: slow mode, 0 to 1 mA and back with 1 us edges, outside the s
 .include ../build/netlists/pgood.spice
 .include ../build/netlists/lockout.spice
 .include ../build/netlists/slope.spice
-.include ../build/netlists/ilimit.spice
 .include ../spice/bgr.spice
 .include ../spice/ldo.spice
 .param vdd=3.3 vdig=1.8

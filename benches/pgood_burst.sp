@@ -12,7 +12,6 @@ jinsupply pgood_burst: PGOOD through the 1 to 10 mA fast-mode step, settled and 
 .include ../build/netlists/pgood.spice
 .include ../build/netlists/lockout.spice
 .include ../build/netlists/slope.spice
-.include ../build/netlists/ilimit.spice
 .include ../spice/bgr.spice
 .include ../spice/ldo.spice
 .param vdd=3.3 vdig=1.8
@@ -46,7 +45,7 @@ Bload2 vout2 0 I = v(prog2) * min(1, max(v(vout2), 0) / 0.3)
 
 .control
 set num_threads=1
-save v(pgood1) v(pgood2) v(vout1) v(vout2) v(x1.x1.xpgood.goodf) v(x2.x1.xpgood.goodf) @m.x1.x1.xlim.xmpo.msky130_fd_pr__pfet_g5v0d10v5[id] @m.x2.x1.xlim.xmpo.msky130_fd_pr__pfet_g5v0d10v5[id]
+save v(pgood1) v(pgood2) v(vout1) v(vout2) v(x1.x1.xpgood.goodf) v(x2.x1.xpgood.goodf)
 tran 10n 40u 0 50n
 meas tran low1 min v(pgood1) from=10u to=40u
 meas tran low2 min v(pgood2) from=10u to=40u
@@ -73,11 +72,5 @@ if filter2 < filter1
   let filter_min_pct = 100 * filter2 / $&vin_level
 end
 print filter_min_pct
-* the current limit's action, which must stay off in regulation
-let protect = 0
-let protect = max(protect, vecmax(abs(@m.x1.x1.xlim.xmpo.msky130_fd_pr__pfet_g5v0d10v5[id])))
-let protect = max(protect, vecmax(abs(@m.x2.x1.xlim.xmpo.msky130_fd_pr__pfet_g5v0d10v5[id])))
-let protect_na = 1e9 * protect
-print protect_na
 .endc
 .end

@@ -12,7 +12,6 @@ jinsupply restart: the rail up, EN low for offclocks periods of 32.768 kHz, then
 .include ../build/netlists/pgood.spice
 .include ../build/netlists/lockout.spice
 .include ../build/netlists/slope.spice
-.include ../build/netlists/ilimit.spice
 .include ../spice/bgr.spice
 .include ../spice/ldo.spice
 .param vdd=3.3 vdig=1.8 offclocks=3

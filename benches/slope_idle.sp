@@ -1,7 +1,6 @@
 jinsupply slope_idle: standing current of the slope detector into the pass gate, slow mode
 .lib ../build/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/netlists/slope.spice
-.include ../build/netlists/ilimit.spice
 .param vdd=3.3 vdig=1.8
 
 * IFLAT as the EA sees it, 1 uA into its diode

@@ -12,7 +12,6 @@ jinsupply trim: output at each of the 16 codes of the R3 trim, slow mode at 1 mA
 .include ../build/netlists/pgood.spice
 .include ../build/netlists/lockout.spice
 .include ../build/netlists/slope.spice
-.include ../build/netlists/ilimit.spice
 .include ../spice/bgr.spice
 .include ../spice/ldo.spice
 .param vdd=3.3 vdig=1.8

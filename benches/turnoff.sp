@@ -12,7 +12,6 @@ jinsupply turnoff: output 50 us after EN falls, slow mode at 0.1 mA and fast mod
 .include ../build/netlists/pgood.spice
 .include ../build/netlists/lockout.spice
 .include ../build/netlists/slope.spice
-.include ../build/netlists/ilimit.spice
 .include ../spice/bgr.spice
 .include ../spice/ldo.spice
 .param vdd=3.3 vdig=1.8

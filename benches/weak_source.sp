@@ -12,7 +12,6 @@ jinsupply weak_source: a 10 Ohm source sagging from 2.4 to 1.5 V at 0.5 V/ms and
 .include ../build/netlists/pgood.spice
 .include ../build/netlists/lockout.spice
 .include ../build/netlists/slope.spice
-.include ../build/netlists/ilimit.spice
 .include ../spice/bgr.spice
 .include ../spice/ldo.spice
 .param vdd=3.3 vdig=1.8

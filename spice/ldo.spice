@@ -12,7 +12,6 @@ Xlock vin_core VSS ON DONE OFFA ONA DONEA lockout
 Xea vin_core VSS REF FB_EA IFLAT FAST FASTB ONA OFFA PG ea
 Xpass vin_core vout_pass PG pass
 Xslope vin_core VSS PG IFLAT FAST OFFA slope
-Xlim vin_core VSS vout_pass PG IFLAT ilimit
 Xdiv VOUT FB_DIV VSS IBLEED OFFA TAP divider
 Xpgood vin_core VSS VDIG TAP VREF DONEA IFLAT PGOOD pgood
 
@@ -30,10 +29,6 @@ Cw_vref VREF VSS 15f
 Cw_fb_div FB_DIV VSS 15f
 Cw_fb_ea FB_EA VSS 10f
 Cw_pg PG VSS 10f
-* the limit beside the pass device: stubs off its gate and drain straps, IFLAT from the EA
-Cw_pg_lim PG VSS 3f
-Cw_vout_lim vout_pass VSS 4f
-Cw_iflat_lim IFLAT VSS 20f
 Cw_tap TAP VSS 15f
 Cw_iflat IFLAT VSS 40f
 Cw_ibleed IBLEED VSS 30f

@@ -915,3 +915,19 @@ the regulator (its cell and the slope cell's two extra ports are kept as
 records/output-window.patch), and the limit stays. Open: the window needs nodes that are held
 firmly while it is quiet, or the operating-point benches need a start from a transient, before
 it can come back.
+
+## Current limit acting below 10 mA near dropout
+
+With the window out, the dc bench still lost its 10 mA fast-mode case at 2.1 V in about one run
+in thirty (five mismatch samples a corner at 85 C and -40 C): VOUT 1.22 V at tt and 85 C
+(sample 4), 1.37 V at fast and 0.59 V at slow, each at 85 C. A copy of the bench that reaches
+10 mA by sweeping the load up from 1 mA, as the load arrives in use, ended at the same 1.22 V,
+so the state is the circuit's and not the operating point's. Cause: near dropout MPC carries a
+third of its design current, R sits below VOUT, and the replica in triode sees more VSD than
+the pass device and reads high, which at 85 C with the sample's mismatch puts the limit under
+10 mA. A fold-back floor of 16 uA instead of 12 uA (MNR0 32 um, MNR1 42 um) made it worse: five
+of 30 runs at 85 C, and the dropout bench found no crossing at 85 C. The limit was taken out of
+the regulator and kept as records/current-limit.patch (cell, short and onset benches, planted
+fault). Open: a drain holder that keeps R at VOUT at every current (an amplifier, or MPC sized
+for the current near dropout), checked with the dc bench's 30 samples at 85 C before anything
+else.
