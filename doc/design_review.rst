@@ -288,18 +288,20 @@ design does about it and the sign-off row or run that covers it. Rows are the na
        tt and 1.17 A at ff, 4.5 V, 85 °C, while the pass device's metal is drawn for about
        10.5 mA.
      - serious
-     - The ilimit cell: a 1/1000 replica of the pass device with its drain held at VOUT by a
-       cascode, compared with a current from IFLAT, whose excess lifts PG with a gain of 40.
-       Below about 0.9 V at VOUT part of the reference is switched off, so a short folds back.
-     - ``short_current`` (at most 25 mA, every corner, -40 and 85 °C), ``short_recovery`` and
-       ``short_recovery_peak`` after the short, ``limit_onset`` (20 to 50 mA); planted fault
-       ``ilimit_replica_drain``.
+     - Designed, not yet in the regulator: a 1/1000 replica of the pass device with its drain
+       held at VOUT by a cascode, compared with a current from IFLAT, whose excess lifts PG with
+       a gain of 40, folding back below about 0.9 V at VOUT. It met its own rows, but near
+       dropout it acted below 10 mA in some mismatch samples at 85 °C, so it was taken out and
+       kept as ``records/current-limit.patch``.
+     - Open list (``current_limit``, ``short_rows``). The rows ``short_current``,
+       ``short_recovery``, ``short_recovery_peak`` and ``limit_onset`` and the fault
+       ``ilimit_replica_drain`` come back with the cell.
    * - 34
      - Lockout margin under mismatch. 30 samples at fast and -40 °C give 80.7 mV nominal with a
        sigma of 11.7 mV, 45.6 mV at 3 sigma against the 50 mV row.
      - minor
-     - Sense devices four times larger (sigma 5.1 mV); the nominal margin stays under 85 mV,
-       so the sigma is the route taken.
+     - Sense devices four times larger (sigma 5.1 mV at fast, -40 °C); the nominal margin
+       stays under 85 mV, so the sigma is the route taken.
      - ``lockout_release`` and ``lockout_margin`` with 30 samples at -40 °C at every corner (3
        sigma); ``lockout_release_hot`` and ``lockout_margin_hot`` at 85 °C.
    * - 35
@@ -307,18 +309,21 @@ design does about it and the sign-off row or run that covers it. Rows are the na
        to 33 mV and the MODE edges are budgeted at 30 mV, and a trip from the power good's tap
        moves with temperature.
      - serious
-     - The window cell runs in slow mode only and is armed 3 to 8 us after MODE falls. It has
-       its own tap and native pairs the size of the EA's, and trips at +2.2 % and -2.5 %.
-     - ``protect_idle_dc`` (every mismatch sample of the dc bench), ``protect_idle_step``,
-       ``protect_idle_burst`` (30 samples), ``protect_idle_mode_fall`` and ``mode_fall_dev``
-       (load from 10 to 1 mA, then MODE falls).
+     - Designed, not yet in the regulator: a window cell for slow mode only, armed 3 to 8 us
+       after MODE falls, with its own tap and native pairs the size of the EA's, tripping at
+       +2.2 % and -2.5 %. It is kept as ``records/output-window.patch`` (see 36).
+     - ``mode_fall_dev`` (load from 10 to 1 mA, then MODE falls) for the MODE fall itself; the
+       window's silence in the dc, loadstep, MODE-fall and pgood_burst benches comes back with
+       the cell (open list, ``output_window``).
    * - 36
      - A window idling at 0.5 uA is too slow: on a 0.26 V/us return VOUT passes from the trip
        to 1.89 V in about 200 ns, and such a comparator takes 200 to 450 ns to act.
      - serious
-     - The window's tails are biased by the event (copies of the slope cell's sensed currents
-       and 2 pF capacitors from VOUT), and its actions are proportional to the pairs' excess.
-       It still needs 0.3 to 0.5 us.
+     - The window's tails were biased by the event (copies of the slope cell's sensed
+       currents and 2 pF capacitors from VOUT). It still needed 0.3 to 0.5 us and brought the
+       return to 1.913 V (tt) and 1.959 V (fast), and with the current limit beside it the
+       operating points of the dc, dropout and loop benches fell into false states, so it was
+       taken out. A held sense node in the slope cell did no better.
      - ``brownout_peak`` at every corner and crossing. Still missed at tt and fast and on the
        open list, with its attempts in ``records/brownout_peak.md``.
    * - 37
@@ -346,25 +351,27 @@ design does about it and the sign-off row or run that covers it. Rows are the na
        short at 20 to 60 mA is several times what the straps carry, the quiescent rows must
        book the replica, and core-minutes differ up to twice between machines.
      - minor
-     - The limit is designed for at most 50 mA at fast and -40 °C and folds back in a short;
-       the replica's current is booked in ``iq_fast`` and ``iq_slow``; the CI budget stays at
-       150 core-minutes.
-     - ``limit_onset`` (20 to 50 mA), ``short_current``, ``iq_fast``, ``iq_slow``; the CI time
-       table in the design notes.
+     - The limit was designed for at most 50 mA at fast and -40 °C with a fold-back, and its
+       replica's current booked in the quiescent rows (see 33); the CI budget stays at 150
+       core-minutes.
+     - ``limit_onset`` (20 to 50 mA) and ``short_current`` once the limit is in; ``iq_fast``,
+       ``iq_slow``; the CI time table in the design notes.
    * - 41
      - Fast input steps inside the range in slow mode: from the corner's level to 2.2 V and
        back with 5 us edges, VOUT went from 1.560 to 1.986 V at tt and down to 1.109 V at fast.
      - serious
-     - The output window pulls the gate back once VOUT leaves +2.2 % or -2.5 %.
-     - ``linestep_fast_edge`` (5 us edges, at most 90 mV, every corner); still missed and on
-       the open list. ``linestep_slow`` keeps the 20 us case.
+     - The output window brought it to 98 to 132 mV but is not in the regulator (see 36).
+     - ``linestep_fast_edge`` (5 us edges, at most 90 mV, every corner); missed and on the open
+       list with its attempts. ``linestep_slow`` keeps the 20 us case.
    * - 42
      - The lockout chatters under a weak source: a 10 Ω source sagging from 2.4 to 1.5 V under
        10 mA in fast mode restarted the regulator 23 to 52 times, because the hysteresis was
        smaller than the 100 mV the load drops across the source.
      - serious
      - Hysteresis from a 2 mm piece of the string (84 to 98 mV at -40 °C, capped by the
-       release and margin rows at the crossings), and a release that waits about 1 ms after a
-       trip, while an EN rise with VIN up is not delayed.
-     - ``weak_source_restarts`` and ``weak_source_pgood`` (at most 3 each, every corner);
-       ``wake``.
+       release and margin rows at the crossings), a Schmitt trigger on the decision, and a
+       release that waits about 1 ms after a trip, while an EN rise with VIN up is not
+       delayed. PGOOD waits 52 to 122 us after its bias is up, so it does not pulse at a
+       restart.
+     - ``weak_source_restarts`` and ``weak_source_pgood`` (at most 3 each, every corner),
+       ``weak_source_pgood_low`` (no PGOOD rise with VOUT under 1.71 V); ``wake``.

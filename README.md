@@ -6,9 +6,9 @@ on-chip output capacitor, and it carries its own bandgap reference, start-up and
 pin, MODE, selects a fast bias for 1 to 10 mA bursts or a slow bias for 0 to 1 mA sleep. The
 headline figure is a dip of at most 60 mV on a 1 to 10 mA load step with 1 us edges in fast
 mode. EN turns it on and off, a brown-out lockout holds it off while the input is too low for
-its reference, a slope feed-forward and an output window keep the output steady through input
-steps in slow mode, a current limit with fold-back protects the pass device against a short, a 4-bit word trims the reference once at test, PGOOD reports the output up
-(with hysteresis and a filter that rides through load steps), and `ldo_ctrl`, a small synthesisable controller on
+its reference, a slope feed-forward keeps the output steady through input steps in slow mode,
+a 4-bit word trims the reference once at test, PGOOD reports the output up (with hysteresis and
+a filter that rides through load steps), and `ldo_ctrl`, a small synthesisable controller on
 the radio's 32.768 kHz clock, drives EN, MODE and the trim word from the radio's requests. The datasheet is
 [doc/datasheet.md](doc/datasheet.md).
 
@@ -21,9 +21,7 @@ VIN ─┬── bgr_switch (header, off: supply and DONE to VSS) ──┐
      │   VDIG, TRIM ──▶ r3_trim (R3B to VSS)           │   FB ◀── divider, Cff ◀─┼──────────────┤
      │   VDIG, EN, MODE ──▶ mode_ls ──▶ ON, OFF, FAST, FASTB    │ TAP            │              │
      │   lockout (VIN too low: OFFA, ONA, DONEA) ─────▶ ea, divider, slope, pgood │              │
-     │   slope (dVIN/dt, slow mode only) ─────────────────────────────────────────┤              │
-     │   window (VOUT out by +2.2 or -2.5 %, slow mode only) ─────────────────────┤              │
-     │   ilimit (1/1000 replica, lifts the gate past about 30 mA, folds back) ────┘              │
+     │   slope (dVIN/dt, slow mode only) ─────────────────────────────────────────┘              │
      │                                                 │   pgood (TAP against VREF, hysteresis,   │
      │                                                 │   falling-edge filter, DONEA) ──▶ PGOOD  │
      │                                                 └──▶ 10 uA bleeder, off: VOUT discharge ◀──┘

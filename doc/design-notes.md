@@ -37,9 +37,7 @@ function benches apply the step exactly 2 us after the MODE edge.
 | bgr_switch | xschem | VIN VSS OFF VBGR DONE |
 | r3_trim | xschem | R3B VSS VDIG TRIM0 TRIM1 TRIM2 TRIM3 |
 | ea | xschem | VIN VSS VOUT REF FB IFLAT FAST FASTB ON OFF PG |
-| slope | xschem | VIN VSS PG IFLAT FAST OFF Y ND |
-| window | xschem | VIN VSS VOUT REF PG IFLAT FASTB OFF RISE FALL |
-| ilimit | xschem | VIN VSS VOUT PG IFLAT |
+| slope | xschem | VIN VSS PG IFLAT FAST OFF |
 | divider | xschem | VOUT FB VSS IFLAT OFF TAP |
 | mode_ls | xschem | VIN VDIG VSS MODE EN FAST FASTB ON OFF |
 | pgood | xschem | VIN VSS VDIG TAP VREF DONE IFLAT PGOOD |
@@ -532,6 +530,12 @@ narrows that miss.
 
 ## Output window
 
+The window below was built and run but is not in the regulator: with the current limit beside
+it, the operating points of the dc, dropout and loop benches fell into false states (design
+failures, "Operating points lost with the window and the limit together"). The cell and the
+slope cell's two extra ports are kept as records/output-window.patch, and the figures below are
+from the regulator with the patch applied.
+
 The slope feed-forward leaves two slow-mode cases open, and both are set by how fast the gate
 can be put right once VOUT has moved. The return from a dip to 1.84 V, just above the lockout's
 trip, comes back at 0.146 V/us (tt, to 3.3 V in 10 us) to 0.266 V/us (fast, to 4.5 V), and VOUT
@@ -726,6 +730,12 @@ latched.
 
 ## Current limit
 
+The limit below was built and met its own rows, but it is not in the regulator: near dropout
+at 2.1 V it acts below 10 mA in some mismatch samples at 85 C (design failures, "Current limit
+acting below 10 mA near dropout"). The cell, its short and onset benches and its planted fault
+are kept as records/current-limit.patch, and the figures below are from the regulator with the
+patch applied.
+
 Without a limit, a short on VOUT takes whatever the pass device gives at full VSG (0.68 A at
 tt and 1.17 A at ff, 4.5 V, 85 C), while its straps are drawn for about 10 mA. The limit cell
 copies the pass device's current with a small replica that shares its gate and source, holds
@@ -860,6 +870,8 @@ loads of that run give 62.45° and 79.55°. Nearby sizes of MNR0 move the same k
 to other benches (design failures).
 
 ## Held sense node
+
+None of the variants below is in the slope cell; their patches are in records/.
 
 The slope cell loses most of its line step to the time its sense node needs to move. We looked
 at holding Y with a local loop, a flipped voltage follower (FVF), so that Y moves by millivolts
