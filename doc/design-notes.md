@@ -1779,53 +1779,54 @@ The specification asks CI to take about 30 minutes. Wall time depends on the mac
 keep the budget in core-minutes: at most 150 for every run of the regulator's configuration,
 and no single run over 5 minutes. `make coretime` adds up a sign-off run's folders (each run
 is one single-threaded ngspice or command, timed from its command line to its log's last
-line). The table is the CI run of `.ci/run` on a clean clone at commit c7a8484 with 8 jobs on
-8 cores, with the loop drawn and extracted, which took 926 s of wall time for all five
-configurations. The jinsupply configuration's runs took 104.5 core-minutes and the longest
-89 s (linestep at tt). A `signoff run signoff/jinsupply.toml -j 8` of the same circuit in the
-working tree an hour earlier took 130.6 core-minutes, its longest run 160 s (linestep at the
-slow corner), and the last run with the loop as schematic (commit c2f685d) took 129.0, so the
-figures move by 20 % or more with the machine's state. The extracted loop made the transient
-benches slower (start-up, line step, the power good through a burst). Magic's netlists of
-the three cells list 658 MOS fingers, the merged ones 49 devices; we did not time a regulator
-run on Magic's netlists.
+line). The table is the CI run of `.ci/run` on a clean clone at commit fdb105a with 8 jobs on 8
+cores, which took 1272 s of wall time for all five configurations. The jinsupply
+configuration's runs took 153.2 core-minutes, over the budget of 150, and the longest 102 s
+(linestep at the slow corner, 20 us edges). Against the run at c7a8484 (104.5 core-minutes)
+the dc bench grew from 36.9 to 57.9 core-minutes, its operating points slowed by the lockout's
+latches and Schmitt trigger, the lockout rows' 30 samples at -40 C added 12.5, and the line
+step's 5 us case, mode_fall and weak_source about 3.6 together. The overrun is on the open
+list. Earlier runs, for comparison: c7a8484 took 104.5 core-minutes in CI and 130.6 in the
+working tree an hour earlier, so the figures move by 20 % or more with the machine's state.
 
 | Bench | Runs | Core-minutes | Longest run (s) | Longest |
 | --- | --- | --- | --- | --- |
-| spec/dc | 180 | 36.9 | 16 | tt_temp_-40_sample_8 |
-| spec/startup | 29 | 24.5 | 74 | slow_sample_20 |
-| spec/restart | 60 | 6.2 | 10 | slow_offclocks_300_sample_20 |
-| spec/pgood_burst | 30 | 4.8 | 13 | slow_temp_85_sample_24 |
-| spec/linestep | 3 | 4.2 | 89 | tt |
-| spec/loadstep | 15 | 3.4 | 19 | tt_temp_-40_vdd_2.1 |
-| spec/loop | 12 | 3.2 | 19 | slow_temp_-40_vdd_4.5 |
-| spec/ooc_fast | 3 | 2.5 | 57 | tt |
-| spec/trim_search | 30 | 2.5 | 6 | tt_sample_27 |
-| spec/brownout | 30 | 2.1 | 5 | fast_hold_10u_vlow_1.0 |
-| spec/iq | 4 | 1.9 | 38 | tt_temp_-40_vdd_4.5 |
-| faults | 4 | 1.7 | 42 | trim_group_short |
-| spec/dropout | 2 | 1.3 | 39 | slow_temp_-40 |
-| spec/flow | 1 | 1.0 | 63 | tt |
-| spec/model | 3 | 0.9 | 18 | fast |
-| spec/trim | 3 | 0.9 | 18 | tt |
-| spec/enable | 3 | 0.8 | 20 | fast |
+| spec/dc | 180 | 57.9 | 31 | slow_temp_-40_sample_18 |
+| spec/startup | 29 | 28.6 | 76 | slow_sample_1 |
+| spec/lockout | 93 | 12.5 | 13 | fast_temp_-40_sample_15 |
+| spec/restart | 60 | 8.6 | 12 | slow_offclocks_300_sample_10 |
+| spec/linestep | 6 | 7.4 | 102 | slow_edge_20u |
+| spec/pgood_burst | 30 | 5.6 | 14 | slow_temp_85_sample_22 |
+| spec/loadstep | 15 | 4.2 | 21 | tt_temp_-40_vdd_4.5 |
+| spec/loop | 12 | 4.2 | 23 | tt_temp_-40_vdd_4.5 |
+| spec/ooc_fast | 3 | 3.2 | 71 | tt |
+| spec/brownout | 30 | 3.0 | 10 | fast_hold_100u_vlow_0 |
+| spec/trim_search | 30 | 2.7 | 8 | tt_sample_24 |
+| spec/dropout | 2 | 1.9 | 64 | slow_temp_-40 |
+| spec/iq | 4 | 1.7 | 30 | tt_temp_-40_vdd_4.5 |
+| faults | 4 | 1.5 | 40 | trim_group_short |
+| spec/enable | 3 | 1.2 | 25 | tt |
+| spec/trim | 3 | 0.9 | 20 | fast |
+| spec/function | 3 | 0.9 | 21 | fast |
+| spec/flow | 1 | 0.9 | 56 | tt |
+| spec/model | 3 | 0.9 | 19 | tt |
 | faults/trim_group_short/run/spec/model | 3 | 0.8 | 17 | tt |
-| spec/function | 3 | 0.8 | 16 | slow |
-| spec/lockout | 6 | 0.7 | 8 | fast_temp_85 |
-| faults/lockout_short_string/run/spec/lockout | 6 | 0.7 | 8 | fast_temp_-40 |
-| spec/turnoff | 6 | 0.6 | 8 | tt_temp_85 |
-| faults/cff_across_rbot/run/spec/psrr | 12 | 0.5 | 4 | fast_temp_-40_vdd_2.1 |
-| spec/psrr | 12 | 0.5 | 3 | slow_temp_85_vdd_4.5 |
-| spec/bgr_loop | 12 | 0.2 | 2 | fast_temp_-40_vdd_4.5 |
-| spec/noise | 3 | 0.2 | 5 | tt |
-| spec/ooc_slow | 3 | 0.2 | 4 | fast |
-| spec/slope_idle | 60 | 0.2 | 0 | tt_temp_85_sample_11 |
-| spec/pgood_trip | 6 | 0.1 | 2 | fast_temp_85 |
-| spec/novdig | 3 | 0.1 | 3 | slow |
+| spec/turnoff | 6 | 0.8 | 9 | fast_temp_85 |
+| faults/cff_across_rbot/run/spec/psrr | 12 | 0.6 | 4 | slow_temp_85_vdd_4.5 |
+| spec/psrr | 12 | 0.5 | 3 | tt_temp_-40_vdd_2.1 |
+| spec/weak_source | 3 | 0.5 | 11 | fast |
+| spec/mode_fall | 6 | 0.5 | 5 | fast_temp_-40 |
+| faults/lockout_short_string/run/spec/lockout | 3 | 0.4 | 7 | tt_temp_85 |
+| spec/noise | 3 | 0.3 | 6 | slow |
+| spec/bgr_loop | 12 | 0.2 | 1 | fast_temp_-40_vdd_4.5 |
+| spec/ooc_slow | 3 | 0.2 | 5 | fast |
+| spec/slope_idle | 60 | 0.2 | 0 | tt_temp_85_sample_28 |
+| spec/pgood_trip | 6 | 0.2 | 2 | fast_temp_-40 |
 | spec/offset | 30 | 0.1 | 0 | tt_sample_5 |
+| spec/novdig | 3 | 0.1 | 2 | tt |
 | spec/logic | 1 | 0.0 | 0 | tt |
 | faults/trim_rewrite/run/spec/logic | 1 | 0.0 | 0 | tt |
-| all | 579 | 104.5 | 89 | |
+| all | 675 | 153.2 | 102 | |
 
 The rows under faults are the planted faults' reruns of their rows. The flow and logic rows
 are the control logic's, and no transistor runs in them. What brought the time down:
