@@ -931,3 +931,14 @@ the regulator and kept as records/current-limit.patch (cell, short and onset ben
 fault). Open: a drain holder that keeps R at VOUT at every current (an amplifier, or MPC sized
 for the current near dropout), checked with the dc bench's 30 samples at 85 C before anything
 else.
+
+## Weak-source count that moves with the netlist's order
+
+The weak_source bench at the fast corner counted one release in the CI run at fdb105a and two
+in the working tree at the same commit (`signoff sim signoff/jinsupply.toml weak_source
+--corner fast --samples 0`), with the same wait of 858.4 us. The only difference between the
+two builds is the order in which Magic lists the same capacitors in the extracted loop (pass,
+EA, divider), so the second release is decided by numerical detail: a short second trip while
+the wait capacitor refills after the first. Both counts are within the row's 3. Open: the
+second trip itself, which the lockout's design runs with mismatch also showed in one sample
+of 30.
