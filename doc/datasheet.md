@@ -59,7 +59,7 @@ With VDIG absent, EN and MODE read low (off, slow mode) whatever their pins do.
 | trim_we, trim_d[3:0] | in | the trim word; the first write after reset is kept, later ones are ignored |
 | pgood | in | from PGOOD, through two flops |
 | en, mode, trim[3:0] | out | to EN, MODE and TRIM3..TRIM0 |
-| ready | out | high once pgood has held for WAKE_CYCLES = 10 clocks (305 us) with en high; low at once while en or pgood is low, and the count starts again |
+| ready | out | high on the 12th clock edge after pgood rises with en high (two synchroniser flops, then WAKE_CYCLES = 10 clocks), 11 to 12 periods of the 32.768 kHz clock by PGOOD's phase against it: 336 to 366 us after PGOOD; low at once when en falls and on the second edge after pgood falls (31 to 61 us), and the count then starts again. From the RTL; the edges are checked by the logic testbench (tests/logic/ldo_ctrl_tb.sv) |
 
 ## Conditions of use
 
